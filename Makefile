@@ -1,0 +1,50 @@
+CELLS := lna_stage1 lna_stage2 lna_switch lna_driver lna_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
+BENCH ?= sparam
+CORNER ?= tt
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all venv netlists sim sparam signoff test check plots clean
+
+all: netlists venv
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder under HOME, and its own undo store when several run at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+sim: netlists venv
+	signoff sim signoff/lna.toml $(BENCH) --corner $(CORNER)
+
+sparam: netlists venv
+	signoff sim signoff/lna.toml sparam --corner tt --samples 0
+	python3 -m lna.plots sparam build/signoff/lna.sim.sparam/spec/sparam/tt doc/sparam_tt.png
+
+test: venv
+	python3 -m pytest -q tests
+
+signoff: netlists venv
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+	@echo "== open items in signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+lna on transistors, noise of both band states
+.include @HEADER@
+.include @NETLIST@
+.include @LNA@
+
+.param bandsel=0
+
+* supplies through bond wire and pad
+vvcc vcc_source 0 {vdd}
+lvcc vcc_source vcc_bond 1n
+rvcc vcc_bond vcc 0.3
+vvddl vddl_source 0 {vddl}
+lvddl vddl_source vddl_bond 1n
+rvddl vddl_bond vddl 0.3
+
+* control pins through 200 ohm
+ven en_source 0 {vddl}
+ren en_source en 200
+vband band_source 0 {vddl*bandsel}
+rband band_source band 200
+
+* noise source and load carry no noise of their own
+vsource source 0 dc 0 ac 1
+rsource source rfin 50 noisy=0
+rload rfout 0 50 noisy=0
+
+xdut rfin rfout vcc vddl 0 en band lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+noise v(rfout) vsource lin 2 @LOW@ @HIGH@
+setplot noise1
+wrdata lna_noise_low.txt inoise_spectrum
+destroy all
+
+alterparam bandsel=1
+reset
+noise v(rfout) vsource lin 2 @LOW@ @HIGH@
+setplot noise1
+wrdata lna_noise_high.txt inoise_spectrum
+.endc
+.end

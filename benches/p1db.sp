@@ -1,0 +1,57 @@
+lna input 1 db compression, one tone at each band centre
+.include ../netlist/lna.spice
+
+.param vdd=2.5 vddl=1.2 bandsel=0 ftone=125e9 pin=-40
+.param amplitude={sqrt(8*50*1e-3*pwr(10, pin/10))}
+
+* supplies through bond wire and pad
+vvcc vcc_source 0 {vdd}
+lvcc vcc_source vcc_bond 1n
+rvcc vcc_bond vcc 0.3
+vvddl vddl_source 0 {vddl}
+lvddl vddl_source vddl_bond 1n
+rvddl vddl_bond vddl 0.3
+
+* control pins through 200 ohm
+ven en_source 0 {vddl}
+ren en_source en 200
+vband band_source 0 {vddl*bandsel}
+rband band_source band 200
+
+* available power pin (dbm) from a 50 ohm source
+vsource source 0 dc 0 sin(0 {amplitude} {ftone})
+rsource source rfin 50
+rload rfout 0 50
+
+xdut rfin rfout vcc vddl 0 en band lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+save source rfout
+
+foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
+  alterparam pin=$level
+  reset
+  tran 0.4p 600p 0 0.4p
+  let vsrc = v(source)
+  let vout = v(rfout)
+  wrdata p1db_low_{$level}.txt vsrc vout
+  destroy all
+end
+
+alterparam bandsel=1
+alterparam ftone=140e9
+foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
+  alterparam pin=$level
+  reset
+  tran 0.4p 600p 0 0.4p
+  let vsrc = v(source)
+  let vout = v(rfout)
+  wrdata p1db_high_{$level}.txt vsrc vout
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed. Each case below was worked by hand from the
+PDK's model files against the specification, and the plan was corrected before the schematics were started.
+A second reading of the corrected plan added case 11. The last column names the testbench, run or test that
+covers each case. Rows of the sign-off configuration are named as in ``signoff/lna.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A switch that shorts only the far segment of a two-segment stub sees about 6 ohm of line against its own
+       8 to 12 ohm of Ron, so the high state resonates at 128 to 136 GHz and loses 1 to 3 dB.
+     - serious
+     - The switch closes a separate shunt branch (C_sb, L_sw) from the interstage node, and L11 across the switch
+       resonates its off capacitance and returns it to GND. The interstage is sized with the switch at Ron of
+       12 ohm and C_off of 20 fF.
+     - ``sparam`` at every corner (rows gain_low, gain_high, s11_low, s11_high); the interstage run with the
+       switch at its limits in the design notes
+   * - 2
+     - Bias-cell enable devices gated from the 1.2 V EN get 0.16 V of gate drive at slow_cold, and a shunt
+       enable leaves R_REF drawing current with EN low.
+     - serious
+     - EN is level-shifted to VCC (enh, enhb) in lna_driver, and every bias branch is switched at its top by an
+       hv PMOS on enhb.
+     - ``standby`` at every corner (rows idd_off_low, idd_off_high at fast_hot), ``wakeup`` at every corner
+   * - 3
+     - With EN low the cascode bases rise to VCC and the common-emitter bases float, so Q1 and Q3 stand about
+       2.3 V with an open base, above BVceo, with an avalanche loop gain near 0.8.
+     - serious
+     - hv NMOS clamps on enhb hold vb1, vb2, vcas1 and vcas2 at GND while EN is low, and the driver holds drv
+       at GND, so every HBT base is grounded.
+     - ``standby`` prints vb1, vb2, vcas1, vcas2 and drv with EN low at each corner it runs
+   * - 4
+     - A bias cell of 0.7 mA cannot supply references at the stage density and two cascode dividers, so the
+       power budget was short by 3 mW.
+     - serious
+     - Bias cell budgeted at about 1.6 to 2 mA, stage 2 at 6.5 mA, switch base at 1 mA.
+     - rows power_low, power_high at tt
+   * - 5
+     - The PDK gives every npn13G2 instance a 10% area spread whatever its Nx, so an undegenerated mirror spreads
+       by 14% and the worst of 20 seeds passes 40 mW.
+     - serious
+     - Base-feed resistors of at least beta VT/Ic on each stage device, the reference's scaled by the mirror
+       ratio; every device that must mismatch on its own is a separate instance.
+     - rows power_high_mc, gain_low_mc, gain_high_mc (20 fixed seeds at tt)
+   * - 6
+     - At slow_hot the stage current falls and the HBTs lose about a quarter of their fT, so the gain fell 2.5 to
+       5.6 dB, below 10 dB at 140 GHz.
+     - serious
+     - Schematic target of 16 dB at tt and 12.5 dB at slow_hot, and a reference current that rises with
+       temperature to hold stage gm at 85 C within 10% of 27 C.
+     - ``sparam`` at slow_hot (rows gain_low, gain_high)
+   * - 7
+     - From the stage-1 noise and the network losses the noise figure came to 7.5 to 8 dB at tt and 9.4 to
+       10.1 dB at slow_hot.
+     - serious
+     - Schematic target of 6.5 dB at tt with at most 0.5 dB of input-network loss, stage 1 at its noise-optimum
+       density.
+     - ``noise`` at slow_hot (rows nf_low, nf_high)
+   * - 8
+     - A 20 ns bias pole settles to 3% in 70 ns at tt and 85 to 91 ns at slow_cold with the thermal pole, and a
+       base-voltage pole needs 6.3 time constants.
+     - serious
+     - Slowest pole 12 ns on a current path and 8 ns on a base-voltage path, EN level shift 5 ns at most at
+       slow_cold.
+     - ``wakeup`` at every corner (rows wakeup_low, wakeup_high)
+   * - 9
+     - VCE1 plus VCE2 equals VCC while vcas is a fixed fraction of VCC, so a design with VCE1 of 0.9 V at tt has
+       0.76 V at slow_cold and VCE2 of 1.70 V at fast_cold, past the model's vce_max of 1.6 V.
+     - serious
+     - vcas divider at 0.80 of VCC (window 0.77 to 0.91), VCE1 between 1.05 and 1.42 V at tt.
+     - ``wakeup`` prints the VCE of every HBT at each corner, and rows vce_* hold the four cascode devices
+       between 0.9 and 1.6 V
+   * - 10
+     - A noise testbench with only the source resistor noiseless counts the 50 ohm load's noise, up to 0.2 dB at
+       10 dB of gain.
+     - minor
+     - Source and load resistors are both noiseless (``noisy=0``).
+     - the noise measurement's known-answer tests (a matched pad at 290 K has a noise figure equal to its loss)
+   * - 11
+     - The core is drawn and checked only as five separate leaves, never placed and wired, and the mirror
+       references sat in the bias cell far from the stage devices they set.
+     - serious
+     - The mirror reference devices are moved into lna_stage1 and lna_stage2 beside Q1, so the bias cell
+       delivers reference currents. A core layout that places and wires the five leaves, with its own DRC, LVS
+       and extraction, is required before the extracted rows count.
+     - the stage schematics (reference devices QR inside); the core layout is not built yet and is listed in
+       ``signoff/pending``

@@ -1,0 +1,117 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from lna import measure
+from lna.measure import MeasureError
+
+CENTRE = {"low": 125e9, "high": 140e9}
+SPARAMS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+STABILITY_BAND = (1e9, 220e9)
+PEAK_BAND = (100e9, 170e9)
+ENABLE_EDGE = 50e-9
+FINAL_WINDOW = 20e-9
+SETTLE_TOLERANCE = 0.03
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+
+def state_files(folder, pattern):
+    files = sorted(folder.glob(pattern))
+    if not files:
+        raise MeasureError(f"no file matches {pattern} in {folder}")
+    return files
+
+
+def read(path, scale, names):
+    axis, vectors = measure.read_wrdata(path, scale)
+    measure.require(vectors, names, path)
+    return axis, vectors
+
+
+def sparam(folder):
+    figures = {}
+    for state, centre in CENTRE.items():
+        sweeps = [read(path, "frequency", SPARAMS)
+                  for path in state_files(folder, f"sp_{state}_*.txt")]
+        freq, s = measure.merge_sweeps(sweeps)
+
+        figures[f"s21_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_2_1"], centre))
+        figures[f"s11_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_1_1"], centre))
+
+        mu, mu_prime = measure.stability_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+        figures[f"mu_{state}_min"] = measure.band_minimum(freq, mu, *STABILITY_BAND)
+        figures[f"mup_{state}_min"] = measure.band_minimum(freq, mu_prime, *STABILITY_BAND)
+
+        f_peak, s21_peak = measure.peak(freq, abs(s["s_2_1"]), *PEAK_BAND)
+        figures[f"f_peak_{state}_ghz"] = f_peak / 1e9
+        figures[f"s21_peak_{state}_db"] = measure.db20(s21_peak)
+    return figures
+
+
+def noise(folder):
+    figures = {}
+    for state, centre in CENTRE.items():
+        freq, vectors = read(folder / f"noise_{state}.txt", "frequency", ["inoise_spectrum"])
+        figures[f"nf_{state}_db"] = measure.noise_figure_db(
+            freq, vectors["inoise_spectrum"], centre)
+    return figures
+
+
+def wakeup(folder):
+    figures = {}
+    for state in CENTRE:
+        time, vectors = read(folder / f"wake_{state}.txt", "time", ["ic1", "ic2", "power"])
+        settle, _ = measure.wakeup(time, [vectors["ic1"], vectors["ic2"]],
+                                   ENABLE_EDGE, FINAL_WINDOW, SETTLE_TOLERANCE)
+        power = measure.time_average(time, vectors["power"], time[-1] - FINAL_WINDOW, time[-1])
+        figures[f"settle_{state}_ns"] = settle * 1e9
+        figures[f"power_{state}_mw"] = power * 1e3
+    return figures
+
+
+def p1db(folder):
+    figures = {}
+    for state, centre in CENTRE.items():
+        input_dbm, gain_db = [], []
+        for path in state_files(folder, f"p1db_{state}_*.txt"):
+            time, vectors = read(path, "time", ["vsrc", "vout"])
+            source = measure.fundamental(time, vectors["vsrc"], centre)
+            load = measure.fundamental(time, vectors["vout"], centre)
+            if abs(source) == 0 or abs(load) == 0:
+                raise MeasureError(f"{path}: no signal at {centre / 1e9:g} GHz")
+            input_dbm.append(measure.available_power_dbm(source))
+            gain_db.append(measure.load_power_dbm(load) - input_dbm[-1])
+        figures[f"ip1db_{state}_dbm"] = measure.compression_point(input_dbm, gain_db)
+    return figures
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "wakeup": wakeup, "p1db": p1db}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m lna.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+
+    try:
+        figures = BENCHES[bench](run_folder())
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is {value}")
+    except MeasureError as error:
+        print(f"lna.post {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
