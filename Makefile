@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all venv netlists sim sparam signoff test check plots clean
+.PHONY: all venv netlists sim sparam signoff test check results clean
 
 all: netlists venv
 
@@ -45,6 +45,10 @@ signoff: netlists venv
 check: test signoff
 	@echo "== open items in signoff/pending"
 	@cat signoff/pending
+
+# after make signoff: the results table of the readme
+results: venv
+	python3 -m lna.results signoff/lna.toml build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml" README.md
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ save source rfout
 foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
   alterparam pin=$level
   reset
-  tran 0.4p 600p 0 0.4p
+  tran 2p 600p 0 0.4p
   let vsrc = v(source)
   let vout = v(rfout)
   wrdata p1db_low_{$level}.txt vsrc vout
@@ -47,7 +47,7 @@ alterparam ftone=140e9
 foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
   alterparam pin=$level
   reset
-  tran 0.4p 600p 0 0.4p
+  tran 2p 600p 0 0.4p
   let vsrc = v(source)
   let vout = v(rfout)
   wrdata p1db_high_{$level}.txt vsrc vout

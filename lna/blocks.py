@@ -15,10 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
 DECKS = ROOT / "benches" / "blocks"
 CENTRE = {"low": 125e9, "high": 140e9}
-BAND_SELECT = {"low": 0, "high": 1}
-SWEEP = (105e9, 175e9, 15)
+SWEEP = (105e9, 175e9, 71)
 SOURCE_IMPEDANCES = [50, 20, 20 + 30j, 20 - 30j, 10 + 15j, 35 + 40j, 100 - 50j]
-RF_PORTS = {"lna_stage1": ("in", "out"), "lna_stage2": ("in", "out")}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -572,15 +570,17 @@ def bias_nodes(design):
     return driver[6], [stage1[2], stage1[3], stage2[2], stage2[3]]
 
 
-def simulate_wakeup(corner, edge=10e-9, stop=150e-9):
-    """Step response of the bias nodes to the enable edge."""
+def simulate_wakeup(corner, ramp=2e-9, edge=40e-9, stop=190e-9):
+    """Step response of the bias nodes to the enable edge, from the edge on."""
     enable, bias = bias_nodes(corner.design)
     probes = " ".join(f"v({node})" for node in [enable] + bias)
     text = fill("wakeup.sp", **corner.common(), FIXTURE=fixture(corner.design),
                 PORTS=terminations(rf_ports(corner.design)), PROBES=probes,
-                EDGE=f"{edge:.6g}", RISEN=f"{edge + 100e-12:.6g}", STOP=f"{stop:.6g}")
+                RAMP=f"{ramp:.6g}", EDGE=f"{edge:.6g}", RISEN=f"{edge + 100e-12:.6g}",
+                STOP=f"{stop:.6g}")
     run(corner.folder, "wakeup", text, ["wakeup.txt"])
     time, vectors = measure.read_wrdata(corner.folder / "wakeup.txt", "time")
     measure.require(vectors, probes.split(), "wakeup.txt")
-    return dict(time=time, edge=edge + 50e-12, enable=vectors[f"v({enable})"],
-                bias={node: vectors[f"v({node})"] for node in bias})
+    after = time >= edge
+    return dict(time=time[after], edge=edge + 50e-12, enable=vectors[f"v({enable})"][after],
+                bias={node: vectors[f"v({node})"][after] for node in bias})

@@ -293,3 +293,15 @@ def compression_point(input_dbm, gain_db, drop=1.0):
     step = below[0]
     fraction = (gain_db[step - 1] - target) / (gain_db[step - 1] - gain_db[step])
     return float(input_dbm[step - 1] + fraction * (input_dbm[step] - input_dbm[step - 1]))
+
+
+def checked(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")

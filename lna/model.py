@@ -300,7 +300,13 @@ def wakeup_estimate(step):
 
 # the amplifier
 
-def amplifier(design, data, state, temperature):
+# switch at the limits it is sized for: ron when on, c_off behind r_off when off
+SWITCH_RON = 12.0
+SWITCH_ROFF = 12.0
+SWITCH_COFF = 20e-15
+PEAK_BAND = (110e9, 170e9)
+
+def amplifier(design, data, state, temperature, limit_switch=False):
     freq = data["stages"][state]["freq"]
     kit_freq, kit = data["passives"]
     if not np.allclose(kit_freq, freq, rtol=1e-9):
@@ -339,6 +345,9 @@ def amplifier(design, data, state, temperature):
     switch = OnePort(data["stages"][state]["switch"],
                      on_sweep(freq, data["switch"][state]["freq"],
                               data["switch"][state]["voltage2"]))
+    if limit_switch:
+        switch = thermal(SWITCH_RON if state == "high"
+                         else SWITCH_ROFF + 1 / (1j * omega * SWITCH_COFF), temperature)
     ground = [ismn.inductor("xl11", ("w", "gnd")), switch]
     if switch_node in loads:
         ground.append(noiseless(1 / (1j * omega * loads[switch_node])))
@@ -373,11 +382,22 @@ def amplifier(design, data, state, temperature):
     return freq, a2s(whole.abcd, Z0), noise_factor(whole.noise, Z0)
 
 
+def peak(freq, s21):
+    return measure.peak(freq, abs(s21), *PEAK_BAND)
+
+
 def figures(design, data, temperature):
     values = {}
     model_gain = {}
     for state, centre in CENTRE.items():
         freq, s, factor = amplifier(design, data, state, temperature)
+        f_peak, _ = peak(freq, s[:, 1, 0])
+        values[f"model_f_peak_{state}_ghz"] = f_peak / 1e9
+        limit_freq, limit_s, _ = amplifier(design, data, state, temperature, limit_switch=True)
+        f_peak, s21_peak = peak(limit_freq, limit_s[:, 1, 0])
+        values[f"limit_f_peak_{state}_ghz"] = f_peak / 1e9
+        values[f"limit_s21_{state}_db"] = measure.db20(
+            measure.magnitude_at(limit_freq, limit_s[:, 1, 0], centre))
         model_gain[state] = measure.db20(measure.magnitude_at(freq, s[:, 1, 0], centre))
         values[f"model_s21_{state}_db"] = model_gain[state]
         values[f"model_s11_{state}_db"] = measure.db20(measure.magnitude_at(freq, s[:, 0, 0],
@@ -424,15 +444,12 @@ def main():
         delay, bias, total = wakeup_estimate(blocks.simulate_wakeup(corner))
         values.update(wakeup_delay_ns=delay * 1e9, wakeup_bias_tau_ns=bias * 1e9,
                       wakeup_estimate_ns=total * 1e9)
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise ModelError(f"{name} is {value}")
+        measure.checked(values)
     except (ModelError, NetlistError, MeasureError) as error:
         print(f"lna.model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in values.items():
-        print(f"{name} = {value:.6f}")
+    measure.print_figures(values)
     return 0
 
 

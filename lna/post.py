@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -100,16 +99,12 @@ def main(argv=None):
     bench = argv[0]
 
     try:
-        figures = BENCHES[bench](run_folder())
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}")
+        figures = measure.checked(BENCHES[bench](run_folder()))
     except MeasureError as error:
         print(f"lna.post {bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -1,38 +1,35 @@
-* matching networks, supply decoupling
+* matching networks and supply decoupling of the dual-band lna
 .include passives.spice
 
-* input network, rfin to the stage 1 base
 .subckt lna_imn rfin base gnd
-xcin rfin n1 mim_q w=19.84u l=19.84u
-xl1 n1 base gnd line l=35p
-xl2 base n2 ind_q l=39p
-xcg n2 gnd mim_q w=9.98u l=9.98u
+xcin rfin n1 mim_q w=19.95u l=19.95u ; 600 ff, dc block and series match
+xl1 n1 base gnd line l=10p ; series line to the stage 1 base
+xl2 base n2 ind_q l=42p ; shunt stub, tunes out the base capacitance
+xcg n2 gnd mim_q w=10.63u l=10.63u ; 171 ff, rf ground of the stub, keeps the base bias
 .ends lna_imn
 
-* interstage with the switched shunt branch
 .subckt lna_ismn a in2 w vcc gnd
-xl6 a vstub ind_q l=123p
-xcstub vstub gnd mim_q w=25u l=25u
-xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0
-xcis a n1 mim_q w=14.72u l=14.72u
-xl5 n1 in2 gnd line l=89p
-xcsb a n2 mim_q w=10.32u l=10.32u
-xlsw n2 w ind_q l=269p
-xl11 w gnd ind_q l=184p
+xl6 a vstub ind_q l=228p ; collector stub, resonates node a at 125 ghz
+xcstub vstub gnd mim_q w=25u l=25u ; 0.94 pf, own rf ground of the stub
+xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0 ; 10 ohm, damps the stub against the shared vcc
+xcis a n1 mim_q w=10.65u l=10.65u ; 172 ff, coupling to stage 2
+xl5 n1 in2 gnd line l=85p ; series line to the stage 2 base
+xcsb a n2 mim_q w=25.77u l=25.77u ; 1000 ff, keeps the switch at dc ground
+xlsw n2 w ind_q l=147p ; switched shunt, moves the resonance to 140 ghz
+xl11 w gnd ind_q l=73p ; resonates the switch off capacitance, dc return of w
 .ends lna_ismn
 
-* output network, stage 2 collector to rfout
 .subckt lna_omn b rfout vcc gnd
-xl8 b vstub ind_q l=267p
-xcstub vstub gnd mim_q w=25u l=25u
-xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0
-xl7 b n1 gnd line l=36p
-xcout n1 rfout mim_q w=19.83u l=19.83u
+xl8 b vstub ind_q l=48p ; collector stub of stage 2
+xcstub vstub gnd mim_q w=25u l=25u ; 0.94 pf, own rf ground of the stub
+xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0 ; 10 ohm, damps the stub against the shared vcc
+xl7 b n1 gnd line l=91p ; series line, sets the load reflection for equal gain
+xcout n1 rfout mim_q w=23.54u l=23.54u ; 835 ff, dc block
 .ends lna_omn
 
-* vcc decoupling, damped against the bond wire
+* the damping branch is about sqrt(l/c) of the 1 nh bond wire against the decoupling
 .subckt lna_supply vcc gnd
-xcdec vcc gnd mim_q w=36u l=36u
-xrdamp vcc nd gnd rppd w=10e-6 l=0.6e-6 m=1 b=0
-xcdamp nd gnd mim_q w=60u l=60u
+xcdec vcc gnd mim_q w=36u l=36u ; 1.95 pf decoupling
+xrdamp vcc nd gnd rppd w=10e-6 l=0.6e-6 m=1 b=0 ; 22 ohm damping
+xcdamp nd gnd mim_q w=60u l=60u ; 5.4 pf, blocks dc in the damping branch
 .ends lna_supply

@@ -38,7 +38,7 @@ C {lab_pin.sym} -280 200 0 1 {name=l_QR_s lab=gnd}
 T {mirror reference 1:6 beside q1} -240 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -150 100 0 0 {name=RB
 w=0.5e-6
-l=6.1e-6
+l=12.57e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -46,10 +46,10 @@ b=0
 m=1}
 C {lab_pin.sym} -150 70 0 0 {name=l_RB_p lab=vb}
 C {lab_pin.sym} -150 130 0 0 {name=l_RB_m lab=in}
-T {3.3k, about beta vt/ic of q1} -110 90 0 0 0.2 0.2 {}
+T {6.6k, twice beta vt/ic of q1} -110 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 50 0 0 {name=RBR
 w=0.5e-6
-l=38.5e-6
+l=76.8e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -57,7 +57,7 @@ b=0
 m=1}
 C {lab_pin.sym} -300 20 0 0 {name=l_RBR_p lab=vb}
 C {lab_pin.sym} -300 80 0 0 {name=l_RBR_m lab=bref}
-T {20k, rb scaled by the mirror ratio} -260 40 0 0 0.2 0.2 {}
+T {40k, rb scaled by the mirror ratio} -260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RD
 w=50e-6
 l=0.2e-6

@@ -1,0 +1,118 @@
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+START = "<!-- results: written by make results -->"
+END = "<!-- end of results -->"
+
+
+class ResultsError(ValueError):
+    pass
+
+
+def read_rows(config):
+    """Rows of the configuration and of the files it includes, in order."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    rows = []
+    for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += tomllib.loads((config.parent.parent / name).read_text()).get("spec", [])
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ResultsError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise ResultsError(f"{path}: row {line['row']} has no number") from None
+            if not math.isfinite(value):
+                raise ResultsError(f"{path}: row {line['row']} is {value}")
+            values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+    if not values:
+        raise ResultsError(f"{path}: no values")
+    return values
+
+
+def margin(row, value):
+    """Distance inside the limit: positive when met, negative when missed."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if not sides:
+        raise ResultsError(f"row {row['name']} has no limit")
+    return min(sides)
+
+
+def worst(row, measured):
+    return min(measured, key=lambda item: margin(row, item[1]))
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def table(rows, values):
+    lines = ["| Row | Figure | Limit | Typical | Worst | Where | Source | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        measured = values.get(row["name"])
+        kind = " (stretch)" if row.get("stretch") else ""
+        if not measured:
+            lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | | | | | not measured{kind} |")
+            continue
+        where, value, netlist = worst(row, measured)
+        typical = [v for w, v, _ in measured if w == "tt"]
+        status = ("met" if margin(row, value) >= 0 else "missed") + kind
+        lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | "
+                     f"{typical[0]:.4g} | {value:.4g} | {where} | {netlist} | {status} |"
+                     if typical else
+                     f"| {row['name']} | {row['about']} | {limit_text(row)} | | {value:.4g} | "
+                     f"{where} | {netlist} | {status} |")
+    return "\n".join(lines)
+
+
+def replace_block(text, block):
+    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
+        raise ResultsError("the results markers are missing or repeated")
+    head, rest = text.split(START)
+    _, tail = rest.split(END)
+    return f"{head}{START}\n{block}\n{END}{tail}"
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: python3 -m lna.results CONFIG VALUES_CSV RUN_NAME DOCUMENT", file=sys.stderr)
+        return 2
+    config, values_path, run, document = argv[1:]
+    try:
+        block = (f"Figures of `{run}`, read from its `spec/values.csv`. Typical is the tt corner, worst is the "
+                 f"value nearest its limit (or past it) over corners and samples.\n\n"
+                 + table(read_rows(config), read_values(values_path)))
+        path = Path(document)
+        path.write_text(replace_block(path.read_text(), block))
+    except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"lna.results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
