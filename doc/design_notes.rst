@@ -44,3 +44,70 @@ Measures on expressions in the control section
 
 ngspice does not accept ``par()`` expressions in a ``meas`` issued from the control section, so the VCE and
 standby-current measures failed. They now measure vectors built with ``let``.
+
+Gain spread over the corners
+----------------------------
+
+Networks sized at tt alone gave 13.1 and 17.6 dB at tt but 2.8 and 7.6 dB at slow_hot and 25.4 and 27.4 dB at
+fast_cold (first ``signoff run``). The stages had been matched close to their K of 1 at tt, where the available
+gain is steep in every device parameter: at 140 GHz the stage 1 MAG is 16.5 dB at tt and 9.4 dB at slow_hot,
+and K falls to 0.26 at fast_cold. The networks were sized again over all five corners at once with the cascade
+model (stage S-parameters and noise parameters from block benches at each corner, the PDK's MIM spread, and the
+switch at Ron of 12 ohm and C_off of 20 fF), trading gain at tt for gain at slow_hot and stability at
+fast_cold.
+
+Wake-up slowed by the input DC block
+------------------------------------
+
+One sizing run chose 1.2 pF for C_in. The stage 1 base sees C_in through L1 and the source, and C_g through L2,
+so its base feed charged 1.4 pF, and the settling time grew from 41 ns to 56 ns at tt and 76 ns at slow_cold.
+The sizing now holds C_in plus C_g under 0.8 pF and C_is under 0.6 pF. C_in is only a DC block in this
+topology, and going from 1.2 pF to 0.6 pF moved the noise figure by less than 0.05 dB.
+
+Supply power under mismatch
+---------------------------
+
+The first 20-seed run gave 31.3 to 42.4 mW in the high state. The worst seed had both stage currents 25% high
+together, from the PTAT core's two devices and the single PMOS mirror diode. Eight separate instances on each
+side of the PTAT core and source degeneration of the PMOS mirror brought the worst seed to 39.3 mW. The rest is
+the area draw of each stage device against its own reference, which the base-feed resistors degenerate. Twice
+beta VT/Ic (6.6 kohm on stage 1, 4.6 kohm on stage 2) gives 37.6 mW worst (``signoff run``), and three times
+gave 36.5 mW but slowed the wake-up through the larger base time constant.
+
+Compression testbench at slow_cold
+----------------------------------
+
+The p1db transient stopped at its first time point at slow_cold and fast_cold in the low state ("Timestep too
+small", on the switch device, which carries no current and is cold there). A time step of 2 ps with a maximum
+step of 0.4 ps starts cleanly. The figures at tt moved by less than 0.1 dB.
+
+Gain and noise figure at slow_hot
+---------------------------------
+
+These rows are open. Three sizings of the networks have been run through the whole sign-off, all with the
+present stages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - S21 at slow_hot, low and high state
+     - NF at slow_hot, low and high state
+     - At tt
+   * - tt alone
+     - 2.8 dB, 7.6 dB
+     - 11.4 dB, 9.8 dB
+     - 13.1 dB and 17.6 dB, low-state peak at 116 GHz
+   * - five corners, gain at slow_hot first
+     - 12.4 dB, 9.8 dB
+     - 8.8 dB, 9.2 dB
+     - low-state peak at 130 GHz, outside the 3 GHz window
+   * - five corners, band centres first (present)
+     - 10.6 dB, 7.8 dB
+     - 9.1 dB, 9.6 dB
+     - peaks at 127 GHz and 137.5 GHz, NF 6.9 dB and 6.5 dB
+
+The stage devices set the limit. At slow_hot and 140 GHz the stage 1 block alone has an NFmin of 7.15 dB for
+any size from Nx 4 to 10 and any current from 3 to 8 mA, and a MAG of 9.4 dB. Stages run at a higher current
+density (Nx 4 for stage 1 and Nx 6 for stage 2 at the same currents) gain 1.3 dB and 1.8 dB of MAG at slow_hot
+in their block benches, at the cost of about 0.8 mA more reference current.

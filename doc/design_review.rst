@@ -94,3 +94,35 @@ covers each case. Rows of the sign-off configuration are named as in ``signoff/l
        and extraction, is required before the extracted rows count.
      - the stage schematics (reference devices QR inside); the core layout is not built yet and is listed in
        ``signoff/pending``
+
+Results of the covering runs
+----------------------------
+
+The runs named above were made with ``signoff run signoff/lna.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Result
+   * - 1
+     - With the switch at Ron of 12 ohm and C_off of 20 fF, the model's S21 peaks at 122 GHz and 137 GHz at tt,
+       within 3 GHz of the centres (rows peak_low_switch_limit and peak_high_switch_limit). With the switch as
+       simulated, the transistor-level peaks are at 127 GHz and 137.5 GHz.
+   * - 2, 3
+     - With EN low the supply current is 0.0059 uA at fast_hot and at most 0.0001 uA elsewhere, and vb1, vb2,
+       vcas1, vcas2 and drv sit within 20 nV of GND in both states.
+   * - 4
+     - 31.9 mW in the low state and 34.4 mW in the high state at tt.
+   * - 5
+     - 31.6 to 37.6 mW over 20 seeds in the high state, and at least 16.6 dB of gain in both states.
+   * - 6, 7
+     - Open. At slow_hot the gain is 10.6 dB (low state) and 7.8 dB (high state), and the noise figure 9.1 dB
+       and 9.6 dB. Both are listed in ``signoff/pending``.
+   * - 8
+     - 51 ns at slow_cold, 39 ns at tt.
+   * - 9
+     - Every cascode VCE lies between 1.01 V (slow_cold) and 1.31 V over the five corners.
+   * - 10
+     - A matched 3 dB pad and a 6 dB pad at 290 K give noise figures of 3.0 and 6.0 dB through the project's
+       noise measurement (``tests/test_post.py``).

@@ -56,8 +56,15 @@ def margin(row, value):
     return min(sides)
 
 
+def design_margin(row, value):
+    """As margin, but a floor of 0 under a maximum only keeps the sign, so the maximum decides."""
+    if row.get("min") == 0 and "max" in row:
+        return row["max"] - value
+    return margin(row, value)
+
+
 def worst(row, measured):
-    return min(measured, key=lambda item: margin(row, item[1]))
+    return min(measured, key=lambda item: design_margin(row, item[1]))
 
 
 def limit_text(row):

@@ -2,29 +2,29 @@
 .include passives.spice
 
 .subckt lna_imn rfin base gnd
-xcin rfin n1 mim_q w=19.95u l=19.95u ; 600 ff, dc block and series match
-xl1 n1 base gnd line l=10p ; series line to the stage 1 base
-xl2 base n2 ind_q l=42p ; shunt stub, tunes out the base capacitance
-xcg n2 gnd mim_q w=10.63u l=10.63u ; 171 ff, rf ground of the stub, keeps the base bias
+xcin rfin n1 mim_q w=21.11u l=21.11u ; 672 ff, dc block and series match
+xl1 n1 base gnd line l=18p ; series line to the stage 1 base
+xl2 base n2 ind_q l=46p ; shunt stub, tunes out the base capacitance
+xcg n2 gnd mim_q w=8.43u l=8.43u ; 108 ff, rf ground of the stub, keeps the base bias
 .ends lna_imn
 
 .subckt lna_ismn a in2 w vcc gnd
-xl6 a vstub ind_q l=228p ; collector stub, resonates node a at 125 ghz
+xl6 a vstub ind_q l=398p ; collector stub, resonates node a at 125 ghz
 xcstub vstub gnd mim_q w=25u l=25u ; 0.94 pf, own rf ground of the stub
 xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0 ; 10 ohm, damps the stub against the shared vcc
-xcis a n1 mim_q w=10.65u l=10.65u ; 172 ff, coupling to stage 2
-xl5 n1 in2 gnd line l=85p ; series line to the stage 2 base
-xcsb a n2 mim_q w=25.77u l=25.77u ; 1000 ff, keeps the switch at dc ground
-xlsw n2 w ind_q l=147p ; switched shunt, moves the resonance to 140 ghz
-xl11 w gnd ind_q l=73p ; resonates the switch off capacitance, dc return of w
+xcis a n1 mim_q w=6.95u l=6.95u ; 74 ff, coupling to stage 2
+xl5 n1 in2 gnd line l=91p ; series line to the stage 2 base
+xcsb a n2 mim_q w=13.57u l=13.57u ; 278 ff, keeps the switch at dc ground
+xlsw n2 w ind_q l=117p ; switched shunt, moves the resonance to 140 ghz
+xl11 w gnd ind_q l=61p ; resonates the switch off capacitance, dc return of w
 .ends lna_ismn
 
 .subckt lna_omn b rfout vcc gnd
-xl8 b vstub ind_q l=48p ; collector stub of stage 2
+xl8 b vstub ind_q l=39p ; collector stub of stage 2
 xcstub vstub gnd mim_q w=25u l=25u ; 0.94 pf, own rf ground of the stub
 xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0 ; 10 ohm, damps the stub against the shared vcc
-xl7 b n1 gnd line l=91p ; series line, sets the load reflection for equal gain
-xcout n1 rfout mim_q w=23.54u l=23.54u ; 835 ff, dc block
+xl7 b n1 gnd line l=108p ; series line, sets the load reflection for equal gain
+xcout n1 rfout mim_q w=23.03u l=23.03u ; 799 ff, dc block
 .ends lna_omn
 
 * the damping branch is about sqrt(l/c) of the 1 nh bond wire against the decoupling

@@ -26,6 +26,20 @@ def test_worst_of_a_window_row_in_both_orders(order):
     assert results.worst(NOISE, measured)[1] == 8.9
 
 
+@pytest.mark.parametrize("order", [(31.0, 51.0), (51.0, 31.0)])
+def test_worst_under_a_maximum_with_a_zero_floor(order):
+    settle = {"name": "settle", "min": 0, "max": 100, "unit": "ns", "about": "settling"}
+    measured = [("fast_hot", order[0], "schematic"), ("slow_cold", order[1], "schematic")]
+    assert results.worst(settle, measured)[1] == 51.0
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.55), (1.55, 1.0)])
+def test_worst_of_a_true_window(order):
+    window = {"name": "vce", "min": 0.9, "max": 1.6, "unit": "V", "about": "vce"}
+    measured = [("slow_cold", order[0], "schematic"), ("fast_cold", order[1], "schematic")]
+    assert results.worst(window, measured)[1] == 1.55
+
+
 def test_margin_sign():
     assert results.margin(GAIN, 12.0) == pytest.approx(2.0)
     assert results.margin(GAIN, 8.0) == pytest.approx(-2.0)
