@@ -111,7 +111,7 @@ The runs named above were made with ``signoff run signoff/lna.toml`` on the sche
        simulated, the transistor-level peaks are at 127 GHz and 137.5 GHz.
    * - 2, 3
      - With EN low the supply current is 0.0059 uA at fast_hot and at most 0.0001 uA elsewhere, and vb1, vb2,
-       vcas1, vcas2 and drv sit within 20 nV of GND in both states.
+       vcas1, vcas2 and drv sit within 3 uV of GND in both states at every corner (2.6 uV on vb1 at fast_hot).
    * - 4
      - 31.9 mW in the low state and 34.4 mW in the high state at tt.
    * - 5

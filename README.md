@@ -69,6 +69,13 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | peak_high_switch_limit | S21 peak, high state, model with the switch on resistance at 12 ohm, typical | 137 to 143 GHz | 137 | 137 | tt | schematic | met |
 <!-- end of results -->
 
+Every figure above is from the transistor-level schematic with estimated wire loads. No leaf is drawn yet, so
+the rows named for the extracted core hold on the schematic only. The gain in the high state and the noise
+figure in both states miss at slow_hot, and three stretch rows miss. Each open item, the undrawn cells and
+layout, and the planted faults not yet built are listed with their reasons in `signoff/pending`, which CI
+prints. `doc/datasheet.rst` has the main curves, `doc/design_review.rst` the review cases and the runs that
+cover them, and `doc/design_notes.rst` the failures met on the way.
+
 ## Getting started
 
 The two commands below set up everything on a fresh machine of this kind (a Python virtual environment in
