@@ -8,7 +8,8 @@ states. EN powers the amplifier up for a chirp and down between chirps, and ever
 while EN is low.
 
 Figures below are from the transistor-level schematic with estimated wire loads, unless the source column says
-otherwise. No layout has been drawn yet, so no figure is from an extracted netlist.
+otherwise. No layout has been drawn yet, so no figure is from an extracted netlist. The MOS junction areas are
+the PDK's own, which its model cards derive from w and ng when none are given.
 
 Operating conditions
 --------------------
