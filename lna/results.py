@@ -13,12 +13,11 @@ class ResultsError(ValueError):
 
 
 def read_rows(config):
-    """Rows of the configuration and of the files it includes, in order."""
-    config = Path(config)
-    data = tomllib.loads(config.read_text())
+    """Rows of the configuration and of the files it includes, in order. Paths count from the project root."""
+    data = tomllib.loads(Path(config).read_text())
     rows = []
     for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        rows += tomllib.loads((config.parent.parent / name).read_text()).get("spec", [])
+        rows += tomllib.loads(Path(name).read_text()).get("spec", [])
     return rows + data.get("spec", [])
 
 
