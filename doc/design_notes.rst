@@ -51,10 +51,11 @@ Gain spread over the corners
 Networks sized at tt alone gave 13.1 and 17.6 dB at tt but 2.8 and 7.6 dB at slow_hot and 25.4 and 27.4 dB at
 fast_cold (first ``signoff run``). The stages had been matched close to their K of 1 at tt, where the available
 gain is steep in every device parameter: at 140 GHz the stage 1 MAG is 16.5 dB at tt and 9.4 dB at slow_hot,
-and K falls to 0.26 at fast_cold. The networks were sized again over all five corners at once with the cascade
-model (stage S-parameters and noise parameters from block benches at each corner, the PDK's MIM spread, and the
-switch at Ron of 12 ohm and C_off of 20 fF), trading gain at tt for gain at slow_hot and stability at
-fast_cold.
+and K falls to 0.26 at fast_cold. The networks were sized again over all five corners at once by an optimiser
+around a working copy of the cascade model (stage S-parameters and noise parameters from block benches at each
+corner, the PDK's MIM spread, and the switch at Ron of 12 ohm and C_off of 20 fF), trading gain at tt for gain
+at slow_hot and stability at fast_cold. The optimiser is not part of the project. Its result is the element
+values in ``netlist/networks.spice``, which the sign-off then simulated on the transistors.
 
 Wake-up slowed by the input DC block
 ------------------------------------
