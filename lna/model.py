@@ -394,7 +394,7 @@ def figures(design, data, temperature):
         f_peak, _ = peak(freq, s[:, 1, 0])
         values[f"model_f_peak_{state}_ghz"] = f_peak / 1e9
         limit_freq, limit_s, _ = amplifier(design, data, state, temperature, limit_switch=True)
-        f_peak, s21_peak = peak(limit_freq, limit_s[:, 1, 0])
+        f_peak, _ = peak(limit_freq, limit_s[:, 1, 0])
         values[f"limit_f_peak_{state}_ghz"] = f_peak / 1e9
         values[f"limit_s21_{state}_db"] = measure.db20(
             measure.magnitude_at(limit_freq, limit_s[:, 1, 0], centre))

@@ -85,13 +85,10 @@ def table(rows, values):
             lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | | | | | not measured{kind} |")
             continue
         where, value, netlist = worst(row, measured)
-        typical = [v for w, v, _ in measured if w == "tt"]
+        typical = next((f"{v:.4g}" for w, v, _ in measured if w == "tt"), "")
         status = ("met" if margin(row, value) >= 0 else "missed") + kind
-        lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | "
-                     f"{typical[0]:.4g} | {value:.4g} | {where} | {netlist} | {status} |"
-                     if typical else
-                     f"| {row['name']} | {row['about']} | {limit_text(row)} | | {value:.4g} | "
-                     f"{where} | {netlist} | {status} |")
+        lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | {typical} | "
+                     f"{value:.4g} | {where} | {netlist} | {status} |")
     return "\n".join(lines)
 
 

@@ -16,7 +16,7 @@ xcis a n1 mim_q w=6.95u l=6.95u ; 74 ff, coupling to stage 2
 xl5 n1 in2 gnd line l=91p ; series line to the stage 2 base
 xcsb a n2 mim_q w=13.57u l=13.57u ; 278 ff, keeps the switch at dc ground
 xlsw n2 w ind_q l=117p ; switched shunt, moves the resonance to 140 ghz
-xl11 w gnd ind_q l=61p ; resonates the switch off capacitance, dc return of w
+xl11 w gnd ind_q l=61p ; dc return of w, sets the off-state branch reactance
 .ends lna_ismn
 
 .subckt lna_omn b rfout vcc gnd

@@ -29,9 +29,9 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | gain_high_typ | S21 at 140 GHz, high state, typical | at least 12 dB | 18.03 | 18.03 | tt | schematic | met |
 | gain_low | S21 at 125 GHz, low state, extracted core | at least 10 dB | 19.47 | 10.61 | slow_hot | schematic | met |
 | gain_high | S21 at 140 GHz, high state, extracted core | at least 10 dB | 18.03 | 7.833 | slow_hot | schematic | missed |
-| gain_low_mc | S21 at 125 GHz, low state, under mismatch | at least 10 dB | | 16.76 | tt sample 18 | schematic | met |
-| gain_high_mc | S21 at 140 GHz, high state, under mismatch | at least 10 dB | | 16.58 | tt sample 6 | schematic | met |
-| power_high_mc | supply power, high state, under mismatch | 0 to 40 mW | | 37.61 | tt sample 10 | schematic | met |
+| gain_low_mc | S21 at 125 GHz, low state, under mismatch | at least 10 dB |  | 16.76 | tt sample 18 | schematic | met |
+| gain_high_mc | S21 at 140 GHz, high state, under mismatch | at least 10 dB |  | 16.58 | tt sample 6 | schematic | met |
+| power_high_mc | supply power, high state, under mismatch | 0 to 40 mW |  | 37.61 | tt sample 10 | schematic | met |
 | nf_low | noise figure from .noise at 125 GHz, low state, 290 K source, extracted core | 0 to 9 dB | 6.907 | 9.144 | slow_hot | schematic | missed |
 | nf_high | noise figure from .noise at 140 GHz, high state, 290 K source, extracted core | 0 to 9 dB | 6.49 | 9.553 | slow_hot | schematic | missed |
 | s11_low | S11 at 125 GHz, low state, extracted core | at most -7 dB | -19.71 | -12.46 | slow_hot | schematic | met |
@@ -42,8 +42,8 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | mup_high | least mu-prime from 1 to 220 GHz, high state | at least 1 | 1.019 | 1.013 | fast_cold | schematic | met |
 | wakeup_low | EN edge until both collector currents stay within 3% of final, low state | 0 to 100 ns | 39.01 | 51.01 | slow_cold | schematic | met |
 | wakeup_high | EN edge until both collector currents stay within 3% of final, high state | 0 to 100 ns | 39.02 | 51.02 | slow_cold | schematic | met |
-| idd_off_low | supply current with EN low, BAND low | 0 to 10 uA | | 0.005746 | fast_hot | schematic | met |
-| idd_off_high | supply current with EN low, BAND high | 0 to 10 uA | | 0.005871 | fast_hot | schematic | met |
+| idd_off_low | supply current with EN low, BAND low | 0 to 10 uA |  | 0.005746 | fast_hot | schematic | met |
+| idd_off_high | supply current with EN low, BAND high | 0 to 10 uA |  | 0.005871 | fast_hot | schematic | met |
 | power_low | supply power, low state | 0 to 40 mW | 31.94 | 31.94 | tt | schematic | met |
 | power_high | supply power, high state | 0 to 40 mW | 34.37 | 34.37 | tt | schematic | met |
 | model_error_low | model S21 less transistor S21, magnitude, 125 GHz, low state | 0 to 1 dB | 0.00301 | 0.00804 | fast_cold | schematic | met |
