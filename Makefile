@@ -1,5 +1,5 @@
-CELLS := lna_stage1 lna_stage2 lna_switch lna_driver lna_bias
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LEAVES := lna_stage1 lna_stage2 lna_switch lna_driver lna_bias
+NETLISTS := build/xschem/lna_core.spice build/xschem/lvs/lna_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 BENCH ?= sparam
@@ -24,9 +24,20 @@ $(VENV)/installed: requirements.txt
 netlists: $(NETLISTS)
 
 # xschem needs a .xschem folder under HOME, and its own undo store when several run at once
-build/xschem/%.spice: xschem/%.sch
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC)
+SOURCES := xschem/lna_core.sch $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
+
+build/xschem/lna_core.spice: $(SOURCES)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@! grep -q 'IS MISSING' $@
+	@test -s $@
+
+# the lvs netlist leaves out the estimated wire loads
+build/xschem/lvs/lna_core.spice: $(SOURCES)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) $<
+	@! grep -q 'IS MISSING' $@
 	@test -s $@
 
 sim: netlists venv

@@ -27,10 +27,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* each state at the estimated bypass loop inductance, then at twice it
+let lloop1 = @l.xdut.lloop1[inductance]
+let lloop2 = @l.xdut.lloop2[inductance]
+print lloop1 lloop2
+
 sp dec 50 1e9 20e9
 wrdata sp_low_dec.txt s_1_1 s_2_1 s_1_2 s_2_2
 sp lin 401 20e9 220e9
 wrdata sp_low_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter @l.xdut.lloop1[inductance] = 2*lloop1
+alter @l.xdut.lloop2[inductance] = 2*lloop2
+sp dec 50 1e9 20e9
+wrdata loop2x_low_dec.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 401 20e9 220e9
+wrdata loop2x_low_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 alterparam bandsel=1
 reset
@@ -38,5 +49,13 @@ sp dec 50 1e9 20e9
 wrdata sp_high_dec.txt s_1_1 s_2_1 s_1_2 s_2_2
 sp lin 401 20e9 220e9
 wrdata sp_high_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter @l.xdut.lloop1[inductance] = 2*lloop1
+alter @l.xdut.lloop2[inductance] = 2*lloop2
+let lloop_doubled = @l.xdut.lloop1[inductance]
+print lloop_doubled
+sp dec 50 1e9 20e9
+wrdata loop2x_high_dec.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 401 20e9 220e9
+wrdata loop2x_high_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

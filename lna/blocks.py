@@ -18,6 +18,9 @@ CENTRE = {"low": 125e9, "high": 140e9}
 SWEEP = (105e9, 175e9, 71)
 SOURCE_IMPEDANCES = [50, 20, 20 + 30j, 20 - 30j, 10 + 15j, 35 + 40j, 100 - 50j]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+CORE = "lna_core"
+CORE_PORTS = ("in1", "a", "in2", "b", "w", "cb1", "cb2", "vcc", "vddl", "gnd", "en", "band")
+NETWORKS = ("lna_imn", "lna_ismn", "lna_omn")
 
 
 class NetlistError(ValueError):
@@ -220,6 +223,13 @@ class Design:
             raise NetlistError(f"lna holds {len(found)} instances of {cell}, not one")
         return found[0]
 
+    def core_node(self, port):
+        """The net of lna that a port of the core is wired to."""
+        nodes = self.instance_of(CORE).nodes
+        if len(nodes) != len(CORE_PORTS):
+            raise NetlistError(f"{CORE} has {len(nodes)} nodes, its ports are {CORE_PORTS}")
+        return nodes[CORE_PORTS.index(port)]
+
     def wire_loads(self):
         loads = {}
         for element in self.top.elements.values():
@@ -231,7 +241,7 @@ class Design:
 
     def rf_nodes(self):
         nodes = set()
-        for cell in ("lna_imn", "lna_ismn", "lna_omn"):
+        for cell in NETWORKS:
             nodes.update(n for n in self.instance_of(cell).nodes
                          if n not in ("gnd", "vcc", "rfin", "rfout"))
         return nodes
@@ -298,33 +308,27 @@ def feed_lines(design, network, cell_node, tag):
 
 
 def fixture(design):
-    """The leaf cells as lna connects them, with their own dc feeds and wire loads."""
+    """The core as lna wires it, with its supply, bypasses and dc feeds but no network."""
     lines = []
     rf = design.rf_nodes()
-    for cell in ("lna_supply", "lna_stage1", "lna_stage2", "lna_switch", "lna_driver",
-                 "lna_bias"):
-        element = design.instance_of(cell)
-        nodes = " ".join(local_name(n) for n in element.nodes)
-        lines.append(f"{element.name} {nodes} {cell}")
-    for node, value in sorted(design.wire_loads().items()):
-        if node not in rf:
-            lines.append(f"cwire_{node} {node} 0 {value:.6g}")
+    for element in design.top.elements.values():
+        if element.model in NETWORKS:
+            continue
+        if element.name.startswith("c") and element.nodes[0] in rf:
+            continue
+        kind = [element.model] if element.model else [element.value]
+        params = [f"{key}={text}" for key, text in element.params.items()]
+        lines.append(" ".join([element.name, *map(local_name, element.nodes), *kind, *params]))
 
-    collector1 = design.instance_of("lna_stage1").nodes[1]
-    collector2 = design.instance_of("lna_stage2").nodes[1]
-    switch = design.instance_of("lna_switch").nodes[0]
-    lines += feed_lines(design, "lna_ismn", collector1, "feed1")
-    lines += feed_lines(design, "lna_omn", collector2, "feed2")
-    lines += feed_lines(design, "lna_ismn", switch, "return")
+    lines += feed_lines(design, "lna_ismn", design.core_node("a"), "feed1")
+    lines += feed_lines(design, "lna_omn", design.core_node("b"), "feed2")
+    lines += feed_lines(design, "lna_ismn", design.core_node("w"), "return")
     return "\n".join(lines)
 
 
 def rf_ports(design):
     """Stage inputs and outputs, then the switch node, in port order."""
-    stage1 = design.instance_of("lna_stage1").nodes
-    stage2 = design.instance_of("lna_stage2").nodes
-    switch = design.instance_of("lna_switch").nodes
-    return [stage1[0], stage1[1], stage2[0], stage2[1], switch[0]]
+    return [design.core_node(port) for port in ("in1", "a", "in2", "b", "w")]
 
 
 def sp_ports(design):
@@ -528,7 +532,7 @@ def simulate_switch_noise(corner):
     """Open-circuit noise voltage of the switch at its rf node, each band state."""
     text = fill("switch_noise.sp", **corner.common(), FIXTURE=fixture(corner.design),
                 PORTS=terminations(rf_ports(corner.design)[:4]),
-                NODE=corner.design.instance_of("lna_switch").nodes[0],
+                NODE=corner.design.core_node("w"),
                 LOW=CENTRE["low"], HIGH=CENTRE["high"])
     outputs = [f"switch_noise_{state}.txt" for state in CENTRE]
     run(corner.folder, "switch_noise", text, outputs)
@@ -564,10 +568,8 @@ def simulate_lna(corner):
 
 def bias_nodes(design):
     """The enable level shift output, then the base and cascode bias of each stage."""
-    driver = design.instance_of("lna_driver").nodes
-    stage1 = design.instance_of("lna_stage1").nodes
-    stage2 = design.instance_of("lna_stage2").nodes
-    return driver[6], [stage1[2], stage1[3], stage2[2], stage2[3]]
+    core = design.instance_of(CORE).name
+    return f"{core}.enh", [f"{core}.{net}" for net in ("vb1", "vcas1", "vb2", "vcas2")]
 
 
 def simulate_wakeup(corner, ramp=2e-9, edge=40e-9, stop=190e-9):

@@ -211,15 +211,12 @@ class Network:
 
 
 def check_top(design):
-    """The networks join the leaf cells as the cascade assumes."""
-    stage1 = design.instance_of("lna_stage1").nodes
-    stage2 = design.instance_of("lna_stage2").nodes
-    switch = design.instance_of("lna_switch").nodes
+    """The networks join the core as the cascade assumes."""
     expected = {
-        "lna_imn": {"rfin": "rfin", "base": stage1[0], "gnd": "gnd"},
-        "lna_ismn": {"a": stage1[1], "in2": stage2[0], "w": switch[0], "vcc": "vcc",
-                     "gnd": "gnd"},
-        "lna_omn": {"b": stage2[1], "rfout": "rfout", "vcc": "vcc", "gnd": "gnd"},
+        "lna_imn": {"rfin": "rfin", "base": design.core_node("in1"), "gnd": "gnd"},
+        "lna_ismn": {"a": design.core_node("a"), "in2": design.core_node("in2"),
+                     "w": design.core_node("w"), "vcc": "vcc", "gnd": "gnd"},
+        "lna_omn": {"b": design.core_node("b"), "rfout": "rfout", "vcc": "vcc", "gnd": "gnd"},
         "lna_supply": {"vcc": "vcc", "gnd": "gnd"},
     }
     for cell, ports in expected.items():
@@ -341,7 +338,7 @@ def amplifier(design, data, state, temperature, limit_switch=False):
     stub = series(ismn.inductor("xl6", ("a", "vstub")),
                   parallel(ismn.capacitor("xcstub", ("vstub", "gnd")),
                            series(ismn.resistor("xrstub", ("vstub", "vcc", "gnd")), vcc)))
-    switch_node = design.instance_of("lna_switch").nodes[0]
+    switch_node = design.core_node("w")
     switch = OnePort(data["stages"][state]["switch"],
                      on_sweep(freq, data["switch"][state]["freq"],
                               data["switch"][state]["voltage2"]))

@@ -31,23 +31,36 @@ def read(path, scale, names):
     return axis, vectors
 
 
+def sweep(folder, prefix, state):
+    sweeps = [read(path, "frequency", SPARAMS)
+              for path in state_files(folder, f"{prefix}_{state}_*.txt")]
+    return measure.merge_sweeps(sweeps)
+
+
 def sparam(folder):
+    """Gain, match and peak at the estimated bypass loop, stability the worse of it and twice it."""
     figures = {}
     for state, centre in CENTRE.items():
-        sweeps = [read(path, "frequency", SPARAMS)
-                  for path in state_files(folder, f"sp_{state}_*.txt")]
-        freq, s = measure.merge_sweeps(sweeps)
-
+        freq, s = sweep(folder, "sp", state)
         figures[f"s21_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_2_1"], centre))
         figures[f"s11_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_1_1"], centre))
-
-        mu, mu_prime = measure.stability_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
-        figures[f"mu_{state}_min"] = measure.band_minimum(freq, mu, *STABILITY_BAND)
-        figures[f"mup_{state}_min"] = measure.band_minimum(freq, mu_prime, *STABILITY_BAND)
+        figures[f"s22_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_2_2"], centre))
+        figures[f"s12_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_1_2"], centre))
 
         f_peak, s21_peak = measure.peak(freq, abs(s["s_2_1"]), *PEAK_BAND)
         figures[f"f_peak_{state}_ghz"] = f_peak / 1e9
         figures[f"s21_peak_{state}_db"] = measure.db20(s21_peak)
+
+        worst = {}
+        for loop, prefix in (("loop", "sp"), ("loop2x", "loop2x")):
+            freq, s = sweep(folder, prefix, state)
+            mu, mu_prime = measure.stability_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+            for name, values in (("mu", mu), ("mup", mu_prime)):
+                least = measure.band_minimum(freq, values, *STABILITY_BAND)
+                figures[f"{name}_{state}_{loop}_min"] = least
+                worst[name] = min(worst.get(name, least), least)
+        figures[f"mu_{state}_min"] = worst["mu"]
+        figures[f"mup_{state}_min"] = worst["mup"]
     return figures
 
 

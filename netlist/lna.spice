@@ -4,25 +4,21 @@
 .subckt lna rfin rfout vcc vddl gnd en band
 xsupply vcc gnd lna_supply
 ximn rfin in1 gnd lna_imn
-xstage1 in1 a vb1 vcas1 gnd lna_stage1
+xcore in1 a in2 b w cb1 cb2 vcc vddl gnd en band lna_core
 xismn a in2 w vcc gnd lna_ismn
-xswitch w drv gnd lna_switch
-xstage2 in2 b vb2 vcas2 gnd lna_stage2
 xomn b rfout vcc gnd lna_omn
-xdriver band en vddl vcc gnd drv enh enhb lna_driver
-xbias enh enhb vcc gnd vb1 vb2 vcas1 vcas2 lna_bias
 
-* estimated wire loads until the leaves are drawn
+* cascode base bypasses, beside each common-base device
+* lloop is the whole loop: base route to the cb port, the capacitor and its ground return
+xcb1 cb1 nb1 mim_q w=30u l=30u ; 1.35 pf
+lloop1 nb1 gnd 15p ; estimate until the core is drawn, see the datasheet
+xcb2 cb2 nb2 mim_q w=30u l=30u ; 1.35 pf
+lloop2 nb2 gnd 15p ; as lloop1
+
+* estimated wire loads on the rf ports until the core is drawn
 cwire_in1 in1 gnd 3f
 cwire_a a gnd 3f
 cwire_in2 in2 gnd 3f
 cwire_b b gnd 3f
 cwire_w w gnd 3f
-cwire_vb1 vb1 gnd 5f
-cwire_vb2 vb2 gnd 5f
-cwire_vcas1 vcas1 gnd 5f
-cwire_vcas2 vcas2 gnd 5f
-cwire_drv drv gnd 5f
-cwire_enh enh gnd 5f
-cwire_enhb enhb gnd 5f
 .ends lna

@@ -196,7 +196,7 @@ def test_networks_are_read_with_their_values():
     assert mim["r1"] == pytest.approx(1 / (2 * math.pi * 140e9 * capacitance * 30) - 0.055,
                                       rel=1e-6)
     assert design.wire_loads() == {"in1": pytest.approx(3e-15), "w": pytest.approx(2e-15),
-                                   "vb1": pytest.approx(5e-15)}
+                                   "cb1": pytest.approx(5e-15)}
 
 
 def copy_cases(folder, old="", new=""):

@@ -60,7 +60,10 @@ def test_sparam_of_series_resonators(run_folder):
     assert set(values) == {
         "s21_low_db", "s21_high_db", "s11_low_db", "s11_high_db",
         "mu_low_min", "mup_low_min", "mu_high_min", "mup_high_min",
-        "f_peak_low_ghz", "f_peak_high_ghz", "s21_peak_low_db", "s21_peak_high_db"}
+        "f_peak_low_ghz", "f_peak_high_ghz", "s21_peak_low_db", "s21_peak_high_db",
+        "s22_low_db", "s22_high_db", "s12_low_db", "s12_high_db",
+        "mu_low_loop_min", "mup_low_loop_min", "mu_low_loop2x_min", "mup_low_loop2x_min",
+        "mu_high_loop_min", "mup_high_loop_min", "mu_high_loop2x_min", "mup_high_loop2x_min"}
 
     # low: 50 ohm in series at resonance, so S21 = 2/3 and S11 = 1/3
     assert values["s21_low_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-5)
@@ -78,10 +81,20 @@ def test_sparam_of_series_resonators(run_folder):
         20 * math.log10((a + b / 50 - c * 50 - d) / denominator), abs=1e-5)
     assert values["f_peak_high_ghz"] == 140.0
     assert values["s21_peak_high_db"] == pytest.approx(values["s21_high_db"], abs=1e-6)
+    assert values["s12_low_db"] == pytest.approx(values["s21_low_db"], abs=1e-6)
+    assert values["s22_low_db"] == pytest.approx(values["s11_low_db"], abs=1e-6)
+
+    # a lossy shunt makes the passive two-port absolutely stable, so mu rises above 1
+    # in the second run of the low state and in the first run of the high state
+    assert values["mu_low_loop_min"] == pytest.approx(1.0, abs=1e-5)
+    assert values["mu_low_loop2x_min"] > 1.05
+    assert values["mu_high_loop2x_min"] == pytest.approx(1.0, abs=1e-5)
+    assert values["mu_high_min"] == pytest.approx(1.0, abs=1e-5)
+    assert values["mup_high_min"] == pytest.approx(1.0, abs=1e-5)
 
     # the nearest unstable load is -200 ohm, which cancels the shunt
-    assert values["mu_high_min"] == pytest.approx(250 / 150, abs=1e-5)
-    assert 1.0 < values["mup_high_min"] < 1.001
+    assert values["mu_high_loop_min"] == pytest.approx(250 / 150, abs=1e-5)
+    assert 1.0 < values["mup_high_loop_min"] < 1.001
 
 
 def test_noise_of_matched_pads(run_folder):

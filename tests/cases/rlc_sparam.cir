@@ -1,4 +1,5 @@
 series resonators as stand-ins for the two band states
+* the second run of each state changes the output shunt, as the doubled bypass loop changes the amplifier
 .param lser=100p twopi=6.283185307179586
 v1 in 0 dc 0 ac 1 portnum 1 z0 50
 r1 in a 50
@@ -14,6 +15,11 @@ sp dec 50 1e9 20e9
 wrdata sp_low_log.txt s_1_1 s_2_1 s_1_2 s_2_2
 sp lin 401 20e9 220e9
 wrdata sp_low_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter rshunt = 500
+sp dec 50 1e9 20e9
+wrdata loop2x_low_log.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 401 20e9 220e9
+wrdata loop2x_low_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
 let chigh = 1/((2*pi*140e9)^2*100e-12)
 alter c1 = $&chigh
 alter rshunt = 200
@@ -21,5 +27,10 @@ sp dec 50 1e9 20e9
 wrdata sp_high_log.txt s_1_1 s_2_1 s_1_2 s_2_2
 sp lin 401 20e9 220e9
 wrdata sp_high_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
+alter rshunt = 1e12
+sp dec 50 1e9 20e9
+wrdata loop2x_high_log.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 401 20e9 220e9
+wrdata loop2x_high_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

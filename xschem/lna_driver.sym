@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -63 -6 0 0 0.3 0.3 {}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=band dir=in}
+L 4 -150 -50 -130 -50 {}
+T {band} -125 -54 0 0 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=en dir=in}
+L 4 -150 -30 -130 -30 {}
+T {en} -125 -34 0 0 0.2 0.2 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=vddl dir=inout}
+L 7 130 -50 150 -50 {}
+T {vddl} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=vcc dir=inout}
+L 7 130 -30 150 -30 {}
+T {vcc} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=gnd dir=inout}
+L 7 130 -10 150 -10 {}
+T {gnd} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=drv dir=out}
+L 4 130 10 150 10 {}
+T {drv} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=enh dir=out}
+L 4 130 30 150 30 {}
+T {enh} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=enhb dir=out}
+L 4 130 50 150 50 {}
+T {enhb} 125 46 0 1 0.2 0.2 {}
