@@ -25,14 +25,14 @@ xdut rfin rfout vcc vddl 0 en band lna
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vvcc) i(vvddl) xdut.vb1 xdut.vb2 xdut.vcas1 xdut.vcas2 xdut.drv
+save i(vvcc) i(vvddl) xdut.xcore.vb1 xdut.xcore.vb2 xdut.xcore.vcas1 xdut.xcore.vcas2 xdut.xcore.drv
 
 * an operating point alone can land on a false state, so the current is taken from a transient
 tran 100p 100n 0 500p
 let idd = -i(vvcc)-i(vvddl)
 meas tran idd_low avg idd from=50n to=100n
-meas tran vb1_off_low find v(xdut.vb1) at=100n
-meas tran vcas1_off_low find v(xdut.vcas1) at=100n
+meas tran vb1_off_low find v(xdut.xcore.vb1) at=100n
+meas tran vcas1_off_low find v(xdut.xcore.vcas1) at=100n
 let idd_off_low_ua = idd_low*1e6
 print idd_off_low_ua
 
@@ -41,9 +41,9 @@ reset
 tran 100p 100n 0 500p
 let idd = -i(vvcc)-i(vvddl)
 meas tran idd_high avg idd from=50n to=100n
-meas tran vb2_off_high find v(xdut.vb2) at=100n
-meas tran vcas2_off_high find v(xdut.vcas2) at=100n
-meas tran drv_off_high find v(xdut.drv) at=100n
+meas tran vb2_off_high find v(xdut.xcore.vb2) at=100n
+meas tran vcas2_off_high find v(xdut.xcore.vcas2) at=100n
+meas tran drv_off_high find v(xdut.xcore.drv) at=100n
 let idd_off_high_ua = idd_high*1e6
 print idd_off_high_ua
 .endc
