@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lna import measure
 from lna.measure import MeasureError
 
@@ -12,6 +14,7 @@ PEAK_BAND = (100e9, 170e9)
 ENABLE_EDGE = 50e-9
 FINAL_WINDOW = 20e-9
 SETTLE_TOLERANCE = 0.03
+VCE_INPUT_DBM = -20.0
 
 
 def run_folder():
@@ -86,18 +89,26 @@ def wakeup(folder):
 
 
 def p1db(folder):
+    """Input 1 dB compression, and the largest common-base VCE at the stretch target input."""
     figures = {}
     for state, centre in CENTRE.items():
-        input_dbm, gain_db = [], []
+        input_dbm, gain_db, swing = [], [], {"vcb1": [], "vcb2": []}
         for path in state_files(folder, f"p1db_{state}_*.txt"):
-            time, vectors = read(path, "time", ["vsrc", "vout"])
+            time, vectors = read(path, "time", ["vsrc", "vout", *swing])
             source = measure.fundamental(time, vectors["vsrc"], centre)
             load = measure.fundamental(time, vectors["vout"], centre)
             if abs(source) == 0 or abs(load) == 0:
                 raise MeasureError(f"{path}: no signal at {centre / 1e9:g} GHz")
             input_dbm.append(measure.available_power_dbm(source))
             gain_db.append(measure.load_power_dbm(load) - input_dbm[-1])
+            if input_dbm[-1] <= VCE_INPUT_DBM + 0.01:
+                for name in swing:
+                    swing[name].append(float(np.max(vectors[name])))
         figures[f"ip1db_{state}_dbm"] = measure.compression_point(input_dbm, gain_db)
+        for name, peaks in swing.items():
+            if not peaks:
+                raise MeasureError(f"p1db_{state}: no step at {VCE_INPUT_DBM:g} dBm or less")
+            figures[f"{name}_peak_{state}_v"] = max(peaks)
     return figures
 
 

@@ -124,7 +124,13 @@ def test_p1db_of_cubic_compressors(run_folder):
         smallest = (0.02 / 2) ** 2
         drive = (1 - 10 ** -0.05 * (1 - c * smallest)) / c
         expected[f"ip1db_{state}_dbm"] = 10 * math.log10(4 * drive / 400 / 1e-3)
-    assert values == pytest.approx(expected, abs=0.05)
+    ip1db = {name: values.pop(name) for name in expected}
+    assert ip1db == pytest.approx(expected, abs=0.05)
+
+    # only the -30 dBm step is at or under -20 dBm, where the output peaks at 4 x 10 mV
+    assert values == pytest.approx({"vcb1_peak_low_v": 1.04, "vcb2_peak_low_v": 1.02,
+                                    "vcb1_peak_high_v": 1.04, "vcb2_peak_high_v": 1.02},
+                                   abs=1e-3)
 
 
 def test_signoff_dir_is_preferred(run_folder, tmp_path):
