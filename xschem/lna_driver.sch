@@ -327,3 +327,56 @@ C {lab_pin.sym} 1680 -40 0 0 {name=l94 sig_type=std_logic lab=drv_gate}
 C {lab_pin.sym} 1720 -10 0 1 {name=l95 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1720 -40 0 1 {name=l96 sig_type=std_logic lab=gnd}
 T {holds switch base at gnd} 1760 -60 0 0 0.2 0.2 {}
+T {pin pull-downs and vcc defaults} -120 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=MN14
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 250 0 1 {name=l97 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 280 0 0 {name=l98 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 20 310 0 1 {name=l99 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 280 0 1 {name=l100 sig_type=std_logic lab=gnd}
+T {gate on vddl, 0.2 to 0.9 ua from a high pin} 60 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN15
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 1 {name=l101 sig_type=std_logic lab=band}
+C {lab_pin.sym} -20 400 0 0 {name=l102 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 20 430 0 1 {name=l103 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 400 0 1 {name=l104 sig_type=std_logic lab=gnd}
+T {gate on vddl, 0.2 to 0.9 ua from a high pin} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 280 0 0 {name=MP12
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 310 0 1 {name=l105 sig_type=std_logic lab=shift_en_n}
+C {lab_pin.sym} 480 280 0 0 {name=l106 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 520 250 0 1 {name=l107 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 520 280 0 1 {name=l108 sig_type=std_logic lab=vcc}
+T {long, 0.15 ua while on, 0.5 ua or more without vddl} 560 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 400 0 0 {name=MP13
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 430 0 1 {name=l109 sig_type=std_logic lab=shift_drv_n}
+C {lab_pin.sym} 480 400 0 0 {name=l110 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 520 370 0 1 {name=l111 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 520 400 0 1 {name=l112 sig_type=std_logic lab=vcc}
+T {long, 0.15 ua while on, 0.5 ua or more without vddl} 560 380 0 0 0.2 0.2 {}
