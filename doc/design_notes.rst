@@ -112,3 +112,16 @@ The stage devices set the limit. At slow_hot and 140 GHz the stage 1 block alone
 any size from Nx 4 to 10 and any current from 3 to 8 mA, and a MAG of 9.4 dB. Stages run at a higher current
 density (Nx 4 for stage 1 and Nx 6 for stage 2 at the same currents) gain 1.3 dB and 1.8 dB of MAG at slow_hot
 in their block benches, at the cost of about 0.8 mA more reference current.
+
+Amplifier left on after VDDL was lost
+-------------------------------------
+
+With VCC up, taking VDDL, EN and BAND to 0 V after a run left the amplifier on, with 12.8 mA in the low state
+and 13.8 mA in the high state at tt and 18.1 mA at fast_hot, enh at 2.50 V and drv at 2.45 V. Both level
+shifters in lna_driver were pulled only by NMOS devices on VDDL-level gates, so with VDDL gone they kept their
+last state. Each level shifter now has a long hv PMOS (0.3 um by 20 um) from VCC to the node that is high when
+the output is off, with its gate on VDDL, so it pulls that node up with at least 0.5 uA once VDDL is absent
+and draws at most 0.15 uA while the amplifier runs. EN and BAND have hv NMOS pull-downs (0.3 um by 10 um) with
+their gates on VDDL, so open pins mean off and the low state. The standby testbench (``signoff sim
+signoff/lna.toml standby --corner CORNER``) now gives 0.24 to 6.0 nA with VDDL lost after a run and 0.07 to 5.7
+nA with EN and BAND open over the five corners, with enh, drv and every HBT base within 0.1 mV of GND.
