@@ -73,7 +73,7 @@ print idd_off_high_ua
 alterparam bandsel=0
 alterparam running=1
 reset
-tran 100p 1u 0 500p
+tran 100p 1u 0 200p
 let idd = abs(i(vvcc))+abs(i(vvddl))
 meas tran idd_running_low avg idd from=90n to=100n
 meas tran idd_vddl_low avg idd from=900n to=1u
@@ -105,7 +105,7 @@ meas tran band_open_final find v(band_open) at=1u
 * vddl lost after running, high state
 alterparam bandsel=1
 reset
-tran 100p 1u 0 500p
+tran 100p 1u 0 200p
 let idd = abs(i(vvcc))+abs(i(vvddl))
 meas tran idd_running_high avg idd from=90n to=100n
 meas tran idd_vddl_high avg idd from=900n to=1u

@@ -125,3 +125,11 @@ and draws at most 0.15 uA while the amplifier runs. EN and BAND have hv NMOS pul
 their gates on VDDL, so open pins mean off and the low state. The standby testbench (``signoff sim
 signoff/lna.toml standby --corner CORNER``) now gives 0.24 to 6.0 nA with VDDL lost after a run and 0.07 to 5.7
 nA with EN and BAND open over the five corners, with enh, drv and every HBT base within 0.1 mV of GND.
+
+Standby testbench stalled when VDDL fell
+----------------------------------------
+
+After the bypass capacitors left the stage cells, the VDDL-lost run of the standby testbench stopped at
+100.1 ns at tt ("Timestep too small" on the switch device, which turns off cold as VDDL falls). A maximum
+time step of 200 ps in place of 500 ps runs through at every corner tried (tt, fast_hot), and the standby
+currents moved by less than 0.0001 uA (``signoff sim signoff/lna.toml standby --corner tt``).
