@@ -1,0 +1,487 @@
+import os
+
+import pya
+
+OUTPUT = os.environ.get("LNA_GDS", "build/layout/lna_core.gds")
+GRID = 0.005
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# cut: metal below, metal above, size, space, enclosure below, enclosure above
+CUTS = {
+    "Via1": ("Metal1", "Metal2", 0.19, 0.29, 0.05, 0.05),
+    "Via2": ("Metal2", "Metal3", 0.19, 0.29, 0.05, 0.05),
+    "Via3": ("Metal3", "Metal4", 0.19, 0.29, 0.05, 0.05),
+    "Via4": ("Metal4", "Metal5", 0.19, 0.29, 0.05, 0.05),
+    "TopVia1": ("Metal5", "TopMetal1", 0.42, 0.42, 0.1, 0.42),
+    "TopVia2": ("TopMetal1", "TopMetal2", 0.9, 1.06, 0.5, 0.5),
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(x1, y1, x2, y2):
+    return pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+def rect(cell, layer, area):
+    cell.shapes(LAYER[layer]).insert(area)
+    return area
+
+
+def cut_array(cell, layer, area, size, space):
+    """Centre as many cuts as fit in area."""
+    columns = max(1, int((area.width() + space + 1e-6) // (size + space)))
+    rows = max(1, int((area.height() + space + 1e-6) // (size + space)))
+    x0 = snap(area.center().x - (columns * size + (columns - 1) * space) / 2)
+    y0 = snap(area.center().y - (rows * size + (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + column * (size + space)
+            y = y0 + row * (size + space)
+            rect(cell, layer, box(x, y, x + size, y + size))
+
+
+def via(cell, cut, area):
+    below, above, size, space, enclosure_below, enclosure_above = CUTS[cut]
+    rect(cell, below, area)
+    rect(cell, above, area)
+    cut_array(cell, cut, area.enlarged(-max(enclosure_below, enclosure_above)), size, space)
+
+
+def stack(cell, area, bottom, top):
+    """Vias from metal bottom up to metal top over one area."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for below, above in zip(levels, levels[1:]):
+        cut = next(name for name, value in CUTS.items() if value[:2] == (below, above))
+        via(cell, cut, area)
+
+
+def contacts(cell, area):
+    """Contacts on diffusion or poly, with their first metal."""
+    rect(cell, "Metal1", area)
+    cut_array(cell, "Cont", area.enlarged(-0.07), 0.16, 0.2)
+
+
+def label(cell, layer, area, name):
+    number, _ = LAYERS[layer]
+    cell.shapes(layout.layer(number, 2)).insert(area)
+    cell.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(area.center())))
+
+
+def label_ports(cell, ports):
+    for name, (area, layer) in ports.items():
+        label(cell, layer, area, name)
+
+
+def device(kind, **parameters):
+    return layout.create_cell(kind, "SG13_dev", parameters)
+
+
+def place(parent, child, x=0.0, y=0.0, rotation=0, mirror=False):
+    instance = parent.insert(pya.DCellInstArray(child.cell_index(),
+                                                pya.DTrans(rotation, mirror, snap(x), snap(y))))
+    return instance
+
+
+def pins(instance, layer):
+    """Pin shapes of a placed device on one metal or poly, sorted left to right, then bottom up."""
+    number, _ = LAYERS[layer]
+    child = layout.cell(instance.cell_index)
+    found = []
+    for shape in child.shapes(layout.layer(number, 2)).each():
+        found.append(shape.dbbox().transformed(instance.dcplx_trans))
+    return sorted(found, key=lambda area: (round(area.left, 3), round(area.bottom, 3)))
+
+
+def extent(instance):
+    return instance.dbbox()
+
+
+def npn_pins(instance):
+    """Collector, base and emitter of a placed npn13G2."""
+    strips = sorted(pins(instance, "Metal1"), key=lambda area: area.center().y)
+    emitter = pins(instance, "Metal2")[0]
+    collector, base = strips[-1], strips[0]
+    if collector.center().y < emitter.center().y:
+        collector, base = base, collector
+    child = layout.cell(instance.cell_index)
+    emitter_metal = child.dbbox_per_layer(LAYER["Metal2"]).transformed(instance.dcplx_trans)
+    return collector, base, emitter_metal
+
+
+GROUND_MARK = layout.layer(67, 200)
+
+
+def ground_stack(cell, area, bottom):
+    """Stack from metal bottom to the ground plane on Metal5."""
+    stack(cell, area, bottom, "Metal5")
+    cell.shapes(GROUND_MARK).insert(area)
+
+
+def substrate_tie(cell, x, y):
+    """A ptap with its stack to the ground plane."""
+    tie = device("ptap1", w="1.5u", l="1.5u")
+    place(cell, tie, x, y)
+    ground_stack(cell, box(x + 0.1, y + 0.1, x + 1.4, y + 1.4), "Metal1")
+
+
+def stage(name, nx, rb_length, rbr_length):
+    cell = layout.create_cell(name)
+    width = 1.85 * (nx - 1)
+    cascode_pitch = 6.21
+    q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
+    q2 = place(cell, device("npn13G2", Nx=nx), 0, cascode_pitch)
+    qr = place(cell, device("npn13G2", Nx=1), -8.75, 0)
+    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length}u"), -4.6, -4.5)
+    rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_length / 2:.3f}u", NumberOfSegments=2),
+                -15.4, -1.0)
+    q1_collector, q1_base, q1_emitter = npn_pins(q1)
+    q2_collector, q2_base, q2_emitter = npn_pins(q2)
+    qr_collector, qr_base, qr_emitter = npn_pins(qr)
+
+    # mid node, q1 collector to q2 emitter
+    cut_array(cell, "Via1", q1_collector.enlarged(-0.05), 0.19, 0.29)
+    rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
+
+    # input, q1 base down to the top metal
+    cut_array(cell, "Via1", q1_base.enlarged(-0.05, -0.025), 0.19, 0.29)
+    rect(cell, "Metal2", box(q1_base.left, q1_base.top - 0.005, q1_base.right, -6.2))
+    input_pad = box(q1_base.left, -6.2, q1_base.right, -4.0)
+    stack(cell, input_pad, "Metal2", "TopMetal2")
+    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
+    rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom, q1_base.left + 0.5, rb_bottom.top))
+    via(cell, "Via1", rb_bottom)
+
+    # output, q2 collector up to the top metal
+    output_pad = box(q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.bottom + 2.2)
+    cut_array(cell, "Via1", q2_collector.enlarged(-0.05), 0.19, 0.29)
+    stack(cell, output_pad, "Metal2", "TopMetal2")
+
+    # emitters to ground
+    ground = box(q1_emitter.right + 2.7, q1_emitter.bottom, q1_emitter.right + 4.2, q1_emitter.top)
+    rect(cell, "Metal2", box(q1_emitter.right, q1_emitter.bottom, ground.right, q1_emitter.top))
+    ground_stack(cell, ground, "Metal2")
+    reference_ground = box(qr_emitter.left, -6.2, qr_emitter.right, -4.0)
+    rect(cell, "Metal2", box(qr_emitter.left, qr_emitter.top, qr_emitter.right, reference_ground.top))
+    ground_stack(cell, reference_ground, "Metal2")
+
+    # cascode base out to the right
+    rect(cell, "Metal1", box(q2_base.left, q2_base.bottom, q2_base.right + 3.0, q2_base.top))
+    cascode = box(q2_base.right + 2.6, q2_base.bottom - 0.3, q2_base.right + 3.5, q2_base.top + 0.3)
+    rect(cell, "Metal1", cascode)
+
+    # mirror reference, base to rbr, collector to vb
+    rbr_pins = sorted(pins(rbr, "Metal1"), key=lambda area: (area.bottom, area.left))
+    rbr_vb, rbr_bref = rbr_pins[0], rbr_pins[1]
+    rect(cell, "Metal1", box(rbr_bref.left, qr_base.bottom, qr_base.right, qr_base.top))
+    rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, rbr_bref.right, qr_base.top))
+    vb_bus = box(rbr_vb.left, qr_collector.bottom + 0.02, rb_top.right, qr_collector.bottom + 0.62)
+    rect(cell, "Metal2", vb_bus)
+    cut_array(cell, "Via1", qr_collector.enlarged(-0.05, -0.025), 0.19, 0.29)
+    rect(cell, "Metal2", box(rbr_vb.left, rbr_vb.bottom, rbr_vb.right, vb_bus.top))
+    via(cell, "Via1", rbr_vb)
+    rect(cell, "Metal2", box(rb_top.left, vb_bus.bottom, rb_top.right, rb_top.top))
+    via(cell, "Via1", rb_top)
+
+    substrate_tie(cell, q1_emitter.right + 2.9, -5.7)
+
+    ports = {"in": (input_pad, "TopMetal2"), "out": (output_pad, "TopMetal2"),
+             "vcas": (cascode, "Metal1"), "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
+    label_ports(cell, ports)
+    return cell, ports
+
+
+def lna_stage1():
+    return stage("lna_stage1", nx=4, rb_length=12.57, rbr_length=50.65)
+
+
+def lna_stage2():
+    return stage("lna_stage2", nx=6, rb_length=8.68, rbr_length=52.95)
+
+
+
+TRACK_SPACE = 0.4
+
+
+class Channel:
+    """Horizontal Metal3 tracks, one per net, fed by vertical stubs.
+
+    Tracks are stacked from y0 in the given direction in the order of nets.
+    """
+
+    def __init__(self, y0, direction, nets, widths=None):
+        self.tracks = {}
+        y = y0
+        for net in nets:
+            width = (widths or {}).get(net, 0.3)
+            far = y + direction * width
+            self.tracks[net] = box(-1, min(y, far), 1, max(y, far))
+            y = far + direction * TRACK_SPACE
+        self.end = y
+        self.stubs = []
+        self.drawn = set()
+
+    def stub(self, net, x, y, layer="Metal2", width=0.26):
+        self.stubs.append((net, x, y, layer, width))
+
+    def draw(self, cell, risers):
+        reach = {net: [risers[net]] if net in risers else [] for net in self.tracks}
+        landed = {}
+        for net, x, y, layer, width in self.stubs:
+            track = self.tracks[net]
+            far = track.top if y < track.bottom else track.bottom
+            rect(cell, layer, box(x - width / 2, y, x + width / 2, far))
+            reach[net].append(x)
+
+            # stubs of one net closer than a via pitch share the first via
+            near = [other for other in landed.get((net, layer), []) if abs(other - x) < 0.5]
+            if near:
+                rect(cell, layer, box(near[0], track.bottom, x, track.top))
+                continue
+            landed.setdefault((net, layer), []).append(x)
+            cut = "Via2" if layer == "Metal2" else "Via3"
+            cut_array(cell, cut, box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055), 0.19, 0.29)
+        for net, xs in reach.items():
+            if not xs:
+                continue
+            track = self.tracks[net]
+            left, right = min(xs) - 0.2, max(xs) + 0.2
+            self.tracks[net] = box(left, track.bottom, right, track.top)
+            self.drawn.add(net)
+            rect(cell, "Metal3", self.tracks[net])
+            if net in risers:
+                x = risers[net]
+                cut_array(cell, "Via3", box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055),
+                          0.19, 0.29)
+
+
+def draw_risers(cell, risers, channels, width=0.3):
+    """Vertical Metal4 from the lowest to the highest track of each net."""
+    drawn = {}
+    for net, x in risers.items():
+        spans = [channel.tracks[net] for channel in channels if net in channel.drawn]
+        if not spans:
+            continue
+        bottom = min(span.bottom for span in spans)
+        top = max([span.top for span in spans] + [bottom + 1.0])
+        drawn[net] = rect(cell, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
+    return drawn
+
+
+def mos(kind, width, length, fingers):
+    return device(kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+
+
+def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
+    """Place hv MOS side by side with their gates toward the centre channel.
+
+    specs: (name, kind, w, l, ng, drain, gate, source, contact side) each. PMOS grow up from edge,
+    NMOS grow down from it. Returns the right edge and the placed instances.
+    """
+    placed = {}
+    for name, kind, width, length, fingers, drain, gate, source, side in specs:
+        child = mos(kind, width, length, fingers)
+        finger = width / fingers
+        up = kind.startswith("pmos")
+        instance = place(cell, child, x, edge if up else edge - finger)
+        placed[name] = instance
+        strips = sorted((shape.dbbox().transformed(instance.dcplx_trans)
+                         for shape in child.shapes(LAYER["Metal1"]).each()), key=lambda area: area.left)
+        gates = sorted((shape.dbbox().transformed(instance.dcplx_trans)
+                        for shape in child.shapes(LAYER["GatPoly"]).each()), key=lambda area: area.left)
+
+        # gate bar toward the centre channel
+        sign = -1 if up else 1
+        near = edge + sign * 0.18
+        bar_near, bar_far = edge + sign * 0.35, edge + sign * 0.65
+        left, right = gates[0].left, gates[-1].right
+        if side == "left":
+            left -= 0.6
+        elif side == "right":
+            right += 0.6
+        for poly in gates:
+            rect(cell, "GatPoly", box(poly.left, near, poly.right, bar_far))
+        rect(cell, "GatPoly", box(left, bar_near, right, bar_far))
+        centre = {"left": left + 0.15, "right": right - 0.15}.get(side, (left + right) / 2)
+        middle = (bar_near + bar_far) / 2
+        contacts(cell, box(centre - 0.15, middle - 0.15, centre + 0.15, middle + 0.15))
+        cut_array(cell, "Via1", box(centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095), 0.19, 0.29)
+        gate_channel.stub(gate, centre, middle - 0.15 * sign)
+
+        # sources and drains away from it
+        for index, strip in enumerate(strips):
+            net = source if index % 2 == 0 else drain
+            end = strip.top if up else strip.bottom
+            inner = end + sign * 0.3
+            centre = strip.center().x
+            rect(cell, "Metal1", box(centre - 0.15, inner, centre + 0.15, end))
+            cut_array(cell, "Via1", box(centre - 0.095, min(inner, end) + 0.055, centre + 0.095,
+                                        max(inner, end) - 0.055), 0.19, 0.29)
+            rect(cell, "Metal2", box(centre - 0.13, inner, centre + 0.13, end))
+            strip_channel.stub(net, centre, inner)
+        x = instance.dbbox().right + gap
+    return x, placed
+
+
+
+def well_tie(cell, x, edge, channel, net):
+    """An ntap at the inner edge of a PMOS row, tied up to the supply track."""
+    tie = place(cell, device("ntap1", w="1u", l="1u"), x, edge)
+    metal = tie.dbbox_per_layer(LAYER["Metal1"])
+    centre = metal.center().x
+    cut_array(cell, "Via1", box(centre - 0.095, metal.top - 0.3, centre + 0.095, metal.top - 0.11), 0.19, 0.29)
+    rect(cell, "Metal2", box(centre - 0.13, metal.top - 0.36, centre + 0.13, metal.top))
+    channel.stub(net, centre, metal.top - 0.36)
+    return tie.dbbox().right + 1.0
+
+
+def substrate_row_tie(cell, x, edge, channel):
+    """A ptap at the inner edge of an NMOS row, tied down to the ground track."""
+    tie = place(cell, device("ptap1", w="1u", l="1u"), x, edge - 1.0)
+    metal = tie.dbbox_per_layer(LAYER["Metal1"])
+    centre = metal.center().x
+    cut_array(cell, "Via1", box(centre - 0.095, metal.bottom + 0.11, centre + 0.095, metal.bottom + 0.3), 0.19, 0.29)
+    rect(cell, "Metal2", box(centre - 0.13, metal.bottom, centre + 0.13, metal.bottom + 0.36))
+    channel.stub("gnd", centre, metal.bottom + 0.36)
+    return tie.dbbox().right + 1.0
+
+
+def cover(cell, layer, area):
+    rect(cell, layer, area)
+
+
+def lna_driver():
+    cell = layout.create_cell("lna_driver")
+    # name, kind, w, l, ng, drain, gate, source, gate contact
+    low_side = [
+        ("MP1", "pmosHV", 4, 0.4, 1, "en_bar", "en", "vddl", "right"),
+        ("MP2", "pmosHV", 4, 0.4, 1, "band_bar", "band", "vddl", "right"),
+    ]
+    high_side = [
+        ("MP3", "pmosHV", 0.5, 1, 1, "shift_en_n", "shift_en_p", "vcc", "right"),
+        ("MP4", "pmosHV", 0.5, 1, 1, "shift_en_p", "shift_en_n", "vcc", "right"),
+        ("MP5", "pmosHV", 2, 0.4, 1, "enh", "shift_en_n", "vcc", "right"),
+        ("MP6", "pmosHV", 8, 0.4, 2, "enhb", "enh", "vcc", "right"),
+        ("MP7", "pmosHV", 0.5, 1, 1, "shift_drv_n", "shift_drv_p", "vcc", "right"),
+        ("MP8", "pmosHV", 0.5, 1, 1, "shift_drv_p", "shift_drv_n", "vcc", "right"),
+        ("MP9", "pmosHV", 2, 0.4, 1, "drv_stage", "shift_drv_n", "vcc", "right"),
+        ("MP10", "pmosHV", 12, 0.4, 2, "drv_gate", "drv_stage", "vcc", "right"),
+        ("MP11", "pmosHV", 120, 0.4, 12, "drv", "drv_gate", "vcc", "right"),
+    ]
+    pull_downs = [
+        ("MN1", "nmosHV", 2, 0.45, 1, "en_bar", "en", "gnd", "left"),
+        ("MN2", "nmosHV", 2, 0.45, 1, "band_bar", "band", "gnd", "left"),
+        ("MN3", "nmosHV", 4, 0.45, 1, "shift_en_n", "en", "gnd", "left"),
+        ("MN4", "nmosHV", 4, 0.45, 1, "shift_en_p", "en_bar", "gnd", "left"),
+        ("MN5", "nmosHV", 1, 0.45, 1, "enh", "shift_en_n", "gnd", "left"),
+        ("MN6", "nmosHV", 4, 0.45, 1, "enhb", "enh", "gnd", "right"),
+        ("MN7", "nmosHV", 8, 0.45, 2, "shift_drv_n", "en", "shift_drv_mid", "left"),
+        ("MN8", "nmosHV", 8, 0.45, 2, "shift_drv_mid", "band", "gnd", "left"),
+        ("MN9", "nmosHV", 4, 0.45, 1, "shift_drv_p", "en_bar", "gnd", "left"),
+        ("MN10", "nmosHV", 4, 0.45, 1, "shift_drv_p", "band_bar", "gnd", "left"),
+        ("MN11", "nmosHV", 1, 0.45, 1, "drv_stage", "shift_drv_n", "gnd", "left"),
+        ("MN12", "nmosHV", 6, 0.45, 1, "drv_gate", "drv_stage", "gnd", "right"),
+        ("MN13", "nmosHV", 4, 0.45, 1, "drv", "drv_gate", "gnd", "left"),
+    ]
+    gates = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh",
+             "shift_drv_n", "shift_drv_p", "drv_stage", "drv_gate"]
+    outputs = ["en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n",
+               "shift_drv_p", "drv_stage", "drv_gate", "drv"]
+    supplies = {"vcc": 1.0, "vddl": 1.0, "gnd": 1.0}
+    tallest_p = max(spec[2] / spec[4] for spec in low_side + high_side)
+    tallest_n = max(spec[2] / spec[4] for spec in pull_downs)
+
+    middle = Channel(1.0, 1, gates)
+    p_edge = middle.end + 1.0
+    top = Channel(p_edge + tallest_p + 0.8, 1, outputs + ["vddl", "vcc"], supplies)
+    bottom = Channel(-tallest_n - 0.8, -1, outputs + ["shift_drv_mid", "gnd"], supplies)
+
+    # pmos rows, one well per supply
+    x = well_tie(cell, 0.0, p_edge, top, "vddl")
+    x, low = mos_row(cell, low_side, x, p_edge, middle, top)
+    low_well = box(-0.62, p_edge - 0.9, x - 1.2 + 0.62, p_edge + tallest_p + 0.62)
+    x += 2.6
+    high_start = x
+    x = well_tie(cell, x, p_edge, top, "vcc")
+    x, high = mos_row(cell, high_side, x, p_edge, middle, top)
+    x = well_tie(cell, x, p_edge, top, "vcc")
+    high_well = box(high_start - 0.62, p_edge - 0.9, x - 1.0 + 0.62, p_edge + tallest_p + 0.62)
+    p_right = x
+
+    # nmos row
+    x = substrate_row_tie(cell, 0.0, 0.0, bottom)
+    x, low_n = mos_row(cell, pull_downs[:6], x, 0.0, middle, bottom)
+    x = substrate_row_tie(cell, x, 0.0, bottom)
+    x, high_n = mos_row(cell, pull_downs[6:], x, 0.0, middle, bottom)
+    x = substrate_row_tie(cell, x, 0.0, bottom)
+    right = max(x, p_right) + 0.5
+
+    riser_nets = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb",
+                  "shift_drv_n", "shift_drv_p", "drv_stage", "drv_gate", "drv", "vddl", "vcc"]
+    risers = {net: right + 0.8 * index for index, net in enumerate(riser_nets)}
+    risers["gnd"] = right + 0.8 * len(riser_nets)
+    for channel in (middle, top, bottom):
+        channel.draw(cell, risers)
+    drawn = draw_risers(cell, risers, (middle, top, bottom))
+
+    cover(cell, "NWell", low_well)
+    cover(cell, "NWell", high_well)
+    cover(cell, "ThickGateOx", cell.dbbox_per_layer(LAYER["Activ"]).enlarged(0.5))
+
+    # ground track down to the plane
+    track = bottom.tracks["gnd"]
+    for left in range(int(track.left) + 1, int(track.right) - 2, 6):
+        ground_stack(cell, box(left, track.bottom, left + 1.5, track.top), "Metal3")
+
+    ports = {net: (drawn[net], "Metal4") for net in ("band", "en", "vddl", "vcc", "drv", "enh", "enhb")}
+    ports["gnd"] = (box(track.left + 1, track.bottom, track.left + 2.5, track.top), "Metal5")
+    label_ports(cell, ports)
+    return cell, ports
+
+
+def ground_plane(cell, area):
+    """Metal5 over area, cleared around every Metal5 shape that is not ground."""
+    every = pya.Region(cell.begin_shapes_rec(LAYER["Metal5"]))
+    grounded = pya.Region(cell.begin_shapes_rec(GROUND_MARK))
+    others = every - grounded
+    plane = pya.Region(area.to_itype(layout.dbu)) - others.sized(600)
+
+    # holes keep every solid piece under the 30 um that would need slits
+    holes = pya.Region()
+    pitch = 14000
+    frame = area.to_itype(layout.dbu)
+    for x in range(frame.left + pitch // 2, frame.right, pitch):
+        for y in range(frame.bottom + pitch // 2, frame.top, pitch):
+            holes.insert(pya.Box(x - 500, y - 500, x + 500, y + 500))
+    plane -= holes.not_interacting(grounded.sized(800))
+    plane = plane.sized(-150).sized(150)
+    cell.shapes(LAYER["Metal5"]).insert(plane)
+    layout.clear_layer(GROUND_MARK)
+
+
+def main():
+    stage1, _ = lna_stage1()
+    ground_plane(stage1, stage1.dbbox())
+    driver, _ = lna_driver()
+    ground_plane(driver, driver.dbbox())
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+
+
+main()
