@@ -241,7 +241,7 @@ class Channel:
         self.stubs.append((net, x, y, layer, width))
 
     def draw(self, cell, risers):
-        reach = {net: [risers[net]] if net in risers else [] for net in self.tracks}
+        reach = {net: [] for net in self.tracks}
         landed = {}
         for net, x, y, layer, width in self.stubs:
             track = self.tracks[net]
@@ -260,6 +260,8 @@ class Channel:
         for net, xs in reach.items():
             if not xs:
                 continue
+            if net in risers:
+                xs.append(risers[net])
             track = self.tracks[net]
             left, right = min(xs) - 0.2, max(xs) + 0.2
             self.tracks[net] = box(left, track.bottom, right, track.top)
@@ -282,6 +284,27 @@ def draw_risers(cell, risers, channels, width=0.3):
         top = max([span.top for span in spans] + [bottom + 1.0])
         drawn[net] = rect(cell, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
     return drawn
+
+
+
+def ground_track(cell, channel, every=8.0):
+    """Ground stacks along the gnd track of a channel, clear of every Metal4 stub that crosses it."""
+    if "gnd" not in channel.drawn:
+        return None
+    track = channel.tracks["gnd"]
+    crossings = [(x, width) for _, x, _, layer, width in channel.stubs if layer == "Metal4"]
+    placed = []
+    left = track.left + 0.2
+    while not placed or left + 1.5 <= track.right - 0.2:
+        if left + 1.5 > track.right - 0.2:
+            # no room among the stubs: lengthen the track
+            track = rect(cell, "Metal3", box(track.left, track.bottom, left + 1.7, track.top))
+        clear = all(abs(left + 0.75 - x) > 0.75 + width / 2 + 0.3 for x, width in crossings)
+        if clear and (not placed or left - placed[-1] >= every):
+            placed.append(left)
+            ground_stack(cell, box(left, track.bottom, left + 1.5, track.top), "Metal3")
+        left += 0.25
+    return box(placed[0], track.bottom, placed[0] + 1.5, track.top)
 
 
 def mos(kind, width, length, fingers):
@@ -338,6 +361,40 @@ def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
         x = instance.dbbox().right + gap
     return x, placed
 
+
+
+
+def lna_switch():
+    cell = layout.create_cell("lna_switch")
+    nx = 10
+    rb_width, rb_length = 1.0, 5.7
+    q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
+    collector, base, emitter = npn_pins(q1)
+    rb = place(cell, device("rppd", w=f"{rb_width:g}u", l=f"{rb_length:g}u"),
+               -4.9, base.bottom - rb_length - 0.13)
+    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
+
+    # emitter up to the rf port
+    via(cell, "Via2", emitter)
+    rf = box(emitter.left, -1.3, emitter.right, 1.3)
+    stack(cell, rf, "Metal3", "TopMetal2")
+
+    # collector to ground
+    cut_array(cell, "Via1", collector.enlarged(-0.05), 0.19, 0.29)
+    ground = box(emitter.right + 3.1, collector.bottom - 0.8, emitter.right + 5.1, collector.top + 0.8)
+    rect(cell, "Metal2", box(collector.left, collector.bottom, ground.right, collector.top))
+    rect(cell, "Metal1", box(collector.left, collector.bottom, ground.right, collector.top))
+    ground_stack(cell, ground, "Metal2")
+    substrate_tie(cell, ground.left, -3.5)
+
+    # base resistor from drv
+    rect(cell, "Metal1", box(rb_top.left, base.bottom, base.right, base.top))
+    via(cell, "Via1", rb_bottom)
+    drive = rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom - 0.6, rb_bottom.right, rb_bottom.top))
+
+    ports = {"rf": (rf, "TopMetal2"), "drv": (drive, "Metal2"), "gnd": (ground, "Metal5")}
+    label_ports(cell, ports)
+    return cell, ports
 
 
 def well_tie(cell, x, edge, channel, net):
@@ -444,13 +501,187 @@ def lna_driver():
     cover(cell, "NWell", high_well)
     cover(cell, "ThickGateOx", cell.dbbox_per_layer(LAYER["Activ"]).enlarged(0.5))
 
-    # ground track down to the plane
-    track = bottom.tracks["gnd"]
-    for left in range(int(track.left) + 1, int(track.right) - 2, 6):
-        ground_stack(cell, box(left, track.bottom, left + 1.5, track.top), "Metal3")
+    ground = ground_track(cell, bottom, 6.0)
 
     ports = {net: (drawn[net], "Metal4") for net in ("band", "en", "vddl", "vcc", "drv", "enh", "enhb")}
-    ports["gnd"] = (box(track.left + 1, track.bottom, track.left + 2.5, track.top), "Metal5")
+    ports["gnd"] = (ground, "Metal5")
+    label_ports(cell, ports)
+    return cell, ports
+
+
+
+def resistor_row(cell, specs, x, edge, below, above, gap=1.6):
+    """Vertical rppd side by side above edge; their ends reach below or above on Metal4.
+
+    specs: (name, w, l, segments, bottom net, top net) each. With an even number of segments
+    both ends are at the bottom.
+    """
+    placed = {}
+    for name, width, length, segments, first, second in specs:
+        child = device("rppd", w=f"{width:g}u", l=f"{length / segments:g}u", NumberOfSegments=segments)
+        instance = place(cell, child, x, edge + 0.65)
+        placed[name] = instance
+        ends = pins(instance, "Metal1")
+        low = min(end.bottom for end in ends)
+        bottoms = sorted((end for end in ends if abs(end.bottom - low) < 0.01), key=lambda end: end.left)
+        tops = [end for end in ends if end.bottom > low + 0.01]
+        if segments % 2 == 0:
+            terminals = [(bottoms[0], first, below), (bottoms[-1], second, below)]
+        else:
+            last = max(tops, key=lambda end: end.left)
+            terminals = [(bottoms[0], first, below), (last, second, above)]
+        for end, net, channel in terminals:
+            outward = -0.25 if channel is below else 0.25
+            pad = box(end.left, end.bottom + min(outward, 0), end.right, end.top + max(outward, 0))
+            stack(cell, pad, "Metal1", "Metal4")
+            stub_width = min(end.width() - 0.1, 2.0)
+            start = pad.top if channel is below else pad.bottom
+            channel.stub(net, end.center().x, start, layer="Metal4", width=stub_width)
+        x = instance.dbbox().right + gap
+    return x, placed
+
+
+def ptat_grid(cell, pattern, x0, y0, slot, row_pitch, reference_nx, output_nx):
+    """The PTAT core, Nx 1 diodes and Nx 10 devices in a common-centroid grid.
+
+    Returns one channel per gap between rows, from below the first row to above the last.
+    """
+    nets = ["mirror_gate", "ptat_base", "ptat_emitter"]
+    channels = []
+    for row in range(len(pattern) + 1):
+        channels.append(Channel(y0 + row * row_pitch - row_pitch / 2 - 0.85, 1, nets))
+    diodes, outputs = iter("abcdefgh"), iter("abcdefgh")
+    for row, kinds in enumerate(pattern):
+        for column, kind in enumerate(kinds):
+            nx = reference_nx if kind == 1 else output_nx
+            centre = x0 + (column + 0.5) * slot
+            instance = place(cell, device("npn13G2", Nx=nx), centre - 0.925 * (nx - 1), y0 + row * row_pitch)
+            name = f"Q1{next(diodes)}" if kind == 1 else f"Q2{next(outputs)}"
+            collector, base, emitter = npn_pins(instance)
+            drop = rect(cell, "Metal2", box(collector.left, collector.bottom + 0.02, collector.left + 0.6,
+                                            collector.top))
+            cut_array(cell, "Via1", drop.enlarged(-0.05, -0.005), 0.19, 0.29)
+            drop = rect(cell, "Metal2", box(base.right - 0.6, base.bottom, base.right, base.top - 0.005))
+            cut_array(cell, "Via1", drop.enlarged(-0.05, -0.02), 0.19, 0.29)
+            above, below = channels[row + 1], channels[row]
+            above.stub("ptat_base" if kind == 1 else "mirror_gate", collector.left + 0.3, collector.bottom + 0.02)
+            below.stub("ptat_base", base.right - 0.3, base.top - 0.005)
+            if kind == 1:
+                ground_stack(cell, emitter, "Metal2")
+            else:
+                tap = box(emitter.center().x - 1.0, emitter.bottom, emitter.center().x + 1.0, emitter.top)
+                stack(cell, tap, "Metal2", "Metal4")
+                below.stub("ptat_emitter", tap.center().x, tap.top, layer="Metal4", width=tap.width())
+            assert name
+    return channels
+
+
+def lna_bias():
+    cell = layout.create_cell("lna_bias")
+    # name, kind, w, l, ng, drain, gate, source, gate contact
+    switches = [
+        ("MP1", "pmosHV", 4, 0.4, 1, "core_top", "enhb", "vcc", "right"),
+        ("MP3", "pmosHV", 2, 0.4, 1, "mirror_gate", "enh", "vcc", "right"),
+    ]
+    mirror_unit = (10, 0.5)
+    mirror = {"D": ("MP2", "mirror_gate", "diode_source"),
+              "A": ("MP4", "vb1", "output1_source"),
+              "B": ("MP5", "vb2", "output2_source")}
+    # 13 A, 11 B and the diode about one centroid
+    mirror_order = "ABAABABABABADBBABABABABAA"
+    branch_switches = [
+        ("MP6", "pmosHV", 2, 0.4, 1, "reference1_top", "enhb", "vcc", "right"),
+        ("MP7", "pmosHV", 2, 0.4, 1, "reference2_top", "enhb", "vcc", "right"),
+        ("MP8", "pmosHV", 20, 0.4, 2, "divider1_top", "enhb", "vcc", "right"),
+        ("MP9", "pmosHV", 20, 0.4, 2, "divider2_top", "enhb", "vcc", "right"),
+    ]
+    clamps = [
+        ("MN1", "nmosHV", 1, 0.45, 1, "vb1", "enhb", "gnd", "right"),
+        ("MN2", "nmosHV", 1, 0.45, 1, "vb2", "enhb", "gnd", "right"),
+        ("MN3", "nmosHV", 1, 0.45, 1, "vcas1", "enhb", "gnd", "right"),
+        ("MN4", "nmosHV", 1, 0.45, 1, "vcas2", "enhb", "gnd", "right"),
+        ("MN5", "nmosHV", 1, 0.45, 1, "ptat_base", "enhb", "gnd", "right"),
+    ]
+    # name, w, l, segments, bottom net, top net
+    resistors = [
+        ("RD", 0.5, 10, 1, "diode_source", "vcc"),
+        ("RS1", 6.5, 9.77, 1, "output1_source", "vcc"),
+        ("RS2", 5.5, 9.63, 1, "output2_source", "vcc"),
+        ("R1", 0.5, 65.9, 4, "core_top", "ptat_base"),
+        ("R2", 2, 8.83, 1, "ptat_emitter", "gnd"),
+        ("R3", 0.5, 42.5, 2, "reference1_top", "vb1"),
+        ("R4", 0.5, 42.5, 2, "reference2_top", "vb2"),
+        ("R5", 1, 7.42, 1, "divider1_top", "vcas1"),
+        ("R6", 1, 38.2, 2, "vcas1", "gnd"),
+        ("R7", 1, 7.42, 1, "divider2_top", "vcas2"),
+        ("R8", 1, 38.2, 2, "vcas2", "gnd"),
+    ]
+    ptat_pattern = [[1, 2, 2, 1], [2, 1, 1, 2], [2, 1, 1, 2], [1, 2, 2, 1]]
+    ptat_slot, ptat_row_pitch = 24.0, 9.6
+
+    channels = ptat_grid(cell, ptat_pattern, 0.0, 0.0, ptat_slot, ptat_row_pitch, 1, 10)
+    pitch_top = channels[-1].end
+
+    clamp_nets, clamp_widths = ["vb1", "vb2", "vcas1", "vcas2", "ptat_base", "gnd"], {"gnd": 1.0}
+    depth = -Channel(0.0, -1, clamp_nets, clamp_widths).end
+    n_edge = pitch_top + depth + 1.0 + 0.8
+    lower = Channel(n_edge - 1.0 - 0.8, -1, clamp_nets, clamp_widths)
+    middle = Channel(n_edge + 1.0, 1, ["enhb", "enh", "mirror_gate"])
+    p_edge = middle.end + 1.0
+    tallest = max(mirror_unit[0], max(spec[2] / spec[4] for spec in switches + branch_switches))
+    upper_nets = ["vcc", "core_top", "ptat_base", "mirror_gate", "diode_source", "output1_source",
+                  "output2_source", "vb1", "vb2", "reference1_top", "reference2_top", "divider1_top",
+                  "divider2_top", "ptat_emitter", "vcas1", "vcas2", "gnd"]
+    upper = Channel(p_edge + tallest + 0.8, 1, upper_nets, {"vcc": 1.0, "gnd": 1.0})
+
+    # pmos row, every device in the vcc well
+    x = well_tie(cell, 2.0, p_edge, upper, "vcc")
+    x, _ = mos_row(cell, switches, x, p_edge, middle, upper)
+    units = []
+    for index, key in enumerate(mirror_order):
+        name, drain, source = mirror[key]
+        units.append((f"{name}_{index}", "pmosHV", mirror_unit[0], mirror_unit[1], 1, drain,
+                      "mirror_gate", source, "centre"))
+    # well ties split the mirror 8, 9, 8 so that the pattern keeps its centre
+    x, _ = mos_row(cell, units[:8], x, p_edge, middle, upper)
+    x = well_tie(cell, x, p_edge, upper, "vcc")
+    x, _ = mos_row(cell, units[8:17], x, p_edge, middle, upper)
+    x = well_tie(cell, x, p_edge, upper, "vcc")
+    x, _ = mos_row(cell, units[17:], x, p_edge, middle, upper)
+    x, _ = mos_row(cell, branch_switches, x, p_edge, middle, upper)
+    x = well_tie(cell, x, p_edge, upper, "vcc")
+    well = box(2.0 - 0.62, p_edge - 0.9, x - 1.0 + 0.62, p_edge + tallest + 0.62)
+    p_right = x
+
+    # nmos clamps under the branch switches
+    x = substrate_row_tie(cell, p_right - 26.0, n_edge, lower)
+    x, _ = mos_row(cell, clamps, x, n_edge, middle, lower)
+    x = substrate_row_tie(cell, x, n_edge, lower)
+    oxide = (cell.dbbox_per_layer(LAYER["ThickGateOx"]) + well).enlarged(0.6)
+
+    # resistors over the pmos row
+    tallest_resistor = max(spec[2] / spec[3] for spec in resistors)
+    r_edge = upper.end + 0.6
+    roof = Channel(r_edge + 0.65 + tallest_resistor + 1.2, 1, ["vcc", "vcas1", "vcas2", "gnd"], {"vcc": 1.0, "gnd": 1.0})
+    x, _ = resistor_row(cell, resistors, 4.0, r_edge, upper, roof)
+
+    right = max(x, p_right, len(ptat_pattern[0]) * ptat_slot) + 1.0
+    riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "vb2", "vcas1", "vcas2", "vcc"]
+    risers = {net: right + 0.8 * index for index, net in enumerate(riser_nets)}
+    every = channels + [lower, middle, upper, roof]
+    for channel in every:
+        channel.draw(cell, risers)
+    drawn = draw_risers(cell, risers, every)
+
+    cover(cell, "NWell", well)
+    cover(cell, "ThickGateOx", oxide)
+
+    ground = ground_track(cell, lower)
+    ground_track(cell, upper)
+    ground_track(cell, roof)
+
+    ports = {net: (drawn[net], "Metal4") for net in ("enh", "enhb", "vcc", "vb1", "vb2", "vcas1", "vcas2")}
+    ports["gnd"] = (ground, "Metal5")
     label_ports(cell, ports)
     return cell, ports
 
@@ -480,6 +711,10 @@ def main():
     ground_plane(stage1, stage1.dbbox())
     driver, _ = lna_driver()
     ground_plane(driver, driver.dbbox())
+    switch, _ = lna_switch()
+    ground_plane(switch, switch.dbbox())
+    bias, _ = lna_bias()
+    ground_plane(bias, bias.dbbox())
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
 
