@@ -150,7 +150,7 @@ def stage(name, nx, rb_length, rbr_length):
     qr = place(cell, device("npn13G2", Nx=1), -8.75, 0)
     rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length}u"), -4.6, -4.5)
     rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_length / 2:.3f}u", NumberOfSegments=2),
-                -15.4, -1.0)
+                -13.0, -7.0, rotation=3)
     q1_collector, q1_base, q1_emitter = npn_pins(q1)
     q2_collector, q2_base, q2_emitter = npn_pins(q2)
     qr_collector, qr_base, qr_emitter = npn_pins(qr)
@@ -187,19 +187,21 @@ def stage(name, nx, rb_length, rbr_length):
     rect(cell, "Metal1", cascode)
 
     # mirror reference, base to rbr, collector to vb
-    rbr_pins = sorted(pins(rbr, "Metal1"), key=lambda area: (area.bottom, area.left))
-    rbr_vb, rbr_bref = rbr_pins[0], rbr_pins[1]
+    rbr_ends = sorted(pins(rbr, "Metal1"), key=lambda area: (area.left, area.bottom))[:2]
+    rbr_vb, rbr_bref = rbr_ends[0], rbr_ends[1]
     rect(cell, "Metal1", box(rbr_bref.left, qr_base.bottom, qr_base.right, qr_base.top))
     rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, rbr_bref.right, qr_base.top))
-    vb_bus = box(rbr_vb.left, qr_collector.bottom + 0.02, rb_top.right, qr_collector.bottom + 0.62)
+    via(cell, "Via1", rbr_vb)
+    vb_drop = box(rbr_vb.left - 0.9, rbr_vb.bottom, rbr_vb.left - 0.6, qr_collector.bottom + 0.62)
+    rect(cell, "Metal2", box(vb_drop.left, rbr_vb.bottom, rbr_vb.right, rbr_vb.top))
+    rect(cell, "Metal2", vb_drop)
+    vb_bus = box(vb_drop.left, qr_collector.bottom + 0.02, rb_top.right, qr_collector.bottom + 0.62)
     rect(cell, "Metal2", vb_bus)
     cut_array(cell, "Via1", qr_collector.enlarged(-0.05, -0.025), 0.19, 0.29)
-    rect(cell, "Metal2", box(rbr_vb.left, rbr_vb.bottom, rbr_vb.right, vb_bus.top))
-    via(cell, "Via1", rbr_vb)
     rect(cell, "Metal2", box(rb_top.left, vb_bus.bottom, rb_top.right, rb_top.top))
     via(cell, "Via1", rb_top)
 
-    substrate_tie(cell, q1_emitter.right + 2.9, -5.7)
+    substrate_tie(cell, q1_emitter.right + 2.9, -3.2)
 
     ports = {"in": (input_pad, "TopMetal2"), "out": (output_pad, "TopMetal2"),
              "vcas": (cascode, "Metal1"), "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
@@ -709,6 +711,8 @@ def ground_plane(cell, area):
 def main():
     stage1, _ = lna_stage1()
     ground_plane(stage1, stage1.dbbox())
+    stage2, _ = lna_stage2()
+    ground_plane(stage2, stage2.dbbox())
     driver, _ = lna_driver()
     ground_plane(driver, driver.dbbox())
     switch, _ = lna_switch()
