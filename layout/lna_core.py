@@ -494,7 +494,6 @@ def lna_driver():
     riser_nets = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb",
                   "shift_drv_n", "shift_drv_p", "drv_stage", "drv_gate", "drv", "vddl", "vcc"]
     risers = {net: right + 0.8 * index for index, net in enumerate(riser_nets)}
-    risers["gnd"] = right + 0.8 * len(riser_nets)
     for channel in (middle, top, bottom):
         channel.draw(cell, risers)
     drawn = draw_risers(cell, risers, (middle, top, bottom))
@@ -708,17 +707,147 @@ def ground_plane(cell, area):
     layout.clear_layer(GROUND_MARK)
 
 
+
+def moved(ports, instance):
+    return {net: (area.transformed(instance.dcplx_trans), layer) for net, (area, layer) in ports.items()}
+
+
+def place_in(parent, child, frame, x, y, rotation):
+    """Place child at (x, y) of a placed cell's own frame."""
+    local = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+    return parent.insert(pya.DCellInstArray(child.cell_index(), frame.dcplx_trans * local))
+
+
+def damping(core, stage, ports, offset, width=20.0, length=0.5):
+    """The rppd from the cascode base to its bypass port, beside the common-base device.
+
+    Returns the pad over its far end, which is stacked to the top metal by the caller.
+    """
+    cascode, _ = ports["vcas"]
+    local = cascode.transformed(stage.dcplx_trans.inverted())
+    resistor = place_in(core, device("rppd", w=f"{width:g}u", l=f"{length:g}u"), stage,
+                        local.right + offset, local.center().y - width / 2, 90)
+    near, far = sorted(pins(resistor, "Metal1"), key=lambda area: area.left)
+    rect(core, "Metal1", box(cascode.left, cascode.bottom, near.right, cascode.top))
+    cut_array(core, "Via1", far.enlarged(-0.05), 0.19, 0.29)
+    rect(core, "Metal2", far)
+    return near, box(far.left, far.bottom, far.left + 2.4, far.top)
+
+
+def lna_core():
+    core = layout.create_cell("lna_core")
+    stage1, stage1_ports = lna_stage1()
+    stage2, stage2_ports = lna_stage2()
+    switch, switch_ports = lna_switch()
+    driver, driver_ports = lna_driver()
+    bias, bias_ports = lna_bias()
+
+    # floorplan
+    x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
+    x4 = place(core, driver, 116.0 + driver.dbbox().right, -driver.dbbox().bottom, rotation=2, mirror=True)
+    x1 = place(core, stage1, 16.5, 120.0)
+    x3 = place(core, switch, 80.0, 121.0)
+    x2 = place(core, stage2, 161.0, 125.5, mirror=True)
+    width = x4.dbbox().right
+    stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
+    switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
+
+    # cascode base bypass ports
+    vcas1_end, cb1 = damping(core, x1, stage1_ports, 2.5)
+    vcas2_end, cb2 = damping(core, x2, stage2_ports, 2.5)
+    stack(core, cb1, "Metal2", "TopMetal2")
+    stack(core, cb2, "Metal2", "TopMetal2")
+    height = max(x1.dbbox().top, x2.dbbox().top, cb1.top) + 1.5
+
+    # bias and driver links, clear of every channel of both cells
+    def riser(x, bottom, top, width=0.3):
+        return rect(core, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
+
+    def jumper(left, right, y, width=0.3):
+        track = rect(core, "Metal3", box(left - 0.15, y - width / 2, right + 0.15, y + width / 2))
+        for x in (left, right):
+            cut_array(core, "Via3", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095), 0.19, 0.29)
+        return track
+
+    for net, y in (("enh", 14.55), ("enhb", 12.0)):
+        near, _ = bias_ports[net]
+        far, _ = driver_ports[net]
+        riser(near.center().x, y - 0.15, near.top)
+        jumper(near.center().x, far.center().x, y)
+
+    # supplies and logic pins at the bottom edge
+    supply, _ = bias_ports["vcc"]
+    local_supply, _ = driver_ports["vcc"]
+    vcc = riser(114.5, 0.0, supply.bottom + 3.5, 1.5)
+    jumper(supply.center().x, 114.5, supply.bottom + 3.0)
+    rect(core, "Metal3", box(vcc.left, local_supply.bottom, local_supply.center().x + 0.15, local_supply.top))
+    cut_array(core, "Via3", box(114.0, local_supply.bottom + 0.05, 115.0, local_supply.top - 0.05), 0.19, 0.29)
+    cut_array(core, "Via3", box(local_supply.center().x - 0.095, local_supply.bottom + 0.05,
+                                 local_supply.center().x + 0.095, local_supply.top - 0.05), 0.19, 0.29)
+    pins_at_edge = {"vcc": (box(vcc.left, 0.0, vcc.right, 1.0), "Metal4")}
+    for net in ("vddl", "en", "band"):
+        area, _ = driver_ports[net]
+        column = riser(area.center().x, 0.0, area.top)
+        pins_at_edge[net] = (box(column.left, 0.0, column.right, 1.0), "Metal4")
+
+    # bias lines and drv under the rf cells
+    channel = Channel(bias.dbbox().top - bias.dbbox().bottom + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
+    for net in ("vb1", "vb2", "vcas1", "vcas2"):
+        area, _ = bias_ports[net]
+        riser(area.center().x, area.top - 0.5, channel.tracks[net].top)
+    area, _ = driver_ports["drv"]
+    riser(area.center().x, area.top - 0.5, channel.tracks["drv"].top)
+    risers = {net: bias_ports[net][0].center().x for net in ("vb1", "vb2", "vcas1", "vcas2")}
+    risers["drv"] = driver_ports["drv"][0].center().x
+    for net, ports in (("vb1", stage1_ports), ("vb2", stage2_ports)):
+        bus, _ = ports["vb"]
+        drop = box(bus.left, bus.bottom, bus.left + 0.6, bus.top)
+        stack(core, drop, "Metal2", "Metal4")
+        channel.stub(net, drop.center().x, drop.bottom, layer="Metal4", width=0.6)
+    for net, end in (("vcas1", vcas1_end), ("vcas2", vcas2_end)):
+        drop = box(end.left, end.bottom, end.right, end.bottom + 0.6)
+        stack(core, drop, "Metal1", "Metal4")
+        channel.stub(net, drop.center().x, drop.bottom, layer="Metal4", width=0.3)
+    drive, _ = switch_ports["drv"]
+    stack(core, drive, "Metal2", "Metal4")
+    channel.stub("drv", drive.center().x, drive.bottom, layer="Metal4", width=0.6)
+    channel.draw(core, risers)
+
+    # rf ports on the top metal at the edges
+    edge = {}
+    area, _ = stage1_ports["in"]
+    edge["in1"] = rect(core, "TopMetal2", box(0.0, area.bottom, area.right, area.top))
+    area, _ = stage1_ports["out"]
+    edge["a"] = rect(core, "TopMetal2", box(area.left, area.bottom, area.right, height))
+    edge["cb1"] = rect(core, "TopMetal2", box(cb1.left, cb1.bottom, cb1.right, height))
+    area, _ = switch_ports["rf"]
+    edge["w"] = rect(core, "TopMetal2", box(area.center().x - 2.0, area.bottom, area.center().x + 2.0, height))
+    area, _ = stage2_ports["in"]
+    edge["in2"] = rect(core, "TopMetal2", box(area.left, area.bottom, area.right, height))
+    edge["cb2"] = rect(core, "TopMetal2", box(cb2.left, cb2.bottom, width, cb2.top))
+    area, _ = stage2_ports["out"]
+    rect(core, "TopMetal2", box(area.left, area.bottom, area.left + 3.0, area.top))
+    rect(core, "TopMetal2", box(area.left, channel.end - 3.5, area.left + 3.0, area.top))
+    edge["b"] = rect(core, "TopMetal2", box(area.left, channel.end - 3.5, width, channel.end - 1.0))
+
+    ports = {}
+    for net, area in edge.items():
+        if area.left <= 0.0:
+            ports[net] = (box(0.0, area.bottom, 2.0, area.top), "TopMetal2")
+        elif area.right >= width:
+            ports[net] = (box(width - 2.0, area.bottom, width, area.top), "TopMetal2")
+        else:
+            ports[net] = (box(area.left, height - 2.0, area.right, height), "TopMetal2")
+    ports.update(pins_at_edge)
+    ports["gnd"] = (box(width - 20.0, 0.0, width - 10.0, 2.0), "Metal5")
+    label_ports(core, ports)
+    core.shapes(layout.layer(189, 4)).insert(box(0.0, 0.0, width, height))
+    return core
+
+
 def main():
-    stage1, _ = lna_stage1()
-    ground_plane(stage1, stage1.dbbox())
-    stage2, _ = lna_stage2()
-    ground_plane(stage2, stage2.dbbox())
-    driver, _ = lna_driver()
-    ground_plane(driver, driver.dbbox())
-    switch, _ = lna_switch()
-    ground_plane(switch, switch.dbbox())
-    bias, _ = lna_bias()
-    ground_plane(bias, bias.dbbox())
+    core = lna_core()
+    ground_plane(core, core.dbbox_per_layer(layout.layer(189, 4)))
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
 
