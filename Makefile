@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all venv netlists sim sparam signoff test check results clean
+.PHONY: all venv netlists layout layout-image sim sparam signoff test check results clean
 
 all: netlists venv
 
@@ -40,6 +40,19 @@ build/xschem/lvs/lna_core.spice: $(SOURCES)
 	@! grep -q 'IS MISSING' $@
 	@test -s $@
 
+# the core layout, drawn with the kit's pcells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py
+	$(KLAYOUT) -r $<
+
+layout-image: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/snapshot.py
+	$(KLAYOUT) -r layout/snapshot.py
+
 sim: netlists venv
 	signoff sim signoff/lna.toml $(BENCH) --corner $(CORNER)
 
@@ -50,7 +63,7 @@ sparam: netlists venv
 test: venv
 	python3 -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists venv layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
