@@ -10,26 +10,32 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+BOUNDARY = layout.layer(189, 4)
+
+# ground stacks are marked here until the plane is drawn, then the mark is cleared
+GROUND_MARK = layout.layer(67, 200)
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
-# cut: metal below, metal above, size, space, enclosure below, enclosure above
+# cut: metal below, metal above, size, space, enclosure
 CUTS = {
-    "Via1": ("Metal1", "Metal2", 0.19, 0.29, 0.05, 0.05),
-    "Via2": ("Metal2", "Metal3", 0.19, 0.29, 0.05, 0.05),
-    "Via3": ("Metal3", "Metal4", 0.19, 0.29, 0.05, 0.05),
-    "Via4": ("Metal4", "Metal5", 0.19, 0.29, 0.05, 0.05),
-    "TopVia1": ("Metal5", "TopMetal1", 0.42, 0.42, 0.1, 0.42),
-    "TopVia2": ("TopMetal1", "TopMetal2", 0.9, 1.06, 0.5, 0.5),
+    "Via1": ("Metal1", "Metal2", 0.19, 0.29, 0.05),
+    "Via2": ("Metal2", "Metal3", 0.19, 0.29, 0.05),
+    "Via3": ("Metal3", "Metal4", 0.19, 0.29, 0.05),
+    "Via4": ("Metal4", "Metal5", 0.19, 0.29, 0.05),
+    "TopVia1": ("Metal5", "TopMetal1", 0.42, 0.42, 0.42),
+    "TopVia2": ("TopMetal1", "TopMetal2", 0.9, 1.06, 0.5),
 }
+TRACK_SPACE = 0.4
 
+
+# drawing
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -44,8 +50,7 @@ def rect(cell, layer, area):
     return area
 
 
-def cut_array(cell, layer, area, size, space):
-    """Centre as many cuts as fit in area."""
+def cut_array(cell, layer, area, size=0.19, space=0.29):
     columns = max(1, int((area.width() + space + 1e-6) // (size + space)))
     rows = max(1, int((area.height() + space + 1e-6) // (size + space)))
     x0 = snap(area.center().x - (columns * size + (columns - 1) * space) / 2)
@@ -58,14 +63,13 @@ def cut_array(cell, layer, area, size, space):
 
 
 def via(cell, cut, area):
-    below, above, size, space, enclosure_below, enclosure_above = CUTS[cut]
+    below, above, size, space, enclosure = CUTS[cut]
     rect(cell, below, area)
     rect(cell, above, area)
-    cut_array(cell, cut, area.enlarged(-max(enclosure_below, enclosure_above)), size, space)
+    cut_array(cell, cut, area.enlarged(-enclosure), size, space)
 
 
 def stack(cell, area, bottom, top):
-    """Vias from metal bottom up to metal top over one area."""
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for below, above in zip(levels, levels[1:]):
         cut = next(name for name, value in CUTS.items() if value[:2] == (below, above))
@@ -73,20 +77,15 @@ def stack(cell, area, bottom, top):
 
 
 def contacts(cell, area):
-    """Contacts on diffusion or poly, with their first metal."""
     rect(cell, "Metal1", area)
     cut_array(cell, "Cont", area.enlarged(-0.07), 0.16, 0.2)
 
 
-def label(cell, layer, area, name):
-    number, _ = LAYERS[layer]
-    cell.shapes(layout.layer(number, 2)).insert(area)
-    cell.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(area.center())))
-
-
 def label_ports(cell, ports):
     for name, (area, layer) in ports.items():
-        label(cell, layer, area, name)
+        number, _ = LAYERS[layer]
+        cell.shapes(layout.layer(number, 2)).insert(area)
+        cell.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(area.center())))
 
 
 def device(kind, **parameters):
@@ -94,146 +93,83 @@ def device(kind, **parameters):
 
 
 def place(parent, child, x=0.0, y=0.0, rotation=0, mirror=False):
-    instance = parent.insert(pya.DCellInstArray(child.cell_index(),
-                                                pya.DTrans(rotation, mirror, snap(x), snap(y))))
-    return instance
+    return parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, snap(x), snap(y))))
+
+
+def place_in(parent, child, frame, x, y, rotation):
+    """Place child at (x, y) of the frame of an instance already placed."""
+    local = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+    return parent.insert(pya.DCellInstArray(child.cell_index(), frame.dcplx_trans * local))
+
+
+def moved(ports, instance):
+    return {net: (area.transformed(instance.dcplx_trans), layer) for net, (area, layer) in ports.items()}
 
 
 def pins(instance, layer):
-    """Pin shapes of a placed device on one metal or poly, sorted left to right, then bottom up."""
     number, _ = LAYERS[layer]
     child = layout.cell(instance.cell_index)
-    found = []
-    for shape in child.shapes(layout.layer(number, 2)).each():
-        found.append(shape.dbbox().transformed(instance.dcplx_trans))
+    found = [shape.dbbox().transformed(instance.dcplx_trans) for shape in child.shapes(layout.layer(number, 2)).each()]
     return sorted(found, key=lambda area: (round(area.left, 3), round(area.bottom, 3)))
 
 
-def extent(instance):
-    return instance.dbbox()
-
-
 def npn_pins(instance):
-    """Collector, base and emitter of a placed npn13G2."""
+    """Collector and base strips and the emitter's Metal2 of a placed npn13G2."""
     strips = sorted(pins(instance, "Metal1"), key=lambda area: area.center().y)
-    emitter = pins(instance, "Metal2")[0]
-    collector, base = strips[-1], strips[0]
-    if collector.center().y < emitter.center().y:
-        collector, base = base, collector
     child = layout.cell(instance.cell_index)
-    emitter_metal = child.dbbox_per_layer(LAYER["Metal2"]).transformed(instance.dcplx_trans)
-    return collector, base, emitter_metal
+    emitter = child.dbbox_per_layer(LAYER["Metal2"]).transformed(instance.dcplx_trans)
+    base, collector = strips[0], strips[-1]
+    if collector.center().y < emitter.center().y:
+        base, collector = collector, base
+    return collector, base, emitter
 
 
-GROUND_MARK = layout.layer(67, 200)
-
+# ground
 
 def ground_stack(cell, area, bottom):
-    """Stack from metal bottom to the ground plane on Metal5."""
     stack(cell, area, bottom, "Metal5")
     cell.shapes(GROUND_MARK).insert(area)
 
 
 def substrate_tie(cell, x, y):
-    """A ptap with its stack to the ground plane."""
-    tie = device("ptap1", w="1.5u", l="1.5u")
-    place(cell, tie, x, y)
+    place(cell, device("ptap1", w="1.5u", l="1.5u"), x, y)
     ground_stack(cell, box(x + 0.1, y + 0.1, x + 1.4, y + 1.4), "Metal1")
 
 
-def stage(name, nx, rb_length, rbr_length):
-    cell = layout.create_cell(name)
-    width = 1.85 * (nx - 1)
-    cascode_pitch = 6.21
-    q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
-    q2 = place(cell, device("npn13G2", Nx=nx), 0, cascode_pitch)
-    qr = place(cell, device("npn13G2", Nx=1), -8.75, 0)
-    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length}u"), -4.6, -4.5)
-    rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_length / 2:.3f}u", NumberOfSegments=2),
-                -13.0, -7.0, rotation=3)
-    q1_collector, q1_base, q1_emitter = npn_pins(q1)
-    q2_collector, q2_base, q2_emitter = npn_pins(q2)
-    qr_collector, qr_base, qr_emitter = npn_pins(qr)
+def ground_plane(cell, area):
+    """Metal5 over area, cleared by 0.6 um around every Metal5 shape that is not ground."""
+    every = pya.Region(cell.begin_shapes_rec(LAYER["Metal5"]))
+    grounded = pya.Region(cell.begin_shapes_rec(GROUND_MARK))
+    frame = area.to_itype(layout.dbu)
+    plane = pya.Region(frame) - (every - grounded).sized(600)
 
-    # mid node, q1 collector to q2 emitter
-    cut_array(cell, "Via1", q1_collector.enlarged(-0.05), 0.19, 0.29)
-    rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
-
-    # input, q1 base down to the top metal
-    cut_array(cell, "Via1", q1_base.enlarged(-0.05, -0.025), 0.19, 0.29)
-    rect(cell, "Metal2", box(q1_base.left, q1_base.top - 0.005, q1_base.right, -6.2))
-    input_pad = box(q1_base.left, -6.2, q1_base.right, -4.0)
-    stack(cell, input_pad, "Metal2", "TopMetal2")
-    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
-    rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom, q1_base.left + 0.5, rb_bottom.top))
-    via(cell, "Via1", rb_bottom)
-
-    # output, q2 collector up to the top metal
-    output_pad = box(q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.bottom + 2.2)
-    cut_array(cell, "Via1", q2_collector.enlarged(-0.05), 0.19, 0.29)
-    stack(cell, output_pad, "Metal2", "TopMetal2")
-
-    # emitters to ground
-    ground = box(q1_emitter.right + 2.7, q1_emitter.bottom, q1_emitter.right + 4.2, q1_emitter.top)
-    rect(cell, "Metal2", box(q1_emitter.right, q1_emitter.bottom, ground.right, q1_emitter.top))
-    ground_stack(cell, ground, "Metal2")
-    reference_ground = box(qr_emitter.left, -6.2, qr_emitter.right, -4.0)
-    rect(cell, "Metal2", box(qr_emitter.left, qr_emitter.top, qr_emitter.right, reference_ground.top))
-    ground_stack(cell, reference_ground, "Metal2")
-
-    # cascode base out to the right
-    rect(cell, "Metal1", box(q2_base.left, q2_base.bottom, q2_base.right + 3.0, q2_base.top))
-    cascode = box(q2_base.right + 2.6, q2_base.bottom - 0.3, q2_base.right + 3.5, q2_base.top + 0.3)
-    rect(cell, "Metal1", cascode)
-
-    # mirror reference, base to rbr, collector to vb
-    rbr_ends = sorted(pins(rbr, "Metal1"), key=lambda area: (area.left, area.bottom))[:2]
-    rbr_vb, rbr_bref = rbr_ends[0], rbr_ends[1]
-    rect(cell, "Metal1", box(rbr_bref.left, qr_base.bottom, qr_base.right, qr_base.top))
-    rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, rbr_bref.right, qr_base.top))
-    via(cell, "Via1", rbr_vb)
-    vb_drop = box(rbr_vb.left - 0.9, rbr_vb.bottom, rbr_vb.left - 0.6, qr_collector.bottom + 0.62)
-    rect(cell, "Metal2", box(vb_drop.left, rbr_vb.bottom, rbr_vb.right, rbr_vb.top))
-    rect(cell, "Metal2", vb_drop)
-    vb_bus = box(vb_drop.left, qr_collector.bottom + 0.02, rb_top.right, qr_collector.bottom + 0.62)
-    rect(cell, "Metal2", vb_bus)
-    cut_array(cell, "Via1", qr_collector.enlarged(-0.05, -0.025), 0.19, 0.29)
-    rect(cell, "Metal2", box(rb_top.left, vb_bus.bottom, rb_top.right, rb_top.top))
-    via(cell, "Via1", rb_top)
-
-    substrate_tie(cell, q1_emitter.right + 2.9, -3.2)
-
-    ports = {"in": (input_pad, "TopMetal2"), "out": (output_pad, "TopMetal2"),
-             "vcas": (cascode, "Metal1"), "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
-    label_ports(cell, ports)
-    return cell, ports
+    # holes on a 14 um grid keep every solid piece under the 30 um that needs slits
+    holes = pya.Region()
+    pitch = 14000
+    for x in range(frame.left + pitch // 2, frame.right, pitch):
+        for y in range(frame.bottom + pitch // 2, frame.top, pitch):
+            holes.insert(pya.Box(x - 500, y - 500, x + 500, y + 500))
+    plane -= holes.not_interacting(grounded.sized(800))
+    plane = plane.sized(-150).sized(150)
+    cell.shapes(LAYER["Metal5"]).insert(plane)
+    layout.clear_layer(GROUND_MARK)
 
 
-def lna_stage1():
-    return stage("lna_stage1", nx=4, rb_length=12.57, rbr_length=50.65)
-
-
-def lna_stage2():
-    return stage("lna_stage2", nx=6, rb_length=8.68, rbr_length=52.95)
-
-
-
-TRACK_SPACE = 0.4
-
+# channels
 
 class Channel:
-    """Horizontal Metal3 tracks, one per net, fed by vertical stubs.
+    """Metal3 tracks, one per net, stacked from y0 up (direction 1) or down (-1).
 
-    Tracks are stacked from y0 in the given direction in the order of nets.
+    Stubs drop onto their track from devices on either side, on Metal2 or Metal4; a track
+    reaches from its stubs to the Metal4 riser of its net, if it has one.
     """
 
     def __init__(self, y0, direction, nets, widths=None):
         self.tracks = {}
         y = y0
         for net in nets:
-            width = (widths or {}).get(net, 0.3)
-            far = y + direction * width
-            self.tracks[net] = box(-1, min(y, far), 1, max(y, far))
+            far = y + direction * (widths or {}).get(net, 0.3)
+            self.tracks[net] = box(-1, y, 1, far)
             y = far + direction * TRACK_SPACE
         self.end = y
         self.stubs = []
@@ -251,32 +187,28 @@ class Channel:
             rect(cell, layer, box(x - width / 2, y, x + width / 2, far))
             reach[net].append(x)
 
-            # stubs of one net closer than a via pitch share the first via
+            # stubs of one net closer than a via pitch share one via
             near = [other for other in landed.get((net, layer), []) if abs(other - x) < 0.5]
             if near:
                 rect(cell, layer, box(near[0], track.bottom, x, track.top))
                 continue
             landed.setdefault((net, layer), []).append(x)
             cut = "Via2" if layer == "Metal2" else "Via3"
-            cut_array(cell, cut, box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055), 0.19, 0.29)
+            cut_array(cell, cut, box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055))
         for net, xs in reach.items():
             if not xs:
                 continue
             if net in risers:
                 xs.append(risers[net])
             track = self.tracks[net]
-            left, right = min(xs) - 0.2, max(xs) + 0.2
-            self.tracks[net] = box(left, track.bottom, right, track.top)
+            self.tracks[net] = rect(cell, "Metal3", box(min(xs) - 0.2, track.bottom, max(xs) + 0.2, track.top))
             self.drawn.add(net)
-            rect(cell, "Metal3", self.tracks[net])
             if net in risers:
                 x = risers[net]
-                cut_array(cell, "Via3", box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055),
-                          0.19, 0.29)
+                cut_array(cell, "Via3", box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055))
 
 
 def draw_risers(cell, risers, channels, width=0.3):
-    """Vertical Metal4 from the lowest to the highest track of each net."""
     drawn = {}
     for net, x in risers.items():
         spans = [channel.tracks[net] for channel in channels if net in channel.drawn]
@@ -288,9 +220,8 @@ def draw_risers(cell, risers, channels, width=0.3):
     return drawn
 
 
-
 def ground_track(cell, channel, every=8.0):
-    """Ground stacks along the gnd track of a channel, clear of every Metal4 stub that crosses it."""
+    """Ground stacks along the gnd track, clear of every Metal4 stub that crosses it."""
     if "gnd" not in channel.drawn:
         return None
     track = channel.tracks["gnd"]
@@ -299,7 +230,6 @@ def ground_track(cell, channel, every=8.0):
     left = track.left + 0.2
     while not placed or left + 1.5 <= track.right - 0.2:
         if left + 1.5 > track.right - 0.2:
-            # no room among the stubs: lengthen the track
             track = rect(cell, "Metal3", box(track.left, track.bottom, left + 1.7, track.top))
         clear = all(abs(left + 0.75 - x) > 0.75 + width / 2 + 0.3 for x, width in crossings)
         if clear and (not placed or left - placed[-1] >= every):
@@ -309,31 +239,24 @@ def ground_track(cell, channel, every=8.0):
     return box(placed[0], track.bottom, placed[0] + 1.5, track.top)
 
 
-def mos(kind, width, length, fingers):
-    return device(kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
-
+# rows
 
 def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
-    """Place hv MOS side by side with their gates toward the centre channel.
+    """HV MOS side by side, PMOS up from edge and NMOS down from it, gates toward edge.
 
-    specs: (name, kind, w, l, ng, drain, gate, source, contact side) each. PMOS grow up from edge,
-    NMOS grow down from it. Returns the right edge and the placed instances.
+    specs: (name, kind, w, l, ng, drain, gate, source, gate contact side) each.
     """
-    placed = {}
-    for name, kind, width, length, fingers, drain, gate, source, side in specs:
-        child = mos(kind, width, length, fingers)
-        finger = width / fingers
+    for _, kind, width, length, fingers, drain, gate, source, side in specs:
+        child = device(kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
         up = kind.startswith("pmos")
-        instance = place(cell, child, x, edge if up else edge - finger)
-        placed[name] = instance
+        instance = place(cell, child, x, edge if up else edge - width / fingers)
         strips = sorted((shape.dbbox().transformed(instance.dcplx_trans)
                          for shape in child.shapes(LAYER["Metal1"]).each()), key=lambda area: area.left)
         gates = sorted((shape.dbbox().transformed(instance.dcplx_trans)
                         for shape in child.shapes(LAYER["GatPoly"]).each()), key=lambda area: area.left)
 
-        # gate bar toward the centre channel
+        # gate bar and its contact
         sign = -1 if up else 1
-        near = edge + sign * 0.18
         bar_near, bar_far = edge + sign * 0.35, edge + sign * 0.65
         left, right = gates[0].left, gates[-1].right
         if side == "left":
@@ -341,29 +264,176 @@ def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
         elif side == "right":
             right += 0.6
         for poly in gates:
-            rect(cell, "GatPoly", box(poly.left, near, poly.right, bar_far))
+            rect(cell, "GatPoly", box(poly.left, edge + sign * 0.18, poly.right, bar_far))
         rect(cell, "GatPoly", box(left, bar_near, right, bar_far))
         centre = {"left": left + 0.15, "right": right - 0.15}.get(side, (left + right) / 2)
         middle = (bar_near + bar_far) / 2
         contacts(cell, box(centre - 0.15, middle - 0.15, centre + 0.15, middle + 0.15))
-        cut_array(cell, "Via1", box(centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095), 0.19, 0.29)
+        cut_array(cell, "Via1", box(centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095))
         gate_channel.stub(gate, centre, middle - 0.15 * sign)
 
-        # sources and drains away from it
+        # sources and drains
         for index, strip in enumerate(strips):
-            net = source if index % 2 == 0 else drain
             end = strip.top if up else strip.bottom
             inner = end + sign * 0.3
             centre = strip.center().x
             rect(cell, "Metal1", box(centre - 0.15, inner, centre + 0.15, end))
-            cut_array(cell, "Via1", box(centre - 0.095, min(inner, end) + 0.055, centre + 0.095,
-                                        max(inner, end) - 0.055), 0.19, 0.29)
+            cut_array(cell, "Via1", box(centre - 0.095, min(inner, end) + 0.055, centre + 0.095, max(inner, end) - 0.055))
             rect(cell, "Metal2", box(centre - 0.13, inner, centre + 0.13, end))
-            strip_channel.stub(net, centre, inner)
+            strip_channel.stub(source if index % 2 == 0 else drain, centre, inner)
         x = instance.dbbox().right + gap
-    return x, placed
+    return x
 
 
+def well_tie(cell, x, edge, channel, net):
+    tie = place(cell, device("ntap1", w="1u", l="1u"), x, edge)
+    metal = tie.dbbox_per_layer(LAYER["Metal1"])
+    centre = metal.center().x
+    cut_array(cell, "Via1", box(centre - 0.095, metal.top - 0.3, centre + 0.095, metal.top - 0.11))
+    rect(cell, "Metal2", box(centre - 0.13, metal.top - 0.36, centre + 0.13, metal.top))
+    channel.stub(net, centre, metal.top - 0.36)
+    return tie.dbbox().right + 1.0
+
+
+def substrate_row_tie(cell, x, edge, channel):
+    tie = place(cell, device("ptap1", w="1u", l="1u"), x, edge - 1.0)
+    metal = tie.dbbox_per_layer(LAYER["Metal1"])
+    centre = metal.center().x
+    cut_array(cell, "Via1", box(centre - 0.095, metal.bottom + 0.11, centre + 0.095, metal.bottom + 0.3))
+    rect(cell, "Metal2", box(centre - 0.13, metal.bottom, centre + 0.13, metal.bottom + 0.36))
+    channel.stub("gnd", centre, metal.bottom + 0.36)
+    return tie.dbbox().right + 1.0
+
+
+def resistor_row(cell, specs, x, edge, below, above, gap=1.6):
+    """Upright rppd above edge, each end on Metal4 to the channel below or above.
+
+    specs: (name, w, l, segments, first net, second net) each. Both ends of an even number of
+    segments are at the bottom.
+    """
+    for _, width, length, segments, first, second in specs:
+        child = device("rppd", w=f"{width:g}u", l=f"{length / segments:g}u", NumberOfSegments=segments)
+        instance = place(cell, child, x, edge + 0.65)
+        ends = pins(instance, "Metal1")
+        low = min(end.bottom for end in ends)
+        bottoms = sorted((end for end in ends if abs(end.bottom - low) < 0.01), key=lambda end: end.left)
+        if segments % 2 == 0:
+            terminals = [(bottoms[0], first, below), (bottoms[-1], second, below)]
+        else:
+            last = max((end for end in ends if end.bottom > low + 0.01), key=lambda end: end.left)
+            terminals = [(bottoms[0], first, below), (last, second, above)]
+        for end, net, channel in terminals:
+            outward = -0.25 if channel is below else 0.25
+            pad = box(end.left, end.bottom + min(outward, 0), end.right, end.top + max(outward, 0))
+            stack(cell, pad, "Metal1", "Metal4")
+            start = pad.top if channel is below else pad.bottom
+            channel.stub(net, end.center().x, start, layer="Metal4", width=min(end.width() - 0.1, 2.0))
+        x = instance.dbbox().right + gap
+    return x
+
+
+def ptat_grid(cell, pattern, slot, row_pitch, diode_nx, output_nx):
+    """Diodes (1) and output devices (2) of the PTAT core on a grid; one channel under each row and one over the last."""
+    nets = ["mirror_gate", "ptat_base", "ptat_emitter"]
+    channels = [Channel(row * row_pitch - row_pitch / 2 - 0.85, 1, nets) for row in range(len(pattern) + 1)]
+    for row, kinds in enumerate(pattern):
+        for column, kind in enumerate(kinds):
+            nx = diode_nx if kind == 1 else output_nx
+            centre = (column + 0.5) * slot
+            instance = place(cell, device("npn13G2", Nx=nx), centre - 0.925 * (nx - 1), row * row_pitch)
+            collector, base, emitter = npn_pins(instance)
+            above, below = channels[row + 1], channels[row]
+
+            # collector up, base down, both at the ends of their strips
+            drop = rect(cell, "Metal2", box(collector.left, collector.bottom + 0.02, collector.left + 0.6, collector.top))
+            cut_array(cell, "Via1", drop.enlarged(-0.05, -0.005))
+            above.stub("ptat_base" if kind == 1 else "mirror_gate", collector.left + 0.3, collector.bottom + 0.02)
+            drop = rect(cell, "Metal2", box(base.right - 0.6, base.bottom, base.right, base.top - 0.005))
+            cut_array(cell, "Via1", drop.enlarged(-0.05, -0.02))
+            below.stub("ptat_base", base.right - 0.3, base.top - 0.005)
+
+            # emitter
+            if kind == 1:
+                ground = box(emitter.right + 2.7, emitter.bottom, emitter.right + 4.2, emitter.top)
+                rect(cell, "Metal2", box(emitter.right, emitter.bottom, ground.right, emitter.top))
+                ground_stack(cell, ground, "Metal2")
+            else:
+                tap = box(emitter.center().x - 1.0, emitter.bottom, emitter.center().x + 1.0, emitter.top)
+                stack(cell, tap, "Metal2", "Metal4")
+                below.stub("ptat_emitter", tap.center().x, tap.top, layer="Metal4", width=tap.width())
+    return channels
+
+
+# leaf cells
+
+def stage(name, nx, rb_length, rbr_length):
+    cell = layout.create_cell(name)
+    cascode_pitch = 6.21
+    q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
+    q2 = place(cell, device("npn13G2", Nx=nx), 0, cascode_pitch)
+    qr = place(cell, device("npn13G2", Nx=1), -8.75, 0)
+    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length:g}u"), -4.6, -4.5)
+    rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_length / 2:g}u", NumberOfSegments=2), -13.0, -7.0, 3)
+    q1_collector, q1_base, q1_emitter = npn_pins(q1)
+    q2_collector, q2_base, q2_emitter = npn_pins(q2)
+    qr_collector, qr_base, qr_emitter = npn_pins(qr)
+    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
+
+    # mid node
+    cut_array(cell, "Via1", q1_collector.enlarged(-0.05))
+    rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
+
+    # input down to the top metal, base feed from rb
+    cut_array(cell, "Via1", q1_base.enlarged(-0.05, -0.025))
+    rect(cell, "Metal2", box(q1_base.left, q1_base.top - 0.005, q1_base.right, -6.2))
+    input_pad = box(q1_base.left, -6.2, q1_base.right, -4.0)
+    stack(cell, input_pad, "Metal2", "TopMetal2")
+    rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom, q1_base.left + 0.5, rb_bottom.top))
+    via(cell, "Via1", rb_bottom)
+
+    # output up to the top metal
+    output_pad = box(q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.bottom + 2.2)
+    cut_array(cell, "Via1", q2_collector.enlarged(-0.05))
+    stack(cell, output_pad, "Metal2", "TopMetal2")
+
+    # emitters to ground beside their devices
+    ground = box(q1_emitter.right + 2.7, q1_emitter.bottom, q1_emitter.right + 4.2, q1_emitter.top)
+    rect(cell, "Metal2", box(q1_emitter.right, q1_emitter.bottom, ground.right, q1_emitter.top))
+    ground_stack(cell, ground, "Metal2")
+    reference_ground = box(qr_emitter.left, -6.2, qr_emitter.right, -4.0)
+    rect(cell, "Metal2", box(qr_emitter.left, qr_emitter.top, qr_emitter.right, reference_ground.top))
+    ground_stack(cell, reference_ground, "Metal2")
+    substrate_tie(cell, q1_emitter.right + 2.9, -3.2)
+
+    # cascode base
+    rect(cell, "Metal1", box(q2_base.left, q2_base.bottom, q2_base.right + 3.0, q2_base.top))
+    cascode = rect(cell, "Metal1", box(q2_base.right + 2.6, q2_base.bottom - 0.3, q2_base.right + 3.5, q2_base.top + 0.3))
+
+    # mirror reference
+    rbr_vb, rbr_bref = sorted(pins(rbr, "Metal1"), key=lambda area: (area.left, area.bottom))[:2]
+    rect(cell, "Metal1", box(rbr_bref.left, qr_base.bottom, qr_base.right, qr_base.top))
+    rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, rbr_bref.right, qr_base.top))
+    via(cell, "Via1", rbr_vb)
+    vb_drop = box(rbr_vb.left - 0.9, rbr_vb.bottom, rbr_vb.left - 0.6, qr_collector.bottom + 0.62)
+    rect(cell, "Metal2", box(vb_drop.left, rbr_vb.bottom, rbr_vb.right, rbr_vb.top))
+    rect(cell, "Metal2", vb_drop)
+    vb_bus = rect(cell, "Metal2", box(vb_drop.left, qr_collector.bottom + 0.02, rb_top.right, qr_collector.bottom + 0.62))
+    cut_array(cell, "Via1", qr_collector.enlarged(-0.05, -0.025))
+    rect(cell, "Metal2", box(rb_top.left, vb_bus.bottom, rb_top.right, rb_top.top))
+    via(cell, "Via1", rb_top)
+
+    ports = {"in": (input_pad, "TopMetal2"), "out": (output_pad, "TopMetal2"), "vcas": (cascode, "Metal1"),
+             "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
+    label_ports(cell, ports)
+    return cell, ports
+
+
+def lna_stage1():
+    return stage("lna_stage1", nx=4, rb_length=12.57, rbr_length=50.65)
+
+
+def lna_stage2():
+    return stage("lna_stage2", nx=6, rb_length=8.68, rbr_length=52.95)
 
 
 def lna_switch():
@@ -372,8 +442,7 @@ def lna_switch():
     rb_width, rb_length = 1.0, 5.7
     q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
     collector, base, emitter = npn_pins(q1)
-    rb = place(cell, device("rppd", w=f"{rb_width:g}u", l=f"{rb_length:g}u"),
-               -4.9, base.bottom - rb_length - 0.13)
+    rb = place(cell, device("rppd", w=f"{rb_width:g}u", l=f"{rb_length:g}u"), -4.9, base.bottom - rb_length - 0.13)
     rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
 
     # emitter up to the rf port
@@ -382,7 +451,7 @@ def lna_switch():
     stack(cell, rf, "Metal3", "TopMetal2")
 
     # collector to ground
-    cut_array(cell, "Via1", collector.enlarged(-0.05), 0.19, 0.29)
+    cut_array(cell, "Via1", collector.enlarged(-0.05))
     ground = box(emitter.right + 3.1, collector.bottom - 0.8, emitter.right + 5.1, collector.top + 0.8)
     rect(cell, "Metal2", box(collector.left, collector.bottom, ground.right, collector.top))
     rect(cell, "Metal1", box(collector.left, collector.bottom, ground.right, collector.top))
@@ -399,35 +468,9 @@ def lna_switch():
     return cell, ports
 
 
-def well_tie(cell, x, edge, channel, net):
-    """An ntap at the inner edge of a PMOS row, tied up to the supply track."""
-    tie = place(cell, device("ntap1", w="1u", l="1u"), x, edge)
-    metal = tie.dbbox_per_layer(LAYER["Metal1"])
-    centre = metal.center().x
-    cut_array(cell, "Via1", box(centre - 0.095, metal.top - 0.3, centre + 0.095, metal.top - 0.11), 0.19, 0.29)
-    rect(cell, "Metal2", box(centre - 0.13, metal.top - 0.36, centre + 0.13, metal.top))
-    channel.stub(net, centre, metal.top - 0.36)
-    return tie.dbbox().right + 1.0
-
-
-def substrate_row_tie(cell, x, edge, channel):
-    """A ptap at the inner edge of an NMOS row, tied down to the ground track."""
-    tie = place(cell, device("ptap1", w="1u", l="1u"), x, edge - 1.0)
-    metal = tie.dbbox_per_layer(LAYER["Metal1"])
-    centre = metal.center().x
-    cut_array(cell, "Via1", box(centre - 0.095, metal.bottom + 0.11, centre + 0.095, metal.bottom + 0.3), 0.19, 0.29)
-    rect(cell, "Metal2", box(centre - 0.13, metal.bottom, centre + 0.13, metal.bottom + 0.36))
-    channel.stub("gnd", centre, metal.bottom + 0.36)
-    return tie.dbbox().right + 1.0
-
-
-def cover(cell, layer, area):
-    rect(cell, layer, area)
-
-
 def lna_driver():
     cell = layout.create_cell("lna_driver")
-    # name, kind, w, l, ng, drain, gate, source, gate contact
+    # name, kind, w, l, ng, drain, gate, source, gate contact side
     low_side = [
         ("MP1", "pmosHV", 4, 0.4, 1, "en_bar", "en", "vddl", "right"),
         ("MP2", "pmosHV", 4, 0.4, 1, "band_bar", "band", "vddl", "right"),
@@ -458,10 +501,12 @@ def lna_driver():
         ("MN12", "nmosHV", 6, 0.45, 1, "drv_gate", "drv_stage", "gnd", "right"),
         ("MN13", "nmosHV", 4, 0.45, 1, "drv", "drv_gate", "gnd", "left"),
     ]
-    gates = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh",
-             "shift_drv_n", "shift_drv_p", "drv_stage", "drv_gate"]
-    outputs = ["en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n",
-               "shift_drv_p", "drv_stage", "drv_gate", "drv"]
+    gates = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "shift_drv_n",
+             "shift_drv_p", "drv_stage", "drv_gate"]
+    outputs = ["en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n", "shift_drv_p",
+               "drv_stage", "drv_gate", "drv"]
+    riser_nets = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n",
+                  "shift_drv_p", "drv_stage", "drv_gate", "drv", "vddl", "vcc"]
     supplies = {"vcc": 1.0, "vddl": 1.0, "gnd": 1.0}
     tallest_p = max(spec[2] / spec[4] for spec in low_side + high_side)
     tallest_n = max(spec[2] / spec[4] for spec in pull_downs)
@@ -471,37 +516,30 @@ def lna_driver():
     top = Channel(p_edge + tallest_p + 0.8, 1, outputs + ["vddl", "vcc"], supplies)
     bottom = Channel(-tallest_n - 0.8, -1, outputs + ["shift_drv_mid", "gnd"], supplies)
 
-    # pmos rows, one well per supply
+    # pmos, one well for each supply
     x = well_tie(cell, 0.0, p_edge, top, "vddl")
-    x, low = mos_row(cell, low_side, x, p_edge, middle, top)
-    low_well = box(-0.62, p_edge - 0.9, x - 1.2 + 0.62, p_edge + tallest_p + 0.62)
-    x += 2.6
-    high_start = x
+    x = mos_row(cell, low_side, x, p_edge, middle, top)
+    rect(cell, "NWell", box(-0.62, p_edge - 0.9, x - 0.58, p_edge + tallest_p + 0.62))
+    start = x = x + 2.6
     x = well_tie(cell, x, p_edge, top, "vcc")
-    x, high = mos_row(cell, high_side, x, p_edge, middle, top)
+    x = mos_row(cell, high_side, x, p_edge, middle, top)
     x = well_tie(cell, x, p_edge, top, "vcc")
-    high_well = box(high_start - 0.62, p_edge - 0.9, x - 1.0 + 0.62, p_edge + tallest_p + 0.62)
+    rect(cell, "NWell", box(start - 0.62, p_edge - 0.9, x - 0.38, p_edge + tallest_p + 0.62))
     p_right = x
 
-    # nmos row
+    # nmos
     x = substrate_row_tie(cell, 0.0, 0.0, bottom)
-    x, low_n = mos_row(cell, pull_downs[:6], x, 0.0, middle, bottom)
+    x = mos_row(cell, pull_downs[:6], x, 0.0, middle, bottom)
     x = substrate_row_tie(cell, x, 0.0, bottom)
-    x, high_n = mos_row(cell, pull_downs[6:], x, 0.0, middle, bottom)
+    x = mos_row(cell, pull_downs[6:], x, 0.0, middle, bottom)
     x = substrate_row_tie(cell, x, 0.0, bottom)
-    right = max(x, p_right) + 0.5
 
-    riser_nets = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb",
-                  "shift_drv_n", "shift_drv_p", "drv_stage", "drv_gate", "drv", "vddl", "vcc"]
+    right = max(x, p_right) + 0.5
     risers = {net: right + 0.8 * index for index, net in enumerate(riser_nets)}
     for channel in (middle, top, bottom):
         channel.draw(cell, risers)
     drawn = draw_risers(cell, risers, (middle, top, bottom))
-
-    cover(cell, "NWell", low_well)
-    cover(cell, "NWell", high_well)
-    cover(cell, "ThickGateOx", cell.dbbox_per_layer(LAYER["Activ"]).enlarged(0.5))
-
+    rect(cell, "ThickGateOx", cell.dbbox_per_layer(LAYER["Activ"]).enlarged(0.5))
     ground = ground_track(cell, bottom, 6.0)
 
     ports = {net: (drawn[net], "Metal4") for net in ("band", "en", "vddl", "vcc", "drv", "enh", "enhb")}
@@ -510,76 +548,9 @@ def lna_driver():
     return cell, ports
 
 
-
-def resistor_row(cell, specs, x, edge, below, above, gap=1.6):
-    """Vertical rppd side by side above edge; their ends reach below or above on Metal4.
-
-    specs: (name, w, l, segments, bottom net, top net) each. With an even number of segments
-    both ends are at the bottom.
-    """
-    placed = {}
-    for name, width, length, segments, first, second in specs:
-        child = device("rppd", w=f"{width:g}u", l=f"{length / segments:g}u", NumberOfSegments=segments)
-        instance = place(cell, child, x, edge + 0.65)
-        placed[name] = instance
-        ends = pins(instance, "Metal1")
-        low = min(end.bottom for end in ends)
-        bottoms = sorted((end for end in ends if abs(end.bottom - low) < 0.01), key=lambda end: end.left)
-        tops = [end for end in ends if end.bottom > low + 0.01]
-        if segments % 2 == 0:
-            terminals = [(bottoms[0], first, below), (bottoms[-1], second, below)]
-        else:
-            last = max(tops, key=lambda end: end.left)
-            terminals = [(bottoms[0], first, below), (last, second, above)]
-        for end, net, channel in terminals:
-            outward = -0.25 if channel is below else 0.25
-            pad = box(end.left, end.bottom + min(outward, 0), end.right, end.top + max(outward, 0))
-            stack(cell, pad, "Metal1", "Metal4")
-            stub_width = min(end.width() - 0.1, 2.0)
-            start = pad.top if channel is below else pad.bottom
-            channel.stub(net, end.center().x, start, layer="Metal4", width=stub_width)
-        x = instance.dbbox().right + gap
-    return x, placed
-
-
-def ptat_grid(cell, pattern, x0, y0, slot, row_pitch, reference_nx, output_nx):
-    """The PTAT core, Nx 1 diodes and Nx 10 devices in a common-centroid grid.
-
-    Returns one channel per gap between rows, from below the first row to above the last.
-    """
-    nets = ["mirror_gate", "ptat_base", "ptat_emitter"]
-    channels = []
-    for row in range(len(pattern) + 1):
-        channels.append(Channel(y0 + row * row_pitch - row_pitch / 2 - 0.85, 1, nets))
-    diodes, outputs = iter("abcdefgh"), iter("abcdefgh")
-    for row, kinds in enumerate(pattern):
-        for column, kind in enumerate(kinds):
-            nx = reference_nx if kind == 1 else output_nx
-            centre = x0 + (column + 0.5) * slot
-            instance = place(cell, device("npn13G2", Nx=nx), centre - 0.925 * (nx - 1), y0 + row * row_pitch)
-            name = f"Q1{next(diodes)}" if kind == 1 else f"Q2{next(outputs)}"
-            collector, base, emitter = npn_pins(instance)
-            drop = rect(cell, "Metal2", box(collector.left, collector.bottom + 0.02, collector.left + 0.6,
-                                            collector.top))
-            cut_array(cell, "Via1", drop.enlarged(-0.05, -0.005), 0.19, 0.29)
-            drop = rect(cell, "Metal2", box(base.right - 0.6, base.bottom, base.right, base.top - 0.005))
-            cut_array(cell, "Via1", drop.enlarged(-0.05, -0.02), 0.19, 0.29)
-            above, below = channels[row + 1], channels[row]
-            above.stub("ptat_base" if kind == 1 else "mirror_gate", collector.left + 0.3, collector.bottom + 0.02)
-            below.stub("ptat_base", base.right - 0.3, base.top - 0.005)
-            if kind == 1:
-                ground_stack(cell, emitter, "Metal2")
-            else:
-                tap = box(emitter.center().x - 1.0, emitter.bottom, emitter.center().x + 1.0, emitter.top)
-                stack(cell, tap, "Metal2", "Metal4")
-                below.stub("ptat_emitter", tap.center().x, tap.top, layer="Metal4", width=tap.width())
-            assert name
-    return channels
-
-
 def lna_bias():
     cell = layout.create_cell("lna_bias")
-    # name, kind, w, l, ng, drain, gate, source, gate contact
+    # name, kind, w, l, ng, drain, gate, source, gate contact side
     switches = [
         ("MP1", "pmosHV", 4, 0.4, 1, "core_top", "enhb", "vcc", "right"),
         ("MP3", "pmosHV", 2, 0.4, 1, "mirror_gate", "enh", "vcc", "right"),
@@ -588,7 +559,7 @@ def lna_bias():
     mirror = {"D": ("MP2", "mirror_gate", "diode_source"),
               "A": ("MP4", "vb1", "output1_source"),
               "B": ("MP5", "vb2", "output2_source")}
-    # 13 A, 11 B and the diode about one centroid
+    # 13 A and 11 B about the diode, one centroid for all three
     mirror_order = "ABAABABABABADBBABABABABAA"
     branch_switches = [
         ("MP6", "pmosHV", 2, 0.4, 1, "reference1_top", "enhb", "vcc", "right"),
@@ -603,7 +574,7 @@ def lna_bias():
         ("MN4", "nmosHV", 1, 0.45, 1, "vcas2", "enhb", "gnd", "right"),
         ("MN5", "nmosHV", 1, 0.45, 1, "ptat_base", "enhb", "gnd", "right"),
     ]
-    # name, w, l, segments, bottom net, top net
+    # name, w, l, segments, first net, second net
     resistors = [
         ("RD", 0.5, 10, 1, "diode_source", "vcc"),
         ("RS1", 6.5, 9.77, 1, "output1_source", "vcc"),
@@ -617,66 +588,58 @@ def lna_bias():
         ("R7", 1, 7.42, 1, "divider2_top", "vcas2"),
         ("R8", 1, 38.2, 2, "vcas2", "gnd"),
     ]
+    # Q1a to Q1h (1) and Q2a to Q2h (2)
     ptat_pattern = [[1, 2, 2, 1], [2, 1, 1, 2], [2, 1, 1, 2], [1, 2, 2, 1]]
     ptat_slot, ptat_row_pitch = 24.0, 9.6
+    riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "vb2", "vcas1", "vcas2", "vcc"]
+    upper_nets = ["vcc", "core_top", "ptat_base", "mirror_gate", "diode_source", "output1_source", "output2_source",
+                  "vb1", "vb2", "reference1_top", "reference2_top", "divider1_top", "divider2_top", "ptat_emitter",
+                  "vcas1", "vcas2", "gnd"]
+    clamp_nets = ["vb1", "vb2", "vcas1", "vcas2", "ptat_base", "gnd"]
+    supplies = {"vcc": 1.0, "gnd": 1.0}
 
-    channels = ptat_grid(cell, ptat_pattern, 0.0, 0.0, ptat_slot, ptat_row_pitch, 1, 10)
-    pitch_top = channels[-1].end
-
-    clamp_nets, clamp_widths = ["vb1", "vb2", "vcas1", "vcas2", "ptat_base", "gnd"], {"gnd": 1.0}
-    depth = -Channel(0.0, -1, clamp_nets, clamp_widths).end
-    n_edge = pitch_top + depth + 1.0 + 0.8
-    lower = Channel(n_edge - 1.0 - 0.8, -1, clamp_nets, clamp_widths)
+    channels = ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 10)
+    n_edge = channels[-1].end - Channel(0.0, -1, clamp_nets, supplies).end + 1.8
+    lower = Channel(n_edge - 1.8, -1, clamp_nets, supplies)
     middle = Channel(n_edge + 1.0, 1, ["enhb", "enh", "mirror_gate"])
     p_edge = middle.end + 1.0
     tallest = max(mirror_unit[0], max(spec[2] / spec[4] for spec in switches + branch_switches))
-    upper_nets = ["vcc", "core_top", "ptat_base", "mirror_gate", "diode_source", "output1_source",
-                  "output2_source", "vb1", "vb2", "reference1_top", "reference2_top", "divider1_top",
-                  "divider2_top", "ptat_emitter", "vcas1", "vcas2", "gnd"]
-    upper = Channel(p_edge + tallest + 0.8, 1, upper_nets, {"vcc": 1.0, "gnd": 1.0})
+    upper = Channel(p_edge + tallest + 0.8, 1, upper_nets, supplies)
 
-    # pmos row, every device in the vcc well
+    # pmos, all in the vcc well
+    units = [(f"{mirror[key][0]}_{index}", "pmosHV", *mirror_unit, 1, mirror[key][1], "mirror_gate", mirror[key][2],
+              "centre") for index, key in enumerate(mirror_order)]
     x = well_tie(cell, 2.0, p_edge, upper, "vcc")
-    x, _ = mos_row(cell, switches, x, p_edge, middle, upper)
-    units = []
-    for index, key in enumerate(mirror_order):
-        name, drain, source = mirror[key]
-        units.append((f"{name}_{index}", "pmosHV", mirror_unit[0], mirror_unit[1], 1, drain,
-                      "mirror_gate", source, "centre"))
-    # well ties split the mirror 8, 9, 8 so that the pattern keeps its centre
-    x, _ = mos_row(cell, units[:8], x, p_edge, middle, upper)
+    x = mos_row(cell, switches, x, p_edge, middle, upper)
+    # well ties split the mirror 8, 9, 8 so that its pattern keeps the centre
+    x = mos_row(cell, units[:8], x, p_edge, middle, upper)
     x = well_tie(cell, x, p_edge, upper, "vcc")
-    x, _ = mos_row(cell, units[8:17], x, p_edge, middle, upper)
+    x = mos_row(cell, units[8:17], x, p_edge, middle, upper)
     x = well_tie(cell, x, p_edge, upper, "vcc")
-    x, _ = mos_row(cell, units[17:], x, p_edge, middle, upper)
-    x, _ = mos_row(cell, branch_switches, x, p_edge, middle, upper)
+    x = mos_row(cell, units[17:], x, p_edge, middle, upper)
+    x = mos_row(cell, branch_switches, x, p_edge, middle, upper)
     x = well_tie(cell, x, p_edge, upper, "vcc")
-    well = box(2.0 - 0.62, p_edge - 0.9, x - 1.0 + 0.62, p_edge + tallest + 0.62)
+    well = rect(cell, "NWell", box(1.38, p_edge - 0.9, x - 0.38, p_edge + tallest + 0.62))
     p_right = x
 
     # nmos clamps under the branch switches
     x = substrate_row_tie(cell, p_right - 26.0, n_edge, lower)
-    x, _ = mos_row(cell, clamps, x, n_edge, middle, lower)
-    x = substrate_row_tie(cell, x, n_edge, lower)
-    oxide = (cell.dbbox_per_layer(LAYER["ThickGateOx"]) + well).enlarged(0.6)
+    x = mos_row(cell, clamps, x, n_edge, middle, lower)
+    substrate_row_tie(cell, x, n_edge, lower)
+    rect(cell, "ThickGateOx", (cell.dbbox_per_layer(LAYER["ThickGateOx"]) + well).enlarged(0.6))
 
-    # resistors over the pmos row
-    tallest_resistor = max(spec[2] / spec[3] for spec in resistors)
+    # resistors over the pmos
     r_edge = upper.end + 0.6
-    roof = Channel(r_edge + 0.65 + tallest_resistor + 1.2, 1, ["vcc", "vcas1", "vcas2", "gnd"], {"vcc": 1.0, "gnd": 1.0})
-    x, _ = resistor_row(cell, resistors, 4.0, r_edge, upper, roof)
+    roof = Channel(r_edge + 1.85 + max(spec[2] / spec[3] for spec in resistors), 1, ["vcc", "vcas1", "vcas2", "gnd"],
+                   supplies)
+    x = resistor_row(cell, resistors, 4.0, r_edge, upper, roof)
 
     right = max(x, p_right, len(ptat_pattern[0]) * ptat_slot) + 1.0
-    riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "vb2", "vcas1", "vcas2", "vcc"]
     risers = {net: right + 0.8 * index for index, net in enumerate(riser_nets)}
     every = channels + [lower, middle, upper, roof]
     for channel in every:
         channel.draw(cell, risers)
     drawn = draw_risers(cell, risers, every)
-
-    cover(cell, "NWell", well)
-    cover(cell, "ThickGateOx", oxide)
-
     ground = ground_track(cell, lower)
     ground_track(cell, upper)
     ground_track(cell, roof)
@@ -687,41 +650,12 @@ def lna_bias():
     return cell, ports
 
 
-def ground_plane(cell, area):
-    """Metal5 over area, cleared around every Metal5 shape that is not ground."""
-    every = pya.Region(cell.begin_shapes_rec(LAYER["Metal5"]))
-    grounded = pya.Region(cell.begin_shapes_rec(GROUND_MARK))
-    others = every - grounded
-    plane = pya.Region(area.to_itype(layout.dbu)) - others.sized(600)
-
-    # holes keep every solid piece under the 30 um that would need slits
-    holes = pya.Region()
-    pitch = 14000
-    frame = area.to_itype(layout.dbu)
-    for x in range(frame.left + pitch // 2, frame.right, pitch):
-        for y in range(frame.bottom + pitch // 2, frame.top, pitch):
-            holes.insert(pya.Box(x - 500, y - 500, x + 500, y + 500))
-    plane -= holes.not_interacting(grounded.sized(800))
-    plane = plane.sized(-150).sized(150)
-    cell.shapes(LAYER["Metal5"]).insert(plane)
-    layout.clear_layer(GROUND_MARK)
-
-
-
-def moved(ports, instance):
-    return {net: (area.transformed(instance.dcplx_trans), layer) for net, (area, layer) in ports.items()}
-
-
-def place_in(parent, child, frame, x, y, rotation):
-    """Place child at (x, y) of a placed cell's own frame."""
-    local = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
-    return parent.insert(pya.DCellInstArray(child.cell_index(), frame.dcplx_trans * local))
-
+# core
 
 def damping(core, stage, ports, offset, width=20.0, length=0.5):
-    """The rppd from the cascode base to its bypass port, beside the common-base device.
+    """The rppd from the cascode base toward its bypass port, upright beside the common-base device.
 
-    Returns the pad over its far end, which is stacked to the top metal by the caller.
+    Returns its near end and the pad over its far end, which the caller stacks to the top metal.
     """
     cascode, _ = ports["vcas"]
     local = cascode.transformed(stage.dcplx_trans.inverted())
@@ -729,9 +663,19 @@ def damping(core, stage, ports, offset, width=20.0, length=0.5):
                         local.right + offset, local.center().y - width / 2, 90)
     near, far = sorted(pins(resistor, "Metal1"), key=lambda area: area.left)
     rect(core, "Metal1", box(cascode.left, cascode.bottom, near.right, cascode.top))
-    cut_array(core, "Via1", far.enlarged(-0.05), 0.19, 0.29)
+    cut_array(core, "Via1", far.enlarged(-0.05))
     rect(core, "Metal2", far)
     return near, box(far.left, far.bottom, far.left + 2.4, far.top)
+
+
+def riser(cell, x, bottom, top, width=0.3):
+    return rect(cell, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
+
+
+def jumper(cell, left, right, y, width=0.3):
+    for x in (left, right):
+        cut_array(cell, "Via3", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+    return rect(cell, "Metal3", box(left - 0.15, y - width / 2, right + 0.15, y + width / 2))
 
 
 def lna_core():
@@ -742,13 +686,12 @@ def lna_core():
     driver, driver_ports = lna_driver()
     bias, bias_ports = lna_bias()
 
-    # floorplan
+    # floorplan: bias and driver below, the rf cells along the top, stage 2 mirrored so that b and cb2 face right
     x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
-    x4 = place(core, driver, 116.0 + driver.dbbox().right, -driver.dbbox().bottom, rotation=2, mirror=True)
+    x4 = place(core, driver, 116.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
     x1 = place(core, stage1, 16.5, 120.0)
     x3 = place(core, switch, 80.0, 121.0)
-    x2 = place(core, stage2, 161.0, 125.5, mirror=True)
-    width = x4.dbbox().right
+    x2 = place(core, stage2, 161.0, 125.5, 0, True)
     stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
     switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
 
@@ -757,63 +700,54 @@ def lna_core():
     vcas2_end, cb2 = damping(core, x2, stage2_ports, 2.5)
     stack(core, cb1, "Metal2", "TopMetal2")
     stack(core, cb2, "Metal2", "TopMetal2")
+    width = x4.dbbox().right
     height = max(x1.dbbox().top, x2.dbbox().top, cb1.top) + 1.5
 
-    # bias and driver links, clear of every channel of both cells
-    def riser(x, bottom, top, width=0.3):
-        return rect(core, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
-
-    def jumper(left, right, y, width=0.3):
-        track = rect(core, "Metal3", box(left - 0.15, y - width / 2, right + 0.15, y + width / 2))
-        for x in (left, right):
-            cut_array(core, "Via3", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095), 0.19, 0.29)
-        return track
-
-    for net, y in (("enh", 14.55), ("enhb", 12.0)):
+    # enable lines cross at rows of the ptat core, where the bias cell has no tracks
+    for net, y in (("enh", 9.6), ("enhb", 7.05)):
+        y += x5.dcplx_trans.disp.y
         near, _ = bias_ports[net]
         far, _ = driver_ports[net]
-        riser(near.center().x, y - 0.15, near.top)
-        jumper(near.center().x, far.center().x, y)
+        riser(core, near.center().x, y - 0.15, near.top)
+        jumper(core, near.center().x, far.center().x, y)
 
     # supplies and logic pins at the bottom edge
-    supply, _ = bias_ports["vcc"]
-    local_supply, _ = driver_ports["vcc"]
-    vcc = riser(114.5, 0.0, supply.bottom + 3.5, 1.5)
-    jumper(supply.center().x, 114.5, supply.bottom + 3.0)
-    rect(core, "Metal3", box(vcc.left, local_supply.bottom, local_supply.center().x + 0.15, local_supply.top))
-    cut_array(core, "Via3", box(114.0, local_supply.bottom + 0.05, 115.0, local_supply.top - 0.05), 0.19, 0.29)
-    cut_array(core, "Via3", box(local_supply.center().x - 0.095, local_supply.bottom + 0.05,
-                                 local_supply.center().x + 0.095, local_supply.top - 0.05), 0.19, 0.29)
-    pins_at_edge = {"vcc": (box(vcc.left, 0.0, vcc.right, 1.0), "Metal4")}
+    bias_vcc, _ = bias_ports["vcc"]
+    driver_vcc, _ = driver_ports["vcc"]
+    column = (x5.dbbox().right + x4.dbbox().left) / 2
+    vcc = riser(core, column, 0.0, bias_vcc.bottom + 3.5, 1.5)
+    jumper(core, bias_vcc.center().x, column, bias_vcc.bottom + 3.0)
+    rect(core, "Metal3", box(vcc.left, driver_vcc.bottom, driver_vcc.center().x + 0.15, driver_vcc.top))
+    for left, right in ((column - 0.5, column + 0.5), (driver_vcc.center().x - 0.095, driver_vcc.center().x + 0.095)):
+        cut_array(core, "Via3", box(left, driver_vcc.bottom + 0.05, right, driver_vcc.top - 0.05))
+    ports = {"vcc": (box(vcc.left, 0.0, vcc.right, 1.0), "Metal4")}
     for net in ("vddl", "en", "band"):
         area, _ = driver_ports[net]
-        column = riser(area.center().x, 0.0, area.top)
-        pins_at_edge[net] = (box(column.left, 0.0, column.right, 1.0), "Metal4")
+        line = riser(core, area.center().x, 0.0, area.top)
+        ports[net] = (box(line.left, 0.0, line.right, 1.0), "Metal4")
 
     # bias lines and drv under the rf cells
-    channel = Channel(bias.dbbox().top - bias.dbbox().bottom + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
-    for net in ("vb1", "vb2", "vcas1", "vcas2"):
-        area, _ = bias_ports[net]
-        riser(area.center().x, area.top - 0.5, channel.tracks[net].top)
-    area, _ = driver_ports["drv"]
-    riser(area.center().x, area.top - 0.5, channel.tracks["drv"].top)
+    channel = Channel(bias.dbbox().height() + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
     risers = {net: bias_ports[net][0].center().x for net in ("vb1", "vb2", "vcas1", "vcas2")}
     risers["drv"] = driver_ports["drv"][0].center().x
-    for net, ports in (("vb1", stage1_ports), ("vb2", stage2_ports)):
-        bus, _ = ports["vb"]
+    for net in risers:
+        area, _ = driver_ports[net] if net == "drv" else bias_ports[net]
+        riser(core, area.center().x, area.top - 0.5, channel.tracks[net].top)
+    for net, stage_ports in (("vb1", stage1_ports), ("vb2", stage2_ports)):
+        bus, _ = stage_ports["vb"]
         drop = box(bus.left, bus.bottom, bus.left + 0.6, bus.top)
         stack(core, drop, "Metal2", "Metal4")
-        channel.stub(net, drop.center().x, drop.bottom, layer="Metal4", width=0.6)
+        channel.stub(net, drop.center().x, drop.bottom, "Metal4", 0.6)
     for net, end in (("vcas1", vcas1_end), ("vcas2", vcas2_end)):
         drop = box(end.left, end.bottom, end.right, end.bottom + 0.6)
         stack(core, drop, "Metal1", "Metal4")
-        channel.stub(net, drop.center().x, drop.bottom, layer="Metal4", width=0.3)
+        channel.stub(net, drop.center().x, drop.bottom, "Metal4", 0.3)
     drive, _ = switch_ports["drv"]
     stack(core, drive, "Metal2", "Metal4")
-    channel.stub("drv", drive.center().x, drive.bottom, layer="Metal4", width=0.6)
+    channel.stub("drv", drive.center().x, drive.bottom, "Metal4", 0.6)
     channel.draw(core, risers)
 
-    # rf ports on the top metal at the edges
+    # rf ports on the top metal, out to the edges
     edge = {}
     area, _ = stage1_ports["in"]
     edge["in1"] = rect(core, "TopMetal2", box(0.0, area.bottom, area.right, area.top))
@@ -826,11 +760,8 @@ def lna_core():
     edge["in2"] = rect(core, "TopMetal2", box(area.left, area.bottom, area.right, height))
     edge["cb2"] = rect(core, "TopMetal2", box(cb2.left, cb2.bottom, width, cb2.top))
     area, _ = stage2_ports["out"]
-    rect(core, "TopMetal2", box(area.left, area.bottom, area.left + 3.0, area.top))
     rect(core, "TopMetal2", box(area.left, channel.end - 3.5, area.left + 3.0, area.top))
     edge["b"] = rect(core, "TopMetal2", box(area.left, channel.end - 3.5, width, channel.end - 1.0))
-
-    ports = {}
     for net, area in edge.items():
         if area.left <= 0.0:
             ports[net] = (box(0.0, area.bottom, 2.0, area.top), "TopMetal2")
@@ -838,16 +769,15 @@ def lna_core():
             ports[net] = (box(width - 2.0, area.bottom, width, area.top), "TopMetal2")
         else:
             ports[net] = (box(area.left, height - 2.0, area.right, height), "TopMetal2")
-    ports.update(pins_at_edge)
     ports["gnd"] = (box(width - 20.0, 0.0, width - 10.0, 2.0), "Metal5")
     label_ports(core, ports)
-    core.shapes(layout.layer(189, 4)).insert(box(0.0, 0.0, width, height))
+    core.shapes(BOUNDARY).insert(box(0.0, 0.0, width, height))
     return core
 
 
 def main():
     core = lna_core()
-    ground_plane(core, core.dbbox_per_layer(layout.layer(189, 4)))
+    ground_plane(core, core.dbbox_per_layer(BOUNDARY))
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
 
