@@ -269,8 +269,13 @@ def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
         centre = {"left": left + 0.15, "right": right - 0.15}.get(side, (left + right) / 2)
         middle = (bar_near + bar_far) / 2
         contacts(cell, box(centre - 0.15, middle - 0.15, centre + 0.15, middle + 0.15))
-        cut_array(cell, "Via1", box(centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095))
-        gate_channel.stub(gate, centre, middle - 0.15 * sign)
+        if up:
+            cut_array(cell, "Via1", box(centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095))
+            gate_channel.stub(gate, centre, middle + 0.15)
+        else:
+            # nmos gates rise on Metal4, so that they never meet a pmos gate on Metal2
+            stack(cell, box(centre - 0.25, middle - 0.15, centre + 0.25, middle + 0.15), "Metal1", "Metal4")
+            gate_channel.stub(gate, centre, middle - 0.15, "Metal4", 0.3)
 
         # sources and drains
         for index, strip in enumerate(strips):
@@ -492,13 +497,13 @@ def lna_driver():
         ("MN3", "nmosHV", 4, 0.45, 1, "shift_en_n", "en", "gnd", "left"),
         ("MN4", "nmosHV", 4, 0.45, 1, "shift_en_p", "en_bar", "gnd", "left"),
         ("MN5", "nmosHV", 1, 0.45, 1, "enh", "shift_en_n", "gnd", "left"),
-        ("MN6", "nmosHV", 4, 0.45, 1, "enhb", "enh", "gnd", "right"),
+        ("MN6", "nmosHV", 4, 0.45, 1, "enhb", "enh", "gnd", "left"),
         ("MN7", "nmosHV", 8, 0.45, 2, "shift_drv_n", "en", "shift_drv_mid", "left"),
         ("MN8", "nmosHV", 8, 0.45, 2, "shift_drv_mid", "band", "gnd", "left"),
         ("MN9", "nmosHV", 4, 0.45, 1, "shift_drv_p", "en_bar", "gnd", "left"),
         ("MN10", "nmosHV", 4, 0.45, 1, "shift_drv_p", "band_bar", "gnd", "left"),
         ("MN11", "nmosHV", 1, 0.45, 1, "drv_stage", "shift_drv_n", "gnd", "left"),
-        ("MN12", "nmosHV", 6, 0.45, 1, "drv_gate", "drv_stage", "gnd", "right"),
+        ("MN12", "nmosHV", 6, 0.45, 1, "drv_gate", "drv_stage", "gnd", "left"),
         ("MN13", "nmosHV", 4, 0.45, 1, "drv", "drv_gate", "gnd", "left"),
     ]
     gates = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "shift_drv_n",
@@ -598,9 +603,11 @@ def lna_bias():
     clamp_nets = ["vb1", "vb2", "vcas1", "vcas2", "ptat_base", "gnd"]
     supplies = {"vcc": 1.0, "gnd": 1.0}
 
+    tallest_n = max(spec[2] / spec[4] for spec in clamps)
+
     channels = ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 10)
-    n_edge = channels[-1].end - Channel(0.0, -1, clamp_nets, supplies).end + 1.8
-    lower = Channel(n_edge - 1.8, -1, clamp_nets, supplies)
+    n_edge = channels[-1].end - Channel(0.0, -1, clamp_nets, supplies).end + tallest_n + 0.8
+    lower = Channel(n_edge - tallest_n - 0.8, -1, clamp_nets, supplies)
     middle = Channel(n_edge + 1.0, 1, ["enhb", "enh", "mirror_gate"])
     p_edge = middle.end + 1.0
     tallest = max(mirror_unit[0], max(spec[2] / spec[4] for spec in switches + branch_switches))
