@@ -695,10 +695,13 @@ def lna_core():
 
     # floorplan: bias and driver below, the rf cells along the top, stage 2 mirrored so that b and cb2 face right
     x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
-    x4 = place(core, driver, 116.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
-    x1 = place(core, stage1, 16.5, 120.0)
-    x3 = place(core, switch, 80.0, 121.0)
-    x2 = place(core, stage2, 161.0, 125.5, 0, True)
+    x4 = place(core, driver, x5.dbbox().right + 3.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
+    width = x4.dbbox().right
+    channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
+    band = channel.end + 3.6
+    x1 = place(core, stage1, 2.17 - stage1.dbbox().left, band - stage1.dbbox().bottom)
+    x2 = place(core, stage2, width - 21.28, band + 15.2, 0, True)
+    x3 = place(core, switch, 80.0, band + 10.7)
     stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
     switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
 
@@ -707,7 +710,6 @@ def lna_core():
     vcas2_end, cb2 = damping(core, x2, stage2_ports, 2.5)
     stack(core, cb1, "Metal2", "TopMetal2")
     stack(core, cb2, "Metal2", "TopMetal2")
-    width = x4.dbbox().right
     height = max(x1.dbbox().top, x2.dbbox().top, cb1.top) + 1.5
 
     # enable lines cross at rows of the ptat core, where the bias cell has no tracks
@@ -734,7 +736,6 @@ def lna_core():
         ports[net] = (box(line.left, 0.0, line.right, 1.0), "Metal4")
 
     # bias lines and drv under the rf cells
-    channel = Channel(bias.dbbox().height() + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
     risers = {net: bias_ports[net][0].center().x for net in ("vb1", "vb2", "vcas1", "vcas2")}
     risers["drv"] = driver_ports["drv"][0].center().x
     for net in risers:
