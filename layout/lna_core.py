@@ -693,7 +693,8 @@ def lna_core():
     driver, driver_ports = lna_driver()
     bias, bias_ports = lna_bias()
 
-    # floorplan: bias and driver below, the rf cells along the top, stage 2 mirrored so that b and cb2 face right
+    # bias and driver below, rf cells along the top
+    # stage 2 is mirrored so that b and cb2 reach the right edge
     x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
     x4 = place(core, driver, x5.dbbox().right + 3.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
     width = x4.dbbox().right
