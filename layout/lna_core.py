@@ -490,6 +490,8 @@ def lna_driver():
         ("MP9", "pmosHV", 2, 0.4, 1, "drv_stage", "shift_drv_n", "vcc", "right"),
         ("MP10", "pmosHV", 12, 0.4, 2, "drv_gate", "drv_stage", "vcc", "right"),
         ("MP11", "pmosHV", 120, 0.4, 12, "drv", "drv_gate", "vcc", "right"),
+        ("MP12", "pmosHV", 0.3, 20, 1, "shift_en_n", "vddl", "vcc", "right"),
+        ("MP13", "pmosHV", 0.3, 20, 1, "shift_drv_n", "vddl", "vcc", "right"),
     ]
     pull_downs = [
         ("MN1", "nmosHV", 2, 0.45, 1, "en_bar", "en", "gnd", "left"),
@@ -505,9 +507,11 @@ def lna_driver():
         ("MN11", "nmosHV", 1, 0.45, 1, "drv_stage", "shift_drv_n", "gnd", "left"),
         ("MN12", "nmosHV", 6, 0.45, 1, "drv_gate", "drv_stage", "gnd", "left"),
         ("MN13", "nmosHV", 4, 0.45, 1, "drv", "drv_gate", "gnd", "left"),
+        ("MN14", "nmosHV", 0.3, 10, 1, "en", "vddl", "gnd", "left"),
+        ("MN15", "nmosHV", 0.3, 10, 1, "band", "vddl", "gnd", "left"),
     ]
     gates = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "shift_drv_n",
-             "shift_drv_p", "drv_stage", "drv_gate"]
+             "shift_drv_p", "drv_stage", "drv_gate", "vddl"]
     outputs = ["en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n", "shift_drv_p",
                "drv_stage", "drv_gate", "drv"]
     riser_nets = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n",
@@ -519,7 +523,7 @@ def lna_driver():
     middle = Channel(1.0, 1, gates)
     p_edge = middle.end + 1.0
     top = Channel(p_edge + tallest_p + 0.8, 1, outputs + ["vddl", "vcc"], supplies)
-    bottom = Channel(-tallest_n - 0.8, -1, outputs + ["shift_drv_mid", "gnd"], supplies)
+    bottom = Channel(-tallest_n - 0.8, -1, outputs + ["shift_drv_mid", "en", "band", "gnd"], supplies)
 
     # pmos, one well for each supply
     x = well_tie(cell, 0.0, p_edge, top, "vddl")
@@ -527,8 +531,12 @@ def lna_driver():
     rect(cell, "NWell", box(-0.62, p_edge - 0.9, x - 0.58, p_edge + tallest_p + 0.62))
     start = x = x + 2.6
     x = well_tie(cell, x, p_edge, top, "vcc")
-    x = mos_row(cell, high_side, x, p_edge, middle, top)
+    x = mos_row(cell, high_side[:-2], x, p_edge, middle, top)
     x = well_tie(cell, x, p_edge, top, "vcc")
+    # the long vcc defaults each get a tie on both sides, for the latch-up rule
+    for default in high_side[-2:]:
+        x = mos_row(cell, [default], x, p_edge, middle, top)
+        x = well_tie(cell, x, p_edge, top, "vcc")
     rect(cell, "NWell", box(start - 0.62, p_edge - 0.9, x - 0.38, p_edge + tallest_p + 0.62))
     p_right = x
 
