@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save source rfout xdut.a xdut.b xdut.xcore.x1.mid xdut.xcore.x2.mid
+save source rfout xdut.a xdut.b xdut.xcore.mid1 xdut.xcore.mid2
 
 foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
   alterparam pin=$level
@@ -38,8 +38,8 @@ foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
   tran 2p 600p 0 0.4p
   let vsrc = v(source)
   let vout = v(rfout)
-  let vcb1 = v(xdut.a) - v(xdut.xcore.x1.mid)
-  let vcb2 = v(xdut.b) - v(xdut.xcore.x2.mid)
+  let vcb1 = v(xdut.a) - v(xdut.xcore.mid1)
+  let vcb2 = v(xdut.b) - v(xdut.xcore.mid2)
   wrdata p1db_low_{$level}.txt vsrc vout vcb1 vcb2
   destroy all
 end
@@ -52,8 +52,8 @@ foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
   tran 2p 600p 0 0.4p
   let vsrc = v(source)
   let vout = v(rfout)
-  let vcb1 = v(xdut.a) - v(xdut.xcore.x1.mid)
-  let vcb2 = v(xdut.b) - v(xdut.xcore.x2.mid)
+  let vcb1 = v(xdut.a) - v(xdut.xcore.mid1)
+  let vcb2 = v(xdut.b) - v(xdut.xcore.mid2)
   wrdata p1db_high_{$level}.txt vsrc vout vcb1 vcb2
   destroy all
 end

@@ -28,19 +28,19 @@ set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
 save vcc vddl i(vvcc) i(vvddl) i(l.xdut.xismn.xl6.l1) i(l.xdut.xomn.xl8.l1)
-+ xdut.a xdut.b xdut.w xdut.xcore.vb1 xdut.xcore.vb2 xdut.xcore.x1.mid xdut.xcore.x2.mid
++ xdut.a xdut.b xdut.w xdut.xcore.vb1 xdut.xcore.vb2 xdut.xcore.mid1 xdut.xcore.mid2
 
 tran 50p 400n 0 200p
 let ic1 = -i(l.xdut.xismn.xl6.l1)
 let ic2 = -i(l.xdut.xomn.xl8.l1)
 let power = -(v(vcc)*i(vvcc) + v(vddl)*i(vvddl))
 wrdata wake_low.txt ic1 ic2 power
-meas tran vce_stage1_ce_low find v(xdut.xcore.x1.mid) at=399n
-let vce_cb1 = v(xdut.a)-v(xdut.xcore.x1.mid)
+meas tran vce_stage1_ce_low find v(xdut.xcore.mid1) at=399n
+let vce_cb1 = v(xdut.a)-v(xdut.xcore.mid1)
 meas tran vce_stage1_cb_low find vce_cb1 at=399n
 meas tran vce_stage1_ref_low find v(xdut.xcore.vb1) at=399n
-meas tran vce_stage2_ce_low find v(xdut.xcore.x2.mid) at=399n
-let vce_cb2 = v(xdut.b)-v(xdut.xcore.x2.mid)
+meas tran vce_stage2_ce_low find v(xdut.xcore.mid2) at=399n
+let vce_cb2 = v(xdut.b)-v(xdut.xcore.mid2)
 meas tran vce_stage2_cb_low find vce_cb2 at=399n
 meas tran vce_stage2_ref_low find v(xdut.xcore.vb2) at=399n
 let vce_sw = -v(xdut.w)
@@ -53,12 +53,12 @@ let ic1 = -i(l.xdut.xismn.xl6.l1)
 let ic2 = -i(l.xdut.xomn.xl8.l1)
 let power = -(v(vcc)*i(vvcc) + v(vddl)*i(vvddl))
 wrdata wake_high.txt ic1 ic2 power
-meas tran vce_stage1_ce_high find v(xdut.xcore.x1.mid) at=399n
-let vce_cb1 = v(xdut.a)-v(xdut.xcore.x1.mid)
+meas tran vce_stage1_ce_high find v(xdut.xcore.mid1) at=399n
+let vce_cb1 = v(xdut.a)-v(xdut.xcore.mid1)
 meas tran vce_stage1_cb_high find vce_cb1 at=399n
 meas tran vce_stage1_ref_high find v(xdut.xcore.vb1) at=399n
-meas tran vce_stage2_ce_high find v(xdut.xcore.x2.mid) at=399n
-let vce_cb2 = v(xdut.b)-v(xdut.xcore.x2.mid)
+meas tran vce_stage2_ce_high find v(xdut.xcore.mid2) at=399n
+let vce_cb2 = v(xdut.b)-v(xdut.xcore.mid2)
 meas tran vce_stage2_cb_high find vce_cb2 at=399n
 meas tran vce_stage2_ref_high find v(xdut.xcore.vb2) at=399n
 let vce_sw = -v(xdut.w)

@@ -17,18 +17,20 @@ C {iopin.sym} -900 -420 0 0 {name=p10 lab=gnd}
 C {ipin.sym} -900 -400 0 0 {name=p11 lab=en}
 C {ipin.sym} -900 -380 0 0 {name=p12 lab=band}
 C {lna_stage1.sym} -400 -200 0 0 {name=x1}
-C {lab_pin.sym} -250 -240 0 1 {name=l1 lab=in1}
-C {lab_pin.sym} -250 -220 0 1 {name=l2 lab=a}
-C {lab_pin.sym} -250 -200 0 1 {name=l3 lab=vb1}
-C {lab_pin.sym} -250 -180 0 1 {name=l4 lab=vcas1}
-C {lab_pin.sym} -250 -160 0 1 {name=l5 lab=gnd}
+C {lab_pin.sym} -250 -250 0 1 {name=l500 lab=in1}
+C {lab_pin.sym} -250 -230 0 1 {name=l501 lab=a}
+C {lab_pin.sym} -250 -210 0 1 {name=l502 lab=vb1}
+C {lab_pin.sym} -250 -190 0 1 {name=l503 lab=vcas1}
+C {lab_pin.sym} -250 -170 0 1 {name=l504 lab=gnd}
+C {lab_pin.sym} -250 -150 0 1 {name=l505 lab=mid1}
 T {stage 1, noise} -500 -290 0 0 0.2 0.2 {}
 C {lna_stage2.sym} 300 -200 0 0 {name=x2}
-C {lab_pin.sym} 450 -240 0 1 {name=l6 lab=in2}
-C {lab_pin.sym} 450 -220 0 1 {name=l7 lab=b}
-C {lab_pin.sym} 450 -200 0 1 {name=l8 lab=vb2}
-C {lab_pin.sym} 450 -180 0 1 {name=l9 lab=vcas2}
-C {lab_pin.sym} 450 -160 0 1 {name=l10 lab=gnd}
+C {lab_pin.sym} 450 -250 0 1 {name=l506 lab=in2}
+C {lab_pin.sym} 450 -230 0 1 {name=l507 lab=b}
+C {lab_pin.sym} 450 -210 0 1 {name=l508 lab=vb2}
+C {lab_pin.sym} 450 -190 0 1 {name=l509 lab=vcas2}
+C {lab_pin.sym} 450 -170 0 1 {name=l510 lab=gnd}
+C {lab_pin.sym} 450 -150 0 1 {name=l511 lab=mid2}
 T {stage 2, gain} 200 -290 0 0 0.2 0.2 {}
 C {lna_switch.sym} 300 100 0 0 {name=x3}
 C {lab_pin.sym} 450 90 0 1 {name=l11 lab=w}

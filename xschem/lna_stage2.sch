@@ -14,6 +14,7 @@ C {iopin.sym} -400 -280 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=vb}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=vcas}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=gnd}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=mid}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
