@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all venv netlists sim sparam signoff test check results clean
+.PHONY: all venv netlists sim sparam signoff test check results crossing bypass-sweep clean
 
 all: netlists venv
 
@@ -60,6 +60,30 @@ check: test signoff
 # after make signoff: the results table of the readme
 results: venv
 	python3 -m lna.results signoff/lna.toml build/signoff/lna/spec/values.csv "signoff run signoff/lna.toml" README.md
+
+# corner crossings, outside ci. signoff sim exits 1 on a missed row as well as on a
+# failed run, so only 2 (an unreadable configuration) stops the loop here, and the
+# table fails when any run gave no value
+CROSSING := benches/crossing/lna_crossing.toml
+CROSSINGS := cross_slow_cold cross_fast_hot_low_supply cross_passives_wcs cross_passives_bcs \
+	cross_mim_wcs_fast_cold cross_mim_wcs_fast_hot cross_mim_bcs_slow_cold cross_mim_bcs_slow_hot
+
+crossing: netlists venv
+	@rm -rf build/crossing
+	@for case in $(CROSSINGS); do \
+	  echo "== crossing $$case"; \
+	  signoff sim $(CROSSING) sparam noise wakeup standby bases --corner $$case --samples 0 -j 2 \
+	    --out build/crossing/$$case; \
+	  test $$? -le 1 || exit 1; \
+	done
+	@echo "== crossings"
+	python3 -m lna.sweeps crossing-table $(CROSSING) build/crossing $(CROSSINGS)
+
+# cascode base bypass loop from 0 to 30 ph at fast_cold, outside ci
+bypass-sweep: netlists venv
+	signoff sim benches/sweeps/lna_sweeps.toml bypass --corner fast_cold --samples 0 -j 1 \
+	  --out build/sweeps
+	python3 -m lna.sweeps bypass-table build/sweeps/spec/bypass/fast_cold
 
 clean:
 	rm -rf build

@@ -1,0 +1,56 @@
+lna hbt base voltages with en low, both band states
+.include ../../netlist/lna.spice
+
+.param vdd=2.5 vddl=1.2 bandsel=0
+
+* supplies through bond wire and pad
+vvcc vcc_source 0 {vdd}
+lvcc vcc_source vcc_bond 1n
+rvcc vcc_bond vcc 0.3
+vvddl vddl_source 0 {vddl}
+lvddl vddl_source vddl_bond 1n
+rvddl vddl_bond vddl 0.3
+
+* en held low, band through 200 ohm
+ven en_source 0 0
+ren en_source en 200
+vband band_source 0 {vddl*bandsel}
+rband band_source band 200
+
+rport1 rfin 0 50
+rport2 rfout 0 50
+
+xdut rfin rfout vcc vddl 0 en band lna
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save xdut.in1 xdut.xcore.vcas1 xdut.xcore.x1.bref xdut.in2 xdut.xcore.vcas2 xdut.xcore.x2.bref
++ xdut.xcore.x3.base xdut.xcore.x5.ptat_base
+
+* every npn13G2 base net of the core, low state first
+foreach state low high
+  tran 100p 100n 0 500p
+  let q1_stage1 = abs(v(xdut.in1))
+  let q2_stage1 = abs(v(xdut.xcore.vcas1))
+  let reference_stage1 = abs(v(xdut.xcore.x1.bref))
+  let q1_stage2 = abs(v(xdut.in2))
+  let q2_stage2 = abs(v(xdut.xcore.vcas2))
+  let reference_stage2 = abs(v(xdut.xcore.x2.bref))
+  let switch = abs(v(xdut.xcore.x3.base))
+  let ptat = abs(v(xdut.xcore.x5.ptat_base))
+  let largest = 0
+  foreach base q1_stage1 q2_stage1 reference_stage1 q1_stage2 q2_stage2 reference_stage2 switch ptat
+    meas tran base_{$state}_{$base} max $base from=50n to=100n
+    let value = base_{$state}_{$base}
+    if value > largest
+      let largest = value
+    end
+  end
+  let base_off_{$state}_v = largest
+  print base_off_{$state}_v
+  alterparam bandsel=1
+  reset
+end
+.endc
+.end
