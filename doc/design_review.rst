@@ -1,10 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed. Each case below was worked by hand from the
+The architecture was reviewed before any circuit was designed. Cases 1 to 10 were worked by hand from the
 PDK's model files against the specification, and the plan was corrected before the schematics were started.
-A second reading of the corrected plan added case 11. The last column names the testbench, run or test that
-covers each case. Rows of the sign-off configuration are named as in ``signoff/lna.limits.toml``.
+Cases 11 to 19 come from a review of the first transistor-level cut (read as netlists and testbenches and
+simulated in scratch copies), a study of the slow_hot corner with the cascade model, and a reading of the plan
+as revised after it. The last column names the testbench, run or test that covers each case. Rows are named as
+in ``signoff/lna.limits.toml`` and ``signoff/lna.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -83,15 +85,92 @@ covers each case. Rows of the sign-off configuration are named as in ``signoff/l
      - A noise testbench with only the source resistor noiseless counts the 50 ohm load's noise, up to 0.2 dB at
        10 dB of gain.
      - minor
-     - Source and load resistors are both noiseless (``noisy=0``).
-     - the noise measurement's known-answer tests (a matched pad at 290 K has a noise figure equal to its loss)
-   * - 11
-     - The core is drawn and checked only as five separate leaves, never placed and wired, and the mirror
+    * - 11
+     - 10 pH in series with the 1.35 pF cascode base bypass of both stages gave mu of -0.63 and mu-prime of
+       -0.83 at fast_cold in the high state (S21 of 39 dB, S11 of -1.3 dB), and 5 pH gave mu of 0.64. Extraction
+       gives capacitance only, so no extracted run would show it.
+     - critical
+     - The bypass capacitors left the stage cells for the level above (``xcb1``, ``xcb2`` in ``netlist/lna.spice``),
+       each with an explicit loop inductance (``lloop1``, ``lloop2``) estimated from the drawn route, and a
+       damping rppd (RD1, RD2) sits in lna_core between each cascode base and its port cb1 or cb2.
+     - ``sparam`` runs each state at the estimated loop and at twice it, and rows mu_* and mup_* hold the worse
+       of the two (``mu_*_loop_min`` and ``mu_*_loop2x_min`` are printed). ``make bypass-sweep`` records 0 to
+       30 pH at fast_cold
+   * - 12
+     - With VCC up, EN, BAND and VDDL falling to 0 V left 13.8 mA at tt and 18.1 mA at fast_hot, with enh and
+       drv high, because both level shifters were pulled down only from the VDDL domain.
+     - serious
+     - Each level shifter has a long hv PMOS from VCC, gated by VDDL, that sets the off state when VDDL is
+       absent, and EN and BAND have weak hv NMOS pull-downs gated by VDDL.
+     - rows idd_vddl_off_low, idd_vddl_off_high and idd_open at every corner (``standby``)
+   * - 13
+     - S11 in the high state was -7.95 dB at fast_cold, -6.77 dB there with the MIM at +10%, and -4.59 dB in the
+       worst of 20 seeds at fast_cold.
+     - serious
+     - The input match is sized for -9 dB with the MIM spread crossed with either HBT corner.
+     - rows s11_low_mc and s11_high_mc (20 seeds at tt), and the MIM crossings of ``make crossing``
+   * - 14
+     - Input P1dB in the low state was -22.2 dBm at tt, set by stage 2's base swing where L5 resonates with its
+       input, and the common-base VCE reached 1.74 V at -18 dBm.
+     - stretch
+     - Left to the re-sizing of the networks.
+     - ``p1db`` at every corner (stretch rows), which also prints the largest common-base VCE at -20 dBm
+       (``vcb1_peak_*_v``, ``vcb2_peak_*_v``)
+   * - 15
+     - At slow_hot a cascode cell had about 7.1 dB NFmin at 140 GHz and 9.1 dB MAG at 0.75 mA per Nx unit, and
+       three sizings of the networks alone reached at most 10.8 dB and 8.7 dB of noise figure at 140 GHz.
+     - serious
+     - Stages at about 1.1 mA per Nx unit (stage 1 Nx 4, stage 2 Nx 6), a bias cell whose stage currents hold
+       at slow_hot, and networks sized again over the corners. The attempts are recorded in the design notes.
+     - ``sparam`` and ``noise`` at slow_hot (rows gain_low, gain_high, nf_low, nf_high)
+   * - 16
+     - A bypass moved out of the core adds its base route to the loop (about 10 pH for 25 um of top metal) and
+       had lost its damping resistor, and a testbench at the nominal loop alone would not see the hazard.
+     - serious
+     - cb1 and cb2 are drawn beside each common-base device, the route is counted in the loop estimate, and
+       the damping rppd is inside the core.
+     - as case 11
+   * - 17
+     - At 1 to 1.5 mA per Nx unit the mirror references draw 2.0 to 3.0 mA, so a bias cell of 1.6 to 2 mA
+       cannot feed them.
+     - serious
+     - Bias cell budgeted at 2.7 mA and the switch base at 0.5 mA, 35.5 mW nominal in the high state.
+     - rows power_low, power_high at tt, and lna_core's row idd_high
+   * - 18
+     - The PTAT core's area spread moves every stage current together by 5 to 7%, which no base-feed resistor
+       reduces.
+     - serious
+     - Each side of the PTAT core is eight separate unit instances, interleaved about a common centre in the
+       layout.
+     - row power_high_mc (20 seeds at tt)
+   * - 19
+     - A self-biased PTAT core has a zero-current state, a PTAT reference runs about 1.3 times its tt current
+       at fast_hot, and the inner nets of lna_core carried no wire load while schematic.
+     - minor
+     - The PTAT side is fed from VCC through a resistor, so it has no zero-current state. The VCE window is
+       held at every corner. lna_core's schematic carries 5 fF on each inner net, left out of the LVS netlist.
+     - rows vce_* at every corner, ``wakeup`` (which starts from the all-off state)
+
+Found in the first cut
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The core was drawn and checked only as five separate leaves, never placed and wired, and the mirror
        references sat in the bias cell far from the stage devices they set.
      - serious
-     - The mirror reference devices are moved into lna_stage1 and lna_stage2 beside Q1, so the bias cell
-       delivers reference currents. A core layout that places and wires the five leaves, with its own DRC, LVS
-       and extraction, is required before the extracted rows count.
+     - The mirror references are in lna_stage1 and lna_stage2 beside Q1. lna_core places and wires the five
+       leaves and is the one drawn cell, with its own DRC, LVS and extraction.
+     - ``signoff run signoff/lna_core.toml`` (drc, lvs, pex), and every bench of ``signoff/lna.toml`` simulates
+       its extraction
+
+equired before the extracted rows count.
      - the stage schematics (reference devices QR inside); the core layout is not built yet and is listed in
        ``signoff/pending``
 
