@@ -112,3 +112,16 @@ The stage devices set the limit. At slow_hot and 140 GHz the stage 1 block alone
 any size from Nx 4 to 10 and any current from 3 to 8 mA, and a MAG of 9.4 dB. Stages run at a higher current
 density (Nx 4 for stage 1 and Nx 6 for stage 2 at the same currents) gain 1.3 dB and 1.8 dB of MAG at slow_hot
 in their block benches, at the cost of about 0.8 mA more reference current.
+
+Stage currents low after the stage re-sizing
+--------------------------------------------
+
+The bias cell was sized for the first cut's mirror ratios of 1:6 and 1:10, so with the re-sized stages (Nx 4 at
+1:4 and Nx 6 at 1:6) it gave 3.0 mA and 3.9 mA at tt, and the stage currents rose only 11% from 27 C to 85 C. The
+PTAT core is now four Nx 1 devices against sixteen Nx 5, and R9 takes VBE/R9 out of its current, so the stage
+currents rise 20% from 27 C to 85 C at the slow corner and the stage gm stays within 1%. The PMOS mirror hands out
+40 uA units, 27 of them to stage 1 and 26 to stage 2, and R_REF adds about 4%. At tt the stages run 4.51 mA and
+6.50 mA, the bias cell 2.75 mA and the high state 36.8 mW, and both collector currents settle in 31 ns (44 ns at
+slow_cold) in ``signoff sim signoff/lna.toml wakeup`` run with its probes moved under the core instance. The worst
+of 20 mismatch seeds is 40.3 mW, set by the stage 2 mirror of one seed at 23% over nominal while the bias cell's
+own spread stays within 3%.
