@@ -133,3 +133,15 @@ After the bypass capacitors left the stage cells, the VDDL-lost run of the stand
 100.1 ns at tt ("Timestep too small" on the switch device, which turns off cold as VDDL falls). A maximum
 time step of 200 ps in place of 500 ps runs through at every corner tried (tt, fast_hot), and the standby
 currents moved by less than 0.0001 uA (``signoff sim signoff/lna.toml standby --corner tt``).
+Stage currents low after the stage re-sizing
+--------------------------------------------
+
+The bias cell was sized for the first cut's mirror ratios of 1:6 and 1:10, so with the re-sized stages (Nx 4 at
+1:4 and Nx 6 at 1:6) it gave 3.0 mA and 3.9 mA at tt, and the stage currents rose only 11% from 27 C to 85 C. The
+PTAT core is now four Nx 1 devices against sixteen Nx 5, and R9 takes VBE/R9 out of its current, so the stage
+currents rise 20% from 27 C to 85 C at the slow corner and the stage gm stays within 1%. The PMOS mirror hands out
+40 uA units, 27 of them to stage 1 and 26 to stage 2, and R_REF adds about 4%. At tt the stages run 4.51 mA and
+6.50 mA, the bias cell 2.75 mA and the high state 36.8 mW, and both collector currents settle in 31 ns (44 ns at
+slow_cold) in ``signoff sim signoff/lna.toml wakeup`` run with its probes moved under the core instance. The worst
+of 20 mismatch seeds is 40.3 mW, set by the stage 2 mirror of one seed at 23% over nominal while the bias cell's
+own spread stays within 3%.
