@@ -133,6 +133,7 @@ After the bypass capacitors left the stage cells, the VDDL-lost run of the stand
 100.1 ns at tt ("Timestep too small" on the switch device, which turns off cold as VDDL falls). A maximum
 time step of 200 ps in place of 500 ps runs through at every corner tried (tt, fast_hot), and the standby
 currents moved by less than 0.0001 uA (``signoff sim signoff/lna.toml standby --corner tt``).
+
 Stage currents low after the stage re-sizing
 --------------------------------------------
 
