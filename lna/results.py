@@ -66,6 +66,18 @@ def worst(row, measured):
     return min(measured, key=lambda item: design_margin(row, item[1]))
 
 
+# signoff names the netlist that a row was simulated on: the schematic, or the core's layout
+# extraction, which the configuration's layout key makes the configured netlist
+NETLISTS = {"schematic": "schematic", "configured": "extracted", "extracted": "extracted"}
+
+
+def source(row, netlist):
+    if netlist not in NETLISTS:
+        raise ResultsError(f"row {row['name']}: unknown netlist {netlist!r}")
+    kind = NETLISTS[netlist]
+    return f"model on the {kind} core" if row["figure"].startswith("model.") else kind
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -88,7 +100,7 @@ def table(rows, values):
         typical = next((f"{v:.4g}" for w, v, _ in measured if w == "tt"), "")
         status = ("met" if margin(row, value) >= 0 else "missed") + kind
         lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | {typical} | "
-                     f"{value:.4g} | {where} | {netlist} | {status} |")
+                     f"{value:.4g} | {where} | {source(row, netlist)} | {status} |")
     return "\n".join(lines)
 
 

@@ -77,3 +77,17 @@ def test_block_is_replaced_once():
     assert results.replace_block(text, "new") == f"intro\n{results.START}\nnew\n{results.END}\nrest\n"
     with pytest.raises(ResultsError):
         results.replace_block("no markers", "new")
+
+
+@pytest.mark.parametrize("netlist, row, said", [
+    ("schematic", GAIN, "schematic"), ("configured", GAIN, "extracted"),
+    ("configured", {**GAIN, "figure": "model.gain_error_low_db"}, "model on the extracted core")])
+def test_source_names_the_netlist(tmp_path, netlist, row, said):
+    values = results.read_values(write(tmp_path, HEADER + f"gain,tt,12.5,dB,{netlist}\n"))
+    assert f"| tt | {said} | met |" in results.table([row], values)
+
+
+def test_unknown_netlist_fails(tmp_path):
+    values = results.read_values(write(tmp_path, HEADER + "gain,tt,12.5,dB,drawn\n"))
+    with pytest.raises(ResultsError, match="drawn"):
+        results.table([GAIN], values)
