@@ -317,7 +317,8 @@ def resistor_row(cell, specs, x, edge, below, above, gap=1.6):
     segments are at the bottom.
     """
     for _, width, length, segments, first, second in specs:
-        child = device("rppd", w=f"{width:g}u", l=f"{length / segments:g}u", NumberOfSegments=segments)
+        child = device("rppd", w=f"{width:g}u", l=f"{length / segments:g}u", NumberOfSegments=segments,
+                       SegmentSpacing=f"{width + 1.5:g}u")
         instance = place(cell, child, x, edge + 0.65)
         ends = pins(instance, "Metal1")
         low = min(end.bottom for end in ends)
@@ -565,20 +566,21 @@ def lna_bias():
     cell = layout.create_cell("lna_bias")
     # name, kind, w, l, ng, drain, gate, source, gate contact side
     switches = [
-        ("MP1", "pmosHV", 4, 0.4, 1, "core_top", "enhb", "vcc", "right"),
+        ("MP1", "pmosHV", 8, 0.4, 1, "core_top", "enhb", "vcc", "right"),
         ("MP3", "pmosHV", 2, 0.4, 1, "mirror_gate", "enh", "vcc", "right"),
     ]
-    mirror_unit = (10, 0.5)
+    mirror_unit = (4, 0.5)
     mirror = {"D": ("MP2", "mirror_gate", "diode_source"),
               "A": ("MP4", "vb1", "output1_source"),
               "B": ("MP5", "vb2", "output2_source")}
-    # 13 A and 11 B about the diode, one centroid for all three
-    mirror_order = "ABAABABABABADBBABABABABAA"
+    # 27 A, 26 B and 2 D, mirrored about the middle unit so that all three share one centroid
+    half = "".join("D" if offset == 1 else "B" if offset % 2 == 0 else "A" for offset in range(27, 0, -1))
+    mirror_order = half + "A" + half[::-1]
     branch_switches = [
         ("MP6", "pmosHV", 2, 0.4, 1, "reference1_top", "enhb", "vcc", "right"),
         ("MP7", "pmosHV", 2, 0.4, 1, "reference2_top", "enhb", "vcc", "right"),
-        ("MP8", "pmosHV", 20, 0.4, 2, "divider1_top", "enhb", "vcc", "right"),
-        ("MP9", "pmosHV", 20, 0.4, 2, "divider2_top", "enhb", "vcc", "right"),
+        ("MP8", "pmosHV", 40, 0.4, 4, "divider1_top", "enhb", "vcc", "right"),
+        ("MP9", "pmosHV", 40, 0.4, 4, "divider2_top", "enhb", "vcc", "right"),
     ]
     clamps = [
         ("MN1", "nmosHV", 1, 0.45, 1, "vb1", "enhb", "gnd", "right"),
@@ -589,21 +591,22 @@ def lna_bias():
     ]
     # name, w, l, segments, first net, second net
     resistors = [
-        ("RD", 0.5, 10, 1, "diode_source", "vcc"),
-        ("RS1", 6.5, 9.77, 1, "output1_source", "vcc"),
-        ("RS2", 5.5, 9.63, 1, "output2_source", "vcc"),
-        ("R1", 0.5, 65.9, 4, "core_top", "ptat_base"),
-        ("R2", 2, 8.83, 1, "ptat_emitter", "gnd"),
-        ("R3", 0.5, 42.5, 2, "reference1_top", "vb1"),
-        ("R4", 0.5, 42.5, 2, "reference2_top", "vb2"),
-        ("R5", 1, 7.42, 1, "divider1_top", "vcas1"),
-        ("R6", 1, 38.2, 2, "vcas1", "gnd"),
-        ("R7", 1, 7.42, 1, "divider2_top", "vcas2"),
-        ("R8", 1, 38.2, 2, "vcas2", "gnd"),
+        ("RD", 2, 24.81, 2, "diode_source", "vcc"),
+        ("RS1", 6.5, 5.755, 1, "output1_source", "vcc"),
+        ("RS2", 6.5, 5.985, 1, "output2_source", "vcc"),
+        ("R1", 0.5, 42.15, 2, "core_top", "ptat_base"),
+        ("R9", 0.5, 52.08, 4, "ptat_base", "ptat_emitter"),
+        ("R2", 2, 4.84, 1, "ptat_emitter", "gnd"),
+        ("R3", 0.5, 67.26, 4, "reference1_top", "vb1"),
+        ("R4", 0.5, 69.88, 4, "reference2_top", "vb2"),
+        ("R5", 1, 7.39, 1, "divider1_top", "vcas1"),
+        ("R6", 1, 43.26, 2, "vcas1", "gnd"),
+        ("R7", 1, 7.39, 1, "divider2_top", "vcas2"),
+        ("R8", 1, 43.26, 2, "vcas2", "gnd"),
     ]
-    # Q1a to Q1h (1) and Q2a to Q2h (2)
-    ptat_pattern = [[1, 2, 2, 1], [2, 1, 1, 2], [2, 1, 1, 2], [1, 2, 2, 1]]
-    ptat_slot, ptat_row_pitch = 24.0, 9.6
+    # Q1a to Q1d (1) about the centre of Q2a to Q2p (2)
+    ptat_pattern = [[2, 2, 2, 2, 2], [2, 1, 2, 1, 2], [2, 1, 2, 1, 2], [2, 2, 2, 2, 2]]
+    ptat_slot, ptat_row_pitch = 15.0, 9.6
     riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "vb2", "vcas1", "vcas2", "vcc"]
     upper_nets = ["vcc", "core_top", "ptat_base", "mirror_gate", "diode_source", "output1_source", "output2_source",
                   "vb1", "vb2", "reference1_top", "reference2_top", "divider1_top", "divider2_top", "ptat_emitter",
@@ -613,7 +616,7 @@ def lna_bias():
 
     tallest_n = max(spec[2] / spec[4] for spec in clamps)
 
-    channels = ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 10)
+    channels = ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 5)
     n_edge = channels[-1].end - Channel(0.0, -1, clamp_nets, supplies).end + tallest_n + 0.8
     lower = Channel(n_edge - tallest_n - 0.8, -1, clamp_nets, supplies)
     middle = Channel(n_edge + 1.0, 1, ["enhb", "enh", "mirror_gate"])
@@ -626,12 +629,11 @@ def lna_bias():
               "centre") for index, key in enumerate(mirror_order)]
     x = well_tie(cell, 2.0, p_edge, upper, "vcc")
     x = mos_row(cell, switches, x, p_edge, middle, upper)
-    # well ties split the mirror 8, 9, 8 so that its pattern keeps the centre
-    x = mos_row(cell, units[:8], x, p_edge, middle, upper)
-    x = well_tie(cell, x, p_edge, upper, "vcc")
-    x = mos_row(cell, units[8:17], x, p_edge, middle, upper)
-    x = well_tie(cell, x, p_edge, upper, "vcc")
-    x = mos_row(cell, units[17:], x, p_edge, middle, upper)
+    # well ties split the mirror into five groups of 11, so that its pattern keeps the centre
+    for group in range(5):
+        x = mos_row(cell, units[11 * group:11 * group + 11], x, p_edge, middle, upper, 0.2)
+        if group < 4:
+            x = well_tie(cell, x, p_edge, upper, "vcc")
     x = mos_row(cell, branch_switches, x, p_edge, middle, upper)
     x = well_tie(cell, x, p_edge, upper, "vcc")
     well = rect(cell, "NWell", box(1.38, p_edge - 0.9, x - 0.38, p_edge + tallest + 0.62))
