@@ -18,8 +18,11 @@ LAYERS = {
 LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
 BOUNDARY = layout.layer(189, 4)
 
-# ground stacks are marked here until the plane is drawn, then the mark is cleared
+# ground stacks and the surroundings of rf routes are marked here until the plane is drawn, then the marks are
+# cleared
 GROUND_MARK = layout.layer(67, 200)
+RF_MARK = layout.layer(67, 201)
+RF_CLEARANCE = 3.0
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -137,11 +140,11 @@ def substrate_tie(cell, x, y):
 
 
 def ground_plane(cell, area):
-    """Metal5 over area, cleared by 0.6 um around every Metal5 shape that is not ground."""
+    """Metal5 over area, cleared by 0.6 um around every Metal5 shape that is not ground and around the rf routes."""
     every = pya.Region(cell.begin_shapes_rec(LAYER["Metal5"]))
     grounded = pya.Region(cell.begin_shapes_rec(GROUND_MARK))
     frame = area.to_itype(layout.dbu)
-    plane = pya.Region(frame) - (every - grounded).sized(600)
+    plane = pya.Region(frame) - (every - grounded).sized(600) - pya.Region(cell.begin_shapes_rec(RF_MARK))
 
     # holes on a 14 um grid keep every solid piece under the 30 um that needs slits
     holes = pya.Region()
@@ -153,6 +156,7 @@ def ground_plane(cell, area):
     plane = plane.sized(-150).sized(150)
     cell.shapes(LAYER["Metal5"]).insert(plane)
     layout.clear_layer(GROUND_MARK)
+    layout.clear_layer(RF_MARK)
 
 
 # channels
@@ -372,104 +376,149 @@ def ptat_grid(cell, pattern, slot, row_pitch, diode_nx, output_nx):
 
 # leaf cells
 
+def rf_clear(cell, area, margin=RF_CLEARANCE):
+    cell.shapes(RF_MARK).insert(area.enlarged(margin))
+
+
 def stage(name, nx, rb_length, rbr_length):
+    """Returns the cell, its ports and the site of the damping resistor (near end x, top)."""
     cell = layout.create_cell(name)
-    cascode_pitch = 6.21
     q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
-    q2 = place(cell, device("npn13G2", Nx=nx), 0, cascode_pitch)
-    qr = place(cell, device("npn13G2", Nx=1), -8.75, 0)
-    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length:g}u"), -4.6, -4.5)
-    rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_length / 2:g}u", NumberOfSegments=2), -13.0, -7.0, 3)
+    q2 = place(cell, device("npn13G2", Nx=nx), 0, 6.21)
+    qr = place(cell, device("npn13G2", Nx=1), -10.5, 0)
     q1_collector, q1_base, q1_emitter = npn_pins(q1)
     q2_collector, q2_base, q2_emitter = npn_pins(q2)
     qr_collector, qr_base, qr_emitter = npn_pins(qr)
-    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
+    top = q2.dbbox().top + 0.5
+    damping_x = q2.dbbox().right + 0.61
+    bottom = top - 20.6
 
     # mid node
     cut_array(cell, "Via1", q1_collector.enlarged(-0.05))
     rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
 
-    # input down to the top metal, base feed from rb
+    # input: base strap, stack and lane up to the top edge, left of the devices
+    # the strap stays 0.24 um off the emitter's metal2, which the wide-line rule asks for
     cut_array(cell, "Via1", q1_base.enlarged(-0.05, -0.025))
-    rect(cell, "Metal2", box(q1_base.left, q1_base.top - 0.005, q1_base.right, -6.2))
-    input_pad = box(q1_base.left, -6.2, q1_base.right, -4.0)
+    input_pad = box(-4.0, q1_base.top - 2.0, -2.0, q1_base.top - 0.005)
+    rect(cell, "Metal2", box(input_pad.left, q1_base.bottom, q1_base.right, q1_base.top - 0.005))
     stack(cell, input_pad, "Metal2", "TopMetal2")
-    rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom, q1_base.left + 0.5, rb_bottom.top))
-    via(cell, "Via1", rb_bottom)
+    input_lane = rect(cell, "TopMetal2", box(input_pad.left, input_pad.bottom, input_pad.right, top))
+    rf_clear(cell, input_lane)
 
-    # output up to the top metal
-    output_pad = box(q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.bottom + 2.2)
+    # output: collector strap, stack at its middle and up to the top edge
     cut_array(cell, "Via1", q2_collector.enlarged(-0.05))
+    rect(cell, "Metal2", q2_collector)
+    middle = q2_collector.center().x
+    output_pad = box(middle - 1.0, q2_collector.bottom, middle + 1.0, q2_collector.bottom + 2.0)
     stack(cell, output_pad, "Metal2", "TopMetal2")
+    output_lane = rect(cell, "TopMetal2", box(output_pad.left, output_pad.bottom, output_pad.right, top))
+    rf_clear(cell, output_lane)
 
     # emitters to ground beside their devices
-    ground = box(q1_emitter.right + 2.7, q1_emitter.bottom, q1_emitter.right + 4.2, q1_emitter.top)
+    ground = box(q1_emitter.right + 0.25, q1_emitter.bottom, q1_emitter.right + 1.75, q1_emitter.top)
     rect(cell, "Metal2", box(q1_emitter.right, q1_emitter.bottom, ground.right, q1_emitter.top))
     ground_stack(cell, ground, "Metal2")
-    reference_ground = box(qr_emitter.left, -6.2, qr_emitter.right, -4.0)
-    rect(cell, "Metal2", box(qr_emitter.left, qr_emitter.top, qr_emitter.right, reference_ground.top))
+    reference_ground = box(qr_emitter.left - 1.7, qr_emitter.bottom, qr_emitter.left - 0.2, qr_emitter.top)
+    rect(cell, "Metal2", box(reference_ground.left, qr_emitter.bottom, qr_emitter.left, qr_emitter.top))
     ground_stack(cell, reference_ground, "Metal2")
-    substrate_tie(cell, q1_emitter.right + 2.9, -3.2)
+    substrate_tie(cell, reference_ground.left, qr.dbbox().top + 0.4)
 
-    # cascode base
-    rect(cell, "Metal1", box(q2_base.left, q2_base.bottom, q2_base.right + 3.0, q2_base.top))
-    cascode = rect(cell, "Metal1", box(q2_base.right + 2.6, q2_base.bottom - 0.3, q2_base.right + 3.5, q2_base.top + 0.3))
+    # cascode base: a wide pad from the end of the base strip to a strap along the damping resistor
+    strap = box(ground.right + 0.25, bottom, damping_x - 0.06, top - 0.22)
+    pad = box(q2_emitter.right + 0.25, q1_collector.top + 0.25, strap.right, q2_base.top)
+    rect(cell, "Metal1", box(q2_base.right - 0.2, q2_base.bottom, pad.left + 0.2, q2_base.top))
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        rect(cell, layer, pad)
+        rect(cell, layer, strap)
+    inner = box(pad.left, pad.bottom, strap.left - 0.3, pad.top).enlarged(-0.05)
+    cut_array(cell, "Via1", inner)
+    cut_array(cell, "Via2", inner)
+    cut_array(cell, "Via1", box(damping_x - 0.43, bottom + 0.05, damping_x - 0.13, strap.top - 0.05))
+    cut_array(cell, "Via2", strap.enlarged(-0.05))
 
-    # mirror reference
-    rbr_vb, rbr_bref = sorted(pins(rbr, "Metal1"), key=lambda area: (area.left, area.bottom))[:2]
-    rect(cell, "Metal1", box(rbr_bref.left, qr_base.bottom, qr_base.right, qr_base.top))
-    rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, rbr_bref.right, qr_base.top))
+    # base feed: rb under q1, its far segment end to the vb bus
+    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), input_pad.left + 0.43,
+               q1.dbbox().bottom - 0.6, 3)
+    # the segments join at the far end, so both ends face the input pad
+    rb_ends = [end for end in pins(rb, "Metal1") if end.left < input_pad.left + 0.1]
+    rb_vb, rb_in = sorted(rb_ends, key=lambda area: area.top)
+    via(cell, "Via1", rb_in)
+    rect(cell, "Metal2", box(rb_in.left, rb_in.bottom, rb_in.right, input_pad.bottom))
+    via(cell, "Via1", rb_vb)
+
+    # mirror reference: rbr at the far left, both ends at its foot
+    rbr_segment = rbr_length / 4
+    rbr_x = qr.dbbox().left - 7.6
+    rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_segment:g}u", NumberOfSegments=4), rbr_x,
+                top - 0.9 - rbr_segment)
+    foot = min(end.bottom for end in pins(rbr, "Metal1"))
+    feet = sorted((end for end in pins(rbr, "Metal1") if end.bottom < foot + 0.01), key=lambda area: area.left)
+    rbr_vb, rbr_bref = feet[0], feet[-1]
+    bref_x = qr.dbbox().left - 0.45
+    rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, bref_x, rbr_bref.top))
+    rect(cell, "Metal1", box(bref_x - 0.3, rbr_bref.bottom, bref_x, qr_base.top))
+    rect(cell, "Metal1", box(bref_x - 0.3, qr_base.bottom, qr_base.right, qr_base.top))
     via(cell, "Via1", rbr_vb)
-    vb_drop = box(rbr_vb.left - 0.9, rbr_vb.bottom, rbr_vb.left - 0.6, qr_collector.bottom + 0.62)
-    rect(cell, "Metal2", box(vb_drop.left, rbr_vb.bottom, rbr_vb.right, rbr_vb.top))
-    rect(cell, "Metal2", vb_drop)
-    vb_bus = rect(cell, "Metal2", box(vb_drop.left, qr_collector.bottom + 0.02, rb_top.right, qr_collector.bottom + 0.62))
-    cut_array(cell, "Via1", qr_collector.enlarged(-0.05, -0.025))
-    rect(cell, "Metal2", box(rb_top.left, vb_bus.bottom, rb_top.right, rb_top.top))
-    via(cell, "Via1", rb_top)
 
-    ports = {"in": (input_pad, "TopMetal2"), "out": (output_pad, "TopMetal2"), "vcas": (cascode, "Metal1"),
+    # vb bus along the foot
+    bus_top = min(rbr_vb.bottom, rb_vb.bottom) - 0.1
+    vb_bus = rect(cell, "Metal2", box(rbr_vb.left, bus_top - 0.6, rb_vb.right, bus_top))
+    rect(cell, "Metal2", box(rbr_vb.left, bus_top - 0.6, rbr_vb.right, rbr_vb.top))
+    rect(cell, "Metal2", box(rb_vb.left, bus_top - 0.6, rb_vb.right, rb_vb.top))
+    cut_array(cell, "Via1", qr_collector.enlarged(-0.05))
+    drop_x = qr_collector.right + 0.75
+    rect(cell, "Metal2", box(qr_collector.left, qr_collector.bottom, drop_x + 0.3, qr_collector.top))
+    rect(cell, "Metal2", box(drop_x, bus_top - 0.6, drop_x + 0.3, qr_collector.top))
+
+    ports = {"in": (input_lane, "TopMetal2"), "out": (output_lane, "TopMetal2"), "vcas": (strap, "Metal3"),
              "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
     label_ports(cell, ports)
-    return cell, ports
+    return cell, ports, (damping_x, top - 0.2)
 
 
 def lna_stage1():
-    return stage("lna_stage1", nx=4, rb_length=12.57, rbr_length=50.65)
+    return stage("lna_stage1", nx=4, rb_length=18.9, rbr_length=76.0)
 
 
 def lna_stage2():
-    return stage("lna_stage2", nx=6, rb_length=8.68, rbr_length=52.95)
+    return stage("lna_stage2", nx=6, rb_length=13.15, rbr_length=79.5)
 
 
 def lna_switch():
     cell = layout.create_cell("lna_switch")
-    nx = 10
-    rb_width, rb_length = 1.0, 5.7
-    q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
+    q1 = place(cell, device("npn13G2", Nx=10), 0, 0)
     collector, base, emitter = npn_pins(q1)
-    rb = place(cell, device("rppd", w=f"{rb_width:g}u", l=f"{rb_length:g}u"), -4.9, base.bottom - rb_length - 0.13)
-    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
+    top = q1.dbbox().top + 0.5
 
-    # emitter up to the rf port
-    via(cell, "Via2", emitter)
-    rf = box(emitter.left, -1.3, emitter.right, 1.3)
-    stack(cell, rf, "Metal3", "TopMetal2")
+    # emitter up to the rf port from its middle only
+    middle = emitter.center().x
+    plate = box(middle - 1.0, emitter.bottom, middle + 1.0, emitter.top)
+    stack(cell, plate, "Metal2", "Metal5")
+    rf = box(middle - 1.0, -1.0, middle + 1.0, 1.0)
+    stack(cell, rf, "Metal5", "TopMetal2")
+    rf = rect(cell, "TopMetal2", box(rf.left, rf.bottom, rf.right, top))
+    rf_clear(cell, rf)
 
-    # collector to ground
+    # collector to ground at both ends
     cut_array(cell, "Via1", collector.enlarged(-0.05))
-    ground = box(emitter.right + 3.1, collector.bottom - 0.8, emitter.right + 5.1, collector.top + 0.8)
-    rect(cell, "Metal2", box(collector.left, collector.bottom, ground.right, collector.top))
-    rect(cell, "Metal1", box(collector.left, collector.bottom, ground.right, collector.top))
-    ground_stack(cell, ground, "Metal2")
-    substrate_tie(cell, ground.left, -3.5)
+    rect(cell, "Metal2", collector)
+    grounds = [box(collector.left - 2.0, collector.bottom - 0.8, collector.left - 0.25, collector.top + 0.8),
+               box(collector.right + 0.25, collector.bottom - 0.8, collector.right + 2.0, collector.top + 0.8)]
+    for ground in grounds:
+        rect(cell, "Metal2", box(min(ground.left, collector.left), collector.bottom,
+                                 max(ground.right, collector.right), collector.top))
+        ground_stack(cell, ground, "Metal2")
+    substrate_tie(cell, q1.dbbox().left - 1.9, collector.bottom - 0.8)
 
-    # base resistor from drv
-    rect(cell, "Metal1", box(rb_top.left, base.bottom, base.right, base.top))
-    via(cell, "Via1", rb_bottom)
-    drive = rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom - 0.6, rb_bottom.right, rb_bottom.top))
+    # base resistor under the device, from drv
+    rb = place(cell, device("rppd", w="1u", l="12u"), base.left + 0.43, q1.dbbox().bottom - 0.6, 3)
+    rb_base, rb_drive = sorted(pins(rb, "Metal1"), key=lambda area: area.left)
+    rect(cell, "Metal1", box(rb_base.left, rb_base.bottom, rb_base.right, base.top))
+    via(cell, "Via1", rb_drive)
+    drive = rect(cell, "Metal2", box(rb_drive.left, rb_drive.bottom, rb_drive.right + 0.3, rb_drive.top))
 
-    ports = {"rf": (rf, "TopMetal2"), "drv": (drive, "Metal2"), "gnd": (ground, "Metal5")}
+    ports = {"rf": (rf, "TopMetal2"), "drv": (drive, "Metal2"), "gnd": (grounds[1], "Metal5")}
     label_ports(cell, ports)
     return cell, ports
 
@@ -669,20 +718,22 @@ def lna_bias():
 
 # core
 
-def damping(core, stage, ports, offset, width=20.0, length=0.5):
-    """The rppd from the cascode base toward its bypass port, upright beside the common-base device.
+def damping(core, stage, site):
+    """The rppd from the cascode base strap toward its bypass port, upright along the strap.
 
-    Returns its near end and the pad over its far end, which the caller stacks to the top metal.
+    Returns the pad over its far end, which the caller stacks to the top metal at the core edge.
     """
-    cascode, _ = ports["vcas"]
-    local = cascode.transformed(stage.dcplx_trans.inverted())
-    resistor = place_in(core, device("rppd", w=f"{width:g}u", l=f"{length:g}u"), stage,
-                        local.right + offset, local.center().y - width / 2, 90)
-    near, far = sorted(pins(resistor, "Metal1"), key=lambda area: area.left)
-    rect(core, "Metal1", box(cascode.left, cascode.bottom, near.right, cascode.top))
-    cut_array(core, "Via1", far.enlarged(-0.05))
-    rect(core, "Metal2", far)
-    return near, box(far.left, far.bottom, far.left + 2.4, far.top)
+    x, top = site
+    place_in(core, device("rppd", w="20u", l="0.5u"), stage, x, top, 270)
+    return box(x + 0.63, top - 19.98, x + 2.63, top - 0.02).transformed(stage.dcplx_trans)
+
+
+def extent(cell):
+    """Bounding box of the drawn layers, without the marks."""
+    area = pya.DBox()
+    for index in LAYER.values():
+        area += cell.dbbox_per_layer(index)
+    return area
 
 
 def riser(cell, x, bottom, top, width=0.3):
@@ -697,31 +748,31 @@ def jumper(cell, left, right, y, width=0.3):
 
 def lna_core():
     core = layout.create_cell("lna_core")
-    stage1, stage1_ports = lna_stage1()
-    stage2, stage2_ports = lna_stage2()
+    stage1, stage1_ports, site1 = lna_stage1()
+    stage2, stage2_ports, site2 = lna_stage2()
     switch, switch_ports = lna_switch()
     driver, driver_ports = lna_driver()
     bias, bias_ports = lna_bias()
 
-    # bias and driver below, rf cells along the top
-    # stage 2 is mirrored so that b and cb2 reach the right edge
+    # bias and driver below, the rf cells along the top edge
+    # stage 1 is mirrored so that both bypass ports lie on the side edges
     x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
     x4 = place(core, driver, x5.dbbox().right + 3.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
     width = x4.dbbox().right
     channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
-    band = channel.end + 3.6
-    x1 = place(core, stage1, 2.17 - stage1.dbbox().left, band - stage1.dbbox().bottom)
-    x2 = place(core, stage2, width - 21.28, band + 15.2, 0, True)
-    x3 = place(core, switch, 80.0, band + 10.7)
+    band = channel.end + 3.0
+    height = band + max(extent(cell).height() for cell in (stage1, stage2, switch))
+    x1 = place(core, stage1, site1[0] + 2.63, height - extent(stage1).top, 2, True)
+    x2 = place(core, stage2, width - site2[0] - 2.63, height - extent(stage2).top)
+    x3 = place(core, switch, width / 2 - extent(switch).center().x, height - extent(switch).top)
     stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
     switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
 
     # cascode base bypass ports
-    vcas1_end, cb1 = damping(core, x1, stage1_ports, 2.5)
-    vcas2_end, cb2 = damping(core, x2, stage2_ports, 2.5)
-    stack(core, cb1, "Metal2", "TopMetal2")
-    stack(core, cb2, "Metal2", "TopMetal2")
-    height = max(x1.dbbox().top, x2.dbbox().top, cb1.top) + 1.5
+    cb1 = damping(core, x1, site1)
+    cb2 = damping(core, x2, site2)
+    stack(core, cb1, "Metal1", "TopMetal2")
+    stack(core, cb2, "Metal1", "TopMetal2")
 
     # enable lines cross at rows of the ptat core, where the bias cell has no tracks
     for net, y in (("enh", 9.6), ("enhb", 7.05)):
@@ -752,42 +803,26 @@ def lna_core():
     for net in risers:
         area, _ = driver_ports[net] if net == "drv" else bias_ports[net]
         riser(core, area.center().x, area.top - 0.5, channel.tracks[net].top)
-    for net, stage_ports in (("vb1", stage1_ports), ("vb2", stage2_ports)):
+    for suffix, stage_ports in (("1", stage1_ports), ("2", stage2_ports)):
         bus, _ = stage_ports["vb"]
-        drop = box(bus.left, bus.bottom, bus.left + 0.6, bus.top)
+        drop = box(bus.right - 0.6, bus.bottom, bus.right, bus.top)
         stack(core, drop, "Metal2", "Metal4")
-        channel.stub(net, drop.center().x, drop.bottom, "Metal4", 0.6)
-    for net, end in (("vcas1", vcas1_end), ("vcas2", vcas2_end)):
-        drop = box(end.left, end.bottom, end.right, end.bottom + 0.6)
-        stack(core, drop, "Metal1", "Metal4")
-        channel.stub(net, drop.center().x, drop.bottom, "Metal4", 0.3)
+        channel.stub("vb" + suffix, drop.center().x, drop.bottom, "Metal4", 0.6)
+        strap, _ = stage_ports["vcas"]
+        drop = box(strap.left, strap.bottom, strap.right, strap.bottom + 0.6)
+        stack(core, drop, "Metal3", "Metal4")
+        channel.stub("vcas" + suffix, drop.center().x, drop.bottom, "Metal4", 0.6)
     drive, _ = switch_ports["drv"]
     stack(core, drive, "Metal2", "Metal4")
     channel.stub("drv", drive.center().x, drive.bottom, "Metal4", 0.6)
     channel.draw(core, risers)
 
-    # rf ports on the top metal, out to the edges
-    edge = {}
-    area, _ = stage1_ports["in"]
-    edge["in1"] = rect(core, "TopMetal2", box(0.0, area.bottom, area.right, area.top))
-    area, _ = stage1_ports["out"]
-    edge["a"] = rect(core, "TopMetal2", box(area.left, area.bottom, area.right, height))
-    edge["cb1"] = rect(core, "TopMetal2", box(cb1.left, cb1.bottom, cb1.right, height))
-    area, _ = switch_ports["rf"]
-    edge["w"] = rect(core, "TopMetal2", box(area.center().x - 2.0, area.bottom, area.center().x + 2.0, height))
-    area, _ = stage2_ports["in"]
-    edge["in2"] = rect(core, "TopMetal2", box(area.left, area.bottom, area.right, height))
-    edge["cb2"] = rect(core, "TopMetal2", box(cb2.left, cb2.bottom, width, cb2.top))
-    area, _ = stage2_ports["out"]
-    rect(core, "TopMetal2", box(area.left, channel.end - 3.5, area.left + 3.0, area.top))
-    edge["b"] = rect(core, "TopMetal2", box(area.left, channel.end - 3.5, width, channel.end - 1.0))
-    for net, area in edge.items():
-        if area.left <= 0.0:
-            ports[net] = (box(0.0, area.bottom, 2.0, area.top), "TopMetal2")
-        elif area.right >= width:
-            ports[net] = (box(width - 2.0, area.bottom, width, area.top), "TopMetal2")
-        else:
-            ports[net] = (box(area.left, height - 2.0, area.right, height), "TopMetal2")
+    # rf ports at the top edge, bypass ports along the side edges
+    for net, (area, _) in (("in1", stage1_ports["in"]), ("a", stage1_ports["out"]), ("w", switch_ports["rf"]),
+                           ("in2", stage2_ports["in"]), ("b", stage2_ports["out"])):
+        ports[net] = (box(area.left, height - 2.0, area.right, height), "TopMetal2")
+    ports["cb1"] = (cb1, "TopMetal2")
+    ports["cb2"] = (cb2, "TopMetal2")
     ports["gnd"] = (box(width - 20.0, 0.0, width - 10.0, 2.0), "Metal5")
     label_ports(core, ports)
     core.shapes(BOUNDARY).insert(box(0.0, 0.0, width, height))
