@@ -79,6 +79,22 @@ def stack(cell, area, bottom, top):
         via(cell, cut, area)
 
 
+def rf_stack(cell, x, y, bottom):
+    """Vias from bottom to TopMetal2 on the smallest pads that hold them, to keep an rf node's fringe low."""
+    levels = METALS[METALS.index(bottom):]
+    sizes = {"TopMetal1": 2.0, "TopMetal2": 2.0}
+    x, y = snap(x), snap(y)
+    for level in levels:
+        half = sizes.get(level, 0.8) / 2
+        rect(cell, level, box(x - half, y - half, x + half, y + half))
+    for below, above in zip(levels, levels[1:]):
+        cut = next(name for name, value in CUTS.items() if value[:2] == (below, above))
+        size = CUTS[cut][2]
+        half = 0.35 if size < 0.4 else size / 2
+        cut_array(cell, cut, box(x - half, y - half, x + half, y + half), size, CUTS[cut][3])
+    return box(x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+
 def contacts(cell, area):
     rect(cell, "Metal1", area)
     cut_array(cell, "Cont", area.enlarged(-0.07), 0.16, 0.2)
@@ -397,21 +413,18 @@ def stage(name, nx, rb_length, rbr_length):
     cut_array(cell, "Via1", q1_collector.enlarged(-0.05))
     rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
 
-    # input: base strap, stack and lane up to the top edge, left of the devices
-    # the strap stays 0.24 um off the emitter's metal2, which the wide-line rule asks for
-    cut_array(cell, "Via1", q1_base.enlarged(-0.05, -0.025))
-    input_pad = box(-4.0, q1_base.top - 2.0, -2.0, q1_base.top - 0.005)
-    rect(cell, "Metal2", box(input_pad.left, q1_base.bottom, q1_base.right, q1_base.top - 0.005))
-    stack(cell, input_pad, "Metal2", "TopMetal2")
+    # input: the base strip from its end, a small stack and a lane up to the top edge, left of the devices
+    lane_x = -3.0
+    rect(cell, "Metal1", box(lane_x, q1_base.bottom, q1_base.left + 0.2, q1_base.top))
+    input_pad = rf_stack(cell, lane_x, q1_base.center().y, "Metal1")
     input_lane = rect(cell, "TopMetal2", box(input_pad.left, input_pad.bottom, input_pad.right, top))
     rf_clear(cell, input_lane)
 
-    # output: collector strap, stack at its middle and up to the top edge
+    # output: collector strap, a small stack at its middle and up to the top edge
     cut_array(cell, "Via1", q2_collector.enlarged(-0.05))
     rect(cell, "Metal2", q2_collector)
     middle = q2_collector.center().x
-    output_pad = box(middle - 1.0, q2_collector.bottom, middle + 1.0, q2_collector.bottom + 2.0)
-    stack(cell, output_pad, "Metal2", "TopMetal2")
+    output_pad = rf_stack(cell, middle, q2_collector.bottom + 0.4, "Metal2")
     output_lane = rect(cell, "TopMetal2", box(output_pad.left, output_pad.bottom, output_pad.right, top))
     rf_clear(cell, output_lane)
 
@@ -438,13 +451,12 @@ def stage(name, nx, rb_length, rbr_length):
     cut_array(cell, "Via2", strap.enlarged(-0.05))
 
     # base feed: rb under q1, its far segment end to the vb bus
-    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), input_pad.left + 0.43,
+    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), lane_x + 0.28,
                q1.dbbox().bottom - 0.6, 3)
-    # the segments join at the far end, so both ends face the input pad
-    rb_ends = [end for end in pins(rb, "Metal1") if end.left < input_pad.left + 0.1]
+    # the segments join at the far end, so both ends face the input stack
+    rb_ends = [end for end in pins(rb, "Metal1") if end.left < lane_x]
     rb_vb, rb_in = sorted(rb_ends, key=lambda area: area.top)
-    via(cell, "Via1", rb_in)
-    rect(cell, "Metal2", box(rb_in.left, rb_in.bottom, rb_in.right, input_pad.bottom))
+    rect(cell, "Metal1", box(rb_in.left, rb_in.bottom, rb_in.right, q1_base.bottom))
     via(cell, "Via1", rb_vb)
 
     # mirror reference: rbr at the far left, both ends at its foot
@@ -492,24 +504,20 @@ def lna_switch():
     top = q1.dbbox().top + 0.5
 
     # emitter up to the rf port from its middle only
-    middle = emitter.center().x
-    plate = box(middle - 1.0, emitter.bottom, middle + 1.0, emitter.top)
-    stack(cell, plate, "Metal2", "Metal5")
-    rf = box(middle - 1.0, -1.0, middle + 1.0, 1.0)
-    stack(cell, rf, "Metal5", "TopMetal2")
+    rf = rf_stack(cell, emitter.center().x, emitter.center().y, "Metal2")
     rf = rect(cell, "TopMetal2", box(rf.left, rf.bottom, rf.right, top))
     rf_clear(cell, rf)
 
-    # collector to ground at both ends
-    cut_array(cell, "Via1", collector.enlarged(-0.05))
-    rect(cell, "Metal2", collector)
-    grounds = [box(collector.left - 2.0, collector.bottom - 0.8, collector.left - 0.25, collector.top + 0.8),
-               box(collector.right + 0.25, collector.bottom - 0.8, collector.right + 2.0, collector.top + 0.8)]
-    for ground in grounds:
-        rect(cell, "Metal2", box(min(ground.left, collector.left), collector.bottom,
-                                 max(ground.right, collector.right), collector.top))
-        ground_stack(cell, ground, "Metal2")
-    substrate_tie(cell, q1.dbbox().left - 1.9, collector.bottom - 0.8)
+    # collector to ground at both ends on metal1 alone, well clear of the emitter plate
+    grounds = []
+    for end, outward in ((collector.left, -1), (collector.right, 1)):
+        near, far = end + outward * 1.5, end + outward * 3.0
+        rect(cell, "Metal1", box(end, collector.bottom, far, collector.top))
+        ground = rect(cell, "Metal1", box(near, collector.bottom - 0.6, far, collector.top + 0.6))
+        cut_array(cell, "Via1", ground.enlarged(-0.05))
+        ground_stack(cell, ground, "Metal1")
+        grounds.append(ground)
+    substrate_tie(cell, grounds[0].left - 2.0, collector.bottom - 0.6)
 
     # base resistor under the device, from drv
     rb = place(cell, device("rppd", w="1u", l="12u"), base.left + 0.43, q1.dbbox().bottom - 0.6, 3)
