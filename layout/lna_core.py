@@ -413,18 +413,22 @@ def stage(name, nx, rb_length, rbr_length):
     cut_array(cell, "Via1", q1_collector.enlarged(-0.05))
     rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
 
-    # input: the base strip from its end, a small stack and a lane up to the top edge, left of the devices
+    # input: a small stack under the middle of the base strip, then a lane up to the top edge left of the devices
     lane_x = -3.0
-    rect(cell, "Metal1", box(lane_x, q1_base.bottom, q1_base.left + 0.2, q1_base.top))
-    input_pad = rf_stack(cell, lane_x, q1_base.center().y, "Metal1")
-    input_lane = rect(cell, "TopMetal2", box(input_pad.left, input_pad.bottom, input_pad.right, top))
+    middle = q1_base.center().x
+    rect(cell, "Metal1", box(middle - 0.4, q1_base.bottom - 1.3, middle + 0.4, q1_base.top))
+    input_pad = rf_stack(cell, middle, q1_base.bottom - 0.9, "Metal1")
+    rect(cell, "TopMetal2", box(lane_x - 1.0, input_pad.bottom, input_pad.right, input_pad.top))
+    input_lane = rect(cell, "TopMetal2", box(lane_x - 1.0, input_pad.bottom, lane_x + 1.0, top))
+    rf_clear(cell, box(lane_x - 1.0, input_pad.bottom, input_pad.right, input_pad.top))
     rf_clear(cell, input_lane)
 
-    # output: collector strap, a small stack at its middle and up to the top edge
-    cut_array(cell, "Via1", q2_collector.enlarged(-0.05))
-    rect(cell, "Metal2", q2_collector)
-    middle = q2_collector.center().x
-    output_pad = rf_stack(cell, middle, q2_collector.bottom + 0.4, "Metal2")
+    # output: the collector strip widened away from the emitter and strapped there on metal2, which carries the
+    # collector current at 0.4 um from the emitter plate; a small stack on its middle goes up to the top edge
+    strip = rect(cell, "Metal1", box(q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.top + 0.75))
+    strap = rect(cell, "Metal2", box(strip.left, q2_collector.bottom + 0.15, strip.right, strip.top))
+    cut_array(cell, "Via1", strap.enlarged(-0.05))
+    output_pad = rf_stack(cell, strap.center().x, strap.center().y, "Metal2")
     output_lane = rect(cell, "TopMetal2", box(output_pad.left, output_pad.bottom, output_pad.right, top))
     rf_clear(cell, output_lane)
 
@@ -451,12 +455,12 @@ def stage(name, nx, rb_length, rbr_length):
     cut_array(cell, "Via2", strap.enlarged(-0.05))
 
     # base feed: rb under q1, its far segment end to the vb bus
-    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), lane_x + 0.28,
-               q1.dbbox().bottom - 0.6, 3)
-    # the segments join at the far end, so both ends face the input stack
-    rb_ends = [end for end in pins(rb, "Metal1") if end.left < lane_x]
+    # the segments join at the far end, so both ends lie under the input stack
+    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), q1_base.center().x - 0.28,
+               q1.dbbox().bottom - 3.1, 1)
+    rb_ends = [end for end in pins(rb, "Metal1") if end.right > q1_base.center().x]
     rb_vb, rb_in = sorted(rb_ends, key=lambda area: area.top)
-    rect(cell, "Metal1", box(rb_in.left, rb_in.bottom, rb_in.right, q1_base.bottom))
+    rect(cell, "Metal1", box(rb_in.left, rb_in.bottom, rb_in.right, input_pad.center().y))
     via(cell, "Via1", rb_vb)
 
     # mirror reference: rbr at the far left, both ends at its foot
@@ -507,6 +511,7 @@ def lna_switch():
     rf = rf_stack(cell, emitter.center().x, emitter.center().y, "Metal2")
     rf = rect(cell, "TopMetal2", box(rf.left, rf.bottom, rf.right, top))
     rf_clear(cell, rf)
+    rf_clear(cell, box(emitter.left, base.bottom, emitter.right, collector.top), 0.25)
 
     # collector to ground at both ends on metal1 alone, well clear of the emitter plate
     grounds = []
