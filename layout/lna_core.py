@@ -444,7 +444,8 @@ def stage(name, nx, rb_length, rbr_length):
     # cascode base: a wide pad from the end of the base strip to a strap along the damping resistor
     strap = box(ground.right + 0.25, bottom, damping_x - 0.06, top - 0.22)
     pad = box(q2_emitter.right + 0.25, q1_collector.top + 0.25, strap.right, q2_base.top)
-    rect(cell, "Metal1", box(q2_base.right - 0.2, q2_base.bottom, pad.left + 0.2, q2_base.top))
+    # the base strip is widened under the mid node's plate, which is the return path, to cut its inductance
+    rect(cell, "Metal1", box(q2_base.left, q2_base.top - 1.45, pad.left + 0.2, q2_base.top))
     for layer in ("Metal1", "Metal2", "Metal3"):
         rect(cell, layer, pad)
         rect(cell, layer, strap)
