@@ -413,7 +413,7 @@ def stage(name, nx, rb_length, rbr_length):
     cut_array(cell, "Via1", q1_collector.enlarged(-0.05))
     rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
 
-    # input: a small stack under the middle of the base strip, then a lane up to the top edge left of the devices
+    # input: stack under the middle of the base strip, lane up the left side
     lane_x = -3.0
     middle = q1_base.center().x
     rect(cell, "Metal1", box(middle - 0.4, q1_base.bottom - 1.3, middle + 0.4, q1_base.top))
@@ -423,12 +423,14 @@ def stage(name, nx, rb_length, rbr_length):
     rf_clear(cell, box(lane_x - 1.0, input_pad.bottom, input_pad.right, input_pad.top))
     rf_clear(cell, input_lane)
 
-    # output: the collector strip widened away from the emitter and strapped there on metal2, which carries the
-    # collector current at 0.4 um from the emitter plate; a small stack on its middle goes up to the top edge
-    strip = rect(cell, "Metal1", box(q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.top + 0.75))
-    strap = rect(cell, "Metal2", box(strip.left, q2_collector.bottom + 0.15, strip.right, strip.top))
-    cut_array(cell, "Via1", strap.enlarged(-0.05))
-    output_pad = rf_stack(cell, strap.center().x, strap.center().y, "Metal2")
+    # output: stack on the middle of the collector strip, straight up
+    # the strip is widened and strapped on the side away from the emitter plate, so that the metal2 that carries the
+    # collector current stays 0.4 um from the plate
+    collector = q2_collector
+    strip = rect(cell, "Metal1", box(collector.left, collector.bottom, collector.right, collector.top + 0.75))
+    collector_strap = rect(cell, "Metal2", box(strip.left, collector.bottom + 0.15, strip.right, strip.top))
+    cut_array(cell, "Via1", collector_strap.enlarged(-0.05))
+    output_pad = rf_stack(cell, collector_strap.center().x, collector_strap.center().y, "Metal2")
     output_lane = rect(cell, "TopMetal2", box(output_pad.left, output_pad.bottom, output_pad.right, top))
     rf_clear(cell, output_lane)
 
@@ -441,7 +443,7 @@ def stage(name, nx, rb_length, rbr_length):
     ground_stack(cell, reference_ground, "Metal2")
     substrate_tie(cell, reference_ground.left, qr.dbbox().top + 0.4)
 
-    # cascode base: a wide pad from the end of the base strip to a strap along the damping resistor
+    # cascode base: wide pad from the base strip to a strap along the damping resistor
     strap = box(ground.right + 0.25, bottom, damping_x - 0.06, top - 0.22)
     pad = box(q2_emitter.right + 0.25, q1_collector.top + 0.25, strap.right, q2_base.top)
     # the base strip is widened under the mid node's plate, which is the return path, to cut its inductance
@@ -455,8 +457,7 @@ def stage(name, nx, rb_length, rbr_length):
     cut_array(cell, "Via1", box(damping_x - 0.43, bottom + 0.05, damping_x - 0.13, strap.top - 0.05))
     cut_array(cell, "Via2", strap.enlarged(-0.05))
 
-    # base feed: rb under q1, its far segment end to the vb bus
-    # the segments join at the far end, so both ends lie under the input stack
+    # base feed under q1, both ends of rb below the input stack
     rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), q1_base.center().x - 0.28,
                q1.dbbox().bottom - 3.1, 1)
     rb_ends = [end for end in pins(rb, "Metal1") if end.right > q1_base.center().x]
@@ -464,7 +465,7 @@ def stage(name, nx, rb_length, rbr_length):
     rect(cell, "Metal1", box(rb_in.left, rb_in.bottom, rb_in.right, input_pad.center().y))
     via(cell, "Via1", rb_vb)
 
-    # mirror reference: rbr at the far left, both ends at its foot
+    # mirror reference feed at the far left
     rbr_segment = rbr_length / 4
     rbr_x = qr.dbbox().left - 7.6
     rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_segment:g}u", NumberOfSegments=4), rbr_x,
@@ -508,13 +509,13 @@ def lna_switch():
     collector, base, emitter = npn_pins(q1)
     top = q1.dbbox().top + 0.5
 
-    # emitter up to the rf port from its middle only
+    # emitter up from its middle only
     rf = rf_stack(cell, emitter.center().x, emitter.center().y, "Metal2")
     rf = rect(cell, "TopMetal2", box(rf.left, rf.bottom, rf.right, top))
     rf_clear(cell, rf)
     rf_clear(cell, box(emitter.left, base.bottom, emitter.right, collector.top), 0.25)
 
-    # collector to ground at both ends on metal1 alone, well clear of the emitter plate
+    # collector to ground at both ends, on metal1 alone and clear of the emitter plate
     grounds = []
     for end, outward in ((collector.left, -1), (collector.right, 1)):
         near, far = end + outward * 1.5, end + outward * 3.0
@@ -525,7 +526,7 @@ def lna_switch():
         grounds.append(ground)
     substrate_tie(cell, grounds[0].left - 2.0, collector.bottom - 0.6)
 
-    # base resistor under the device, from drv
+    # base resistor from drv
     rb = place(cell, device("rppd", w="1u", l="12u"), base.left + 0.43, q1.dbbox().bottom - 0.6, 3)
     rb_base, rb_drive = sorted(pins(rb, "Metal1"), key=lambda area: area.left)
     rect(cell, "Metal1", box(rb_base.left, rb_base.bottom, rb_base.right, base.top))
