@@ -777,8 +777,9 @@ def lna_core():
     channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
     band = channel.end + 3.0
     height = band + max(extent(cell).height() for cell in (stage1, stage2, switch))
-    x1 = place(core, stage1, site1[0] + 2.63, height - extent(stage1).top, 2, True)
-    x2 = place(core, stage2, width - site2[0] - 2.63, height - extent(stage2).top)
+    # the bypass stacks stand 2 um in from the side edges, so that the ground plane reaches the edge beside them
+    x1 = place(core, stage1, site1[0] + 4.63, height - extent(stage1).top, 2, True)
+    x2 = place(core, stage2, width - site2[0] - 4.63, height - extent(stage2).top)
     x3 = place(core, switch, width / 2 - extent(switch).center().x, height - extent(switch).top)
     stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
     switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
@@ -788,6 +789,13 @@ def lna_core():
     cb2 = damping(core, x2, site2)
     stack(core, cb1, "Metal1", "TopMetal2")
     stack(core, cb2, "Metal1", "TopMetal2")
+
+    # top metal out over the plane to the edge, where a capacitor joins it above and the plane below
+    edges = []
+    for pad, edge in ((cb1, 0.0), (cb2, width)):
+        for layer in ("TopMetal1", "TopMetal2"):
+            rect(core, layer, box(edge, pad.bottom, pad.center().x, pad.top))
+        edges.append(box(edge, pad.bottom, edge + (2.0 if edge < pad.left else -2.0), pad.top))
 
     # enable lines cross at rows of the ptat core, where the bias cell has no tracks
     for net, y in (("enh", 9.6), ("enhb", 7.05)):
@@ -836,8 +844,8 @@ def lna_core():
     for net, (area, _) in (("in1", stage1_ports["in"]), ("a", stage1_ports["out"]), ("w", switch_ports["rf"]),
                            ("in2", stage2_ports["in"]), ("b", stage2_ports["out"])):
         ports[net] = (box(area.left, height - 2.0, area.right, height), "TopMetal2")
-    ports["cb1"] = (cb1, "TopMetal2")
-    ports["cb2"] = (cb2, "TopMetal2")
+    ports["cb1"] = (edges[0], "TopMetal2")
+    ports["cb2"] = (edges[1], "TopMetal2")
     ports["gnd"] = (box(width - 20.0, 0.0, width - 10.0, 2.0), "Metal5")
     label_ports(core, ports)
     core.shapes(BOUNDARY).insert(box(0.0, 0.0, width, height))
