@@ -18,8 +18,11 @@ LAYERS = {
 LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
 BOUNDARY = layout.layer(189, 4)
 
-# ground stacks are marked here until the plane is drawn, then the mark is cleared
+# ground stacks and the surroundings of rf routes are marked here until the plane is drawn, then the marks are
+# cleared
 GROUND_MARK = layout.layer(67, 200)
+RF_MARK = layout.layer(67, 201)
+RF_CLEARANCE = 3.0
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -74,6 +77,22 @@ def stack(cell, area, bottom, top):
     for below, above in zip(levels, levels[1:]):
         cut = next(name for name, value in CUTS.items() if value[:2] == (below, above))
         via(cell, cut, area)
+
+
+def rf_stack(cell, x, y, bottom):
+    """Vias from bottom to TopMetal2 on the smallest pads that hold them, to keep an rf node's fringe low."""
+    levels = METALS[METALS.index(bottom):]
+    sizes = {"TopMetal1": 2.0, "TopMetal2": 2.0}
+    x, y = snap(x), snap(y)
+    for level in levels:
+        half = sizes.get(level, 0.8) / 2
+        rect(cell, level, box(x - half, y - half, x + half, y + half))
+    for below, above in zip(levels, levels[1:]):
+        cut = next(name for name, value in CUTS.items() if value[:2] == (below, above))
+        size = CUTS[cut][2]
+        half = 0.35 if size < 0.4 else size / 2
+        cut_array(cell, cut, box(x - half, y - half, x + half, y + half), size, CUTS[cut][3])
+    return box(x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
 
 def contacts(cell, area):
@@ -137,11 +156,11 @@ def substrate_tie(cell, x, y):
 
 
 def ground_plane(cell, area):
-    """Metal5 over area, cleared by 0.6 um around every Metal5 shape that is not ground."""
+    """Metal5 over area, cleared by 0.6 um around every Metal5 shape that is not ground and around the rf routes."""
     every = pya.Region(cell.begin_shapes_rec(LAYER["Metal5"]))
     grounded = pya.Region(cell.begin_shapes_rec(GROUND_MARK))
     frame = area.to_itype(layout.dbu)
-    plane = pya.Region(frame) - (every - grounded).sized(600)
+    plane = pya.Region(frame) - (every - grounded).sized(600) - pya.Region(cell.begin_shapes_rec(RF_MARK))
 
     # holes on a 14 um grid keep every solid piece under the 30 um that needs slits
     holes = pya.Region()
@@ -153,6 +172,7 @@ def ground_plane(cell, area):
     plane = plane.sized(-150).sized(150)
     cell.shapes(LAYER["Metal5"]).insert(plane)
     layout.clear_layer(GROUND_MARK)
+    layout.clear_layer(RF_MARK)
 
 
 # channels
@@ -317,7 +337,8 @@ def resistor_row(cell, specs, x, edge, below, above, gap=1.6):
     segments are at the bottom.
     """
     for _, width, length, segments, first, second in specs:
-        child = device("rppd", w=f"{width:g}u", l=f"{length / segments:g}u", NumberOfSegments=segments)
+        child = device("rppd", w=f"{width:g}u", l=f"{length / segments:g}u", NumberOfSegments=segments,
+                       SegmentSpacing=f"{width + 1.5:g}u")
         instance = place(cell, child, x, edge + 0.65)
         ends = pins(instance, "Metal1")
         low = min(end.bottom for end in ends)
@@ -371,104 +392,148 @@ def ptat_grid(cell, pattern, slot, row_pitch, diode_nx, output_nx):
 
 # leaf cells
 
+def rf_clear(cell, area, margin=RF_CLEARANCE):
+    cell.shapes(RF_MARK).insert(area.enlarged(margin))
+
+
 def stage(name, nx, rb_length, rbr_length):
+    """Returns the cell, its ports and the site of the damping resistor (near end x, top)."""
     cell = layout.create_cell(name)
-    cascode_pitch = 6.21
     q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
-    q2 = place(cell, device("npn13G2", Nx=nx), 0, cascode_pitch)
-    qr = place(cell, device("npn13G2", Nx=1), -8.75, 0)
-    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length:g}u"), -4.6, -4.5)
-    rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_length / 2:g}u", NumberOfSegments=2), -13.0, -7.0, 3)
+    q2 = place(cell, device("npn13G2", Nx=nx), 0, 6.21)
+    qr = place(cell, device("npn13G2", Nx=1), -10.5, 0)
     q1_collector, q1_base, q1_emitter = npn_pins(q1)
     q2_collector, q2_base, q2_emitter = npn_pins(q2)
     qr_collector, qr_base, qr_emitter = npn_pins(qr)
-    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
+    top = q2.dbbox().top + 0.5
+    damping_x = q2.dbbox().right + 0.61
+    bottom = top - 20.6
 
     # mid node
     cut_array(cell, "Via1", q1_collector.enlarged(-0.05))
     rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
 
-    # input down to the top metal, base feed from rb
-    cut_array(cell, "Via1", q1_base.enlarged(-0.05, -0.025))
-    rect(cell, "Metal2", box(q1_base.left, q1_base.top - 0.005, q1_base.right, -6.2))
-    input_pad = box(q1_base.left, -6.2, q1_base.right, -4.0)
-    stack(cell, input_pad, "Metal2", "TopMetal2")
-    rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom, q1_base.left + 0.5, rb_bottom.top))
-    via(cell, "Via1", rb_bottom)
+    # input: stack under the middle of the base strip, lane up the left side
+    lane_x = -3.0
+    middle = q1_base.center().x
+    rect(cell, "Metal1", box(middle - 0.4, q1_base.bottom - 1.3, middle + 0.4, q1_base.top))
+    input_pad = rf_stack(cell, middle, q1_base.bottom - 0.9, "Metal1")
+    rect(cell, "TopMetal2", box(lane_x - 1.0, input_pad.bottom, input_pad.right, input_pad.top))
+    input_lane = rect(cell, "TopMetal2", box(lane_x - 1.0, input_pad.bottom, lane_x + 1.0, top))
+    rf_clear(cell, box(lane_x - 1.0, input_pad.bottom, input_pad.right, input_pad.top))
+    rf_clear(cell, input_lane)
 
-    # output up to the top metal
-    output_pad = box(q2_collector.left, q2_collector.bottom, q2_collector.right, q2_collector.bottom + 2.2)
-    cut_array(cell, "Via1", q2_collector.enlarged(-0.05))
-    stack(cell, output_pad, "Metal2", "TopMetal2")
+    # output: stack on the middle of the collector strip, straight up
+    # the strip is widened and strapped on the side away from the emitter plate, so that the metal2 that carries the
+    # collector current stays 0.4 um from the plate
+    collector = q2_collector
+    strip = rect(cell, "Metal1", box(collector.left, collector.bottom, collector.right, collector.top + 0.75))
+    collector_strap = rect(cell, "Metal2", box(strip.left, collector.bottom + 0.15, strip.right, strip.top))
+    cut_array(cell, "Via1", collector_strap.enlarged(-0.05))
+    output_pad = rf_stack(cell, collector_strap.center().x, collector_strap.center().y, "Metal2")
+    output_lane = rect(cell, "TopMetal2", box(output_pad.left, output_pad.bottom, output_pad.right, top))
+    rf_clear(cell, output_lane)
 
     # emitters to ground beside their devices
-    ground = box(q1_emitter.right + 2.7, q1_emitter.bottom, q1_emitter.right + 4.2, q1_emitter.top)
+    ground = box(q1_emitter.right + 0.25, q1_emitter.bottom, q1_emitter.right + 1.75, q1_emitter.top)
     rect(cell, "Metal2", box(q1_emitter.right, q1_emitter.bottom, ground.right, q1_emitter.top))
     ground_stack(cell, ground, "Metal2")
-    reference_ground = box(qr_emitter.left, -6.2, qr_emitter.right, -4.0)
-    rect(cell, "Metal2", box(qr_emitter.left, qr_emitter.top, qr_emitter.right, reference_ground.top))
+    reference_ground = box(qr_emitter.left - 1.7, qr_emitter.bottom, qr_emitter.left - 0.2, qr_emitter.top)
+    rect(cell, "Metal2", box(reference_ground.left, qr_emitter.bottom, qr_emitter.left, qr_emitter.top))
     ground_stack(cell, reference_ground, "Metal2")
-    substrate_tie(cell, q1_emitter.right + 2.9, -3.2)
+    substrate_tie(cell, reference_ground.left, qr.dbbox().top + 0.4)
 
-    # cascode base
-    rect(cell, "Metal1", box(q2_base.left, q2_base.bottom, q2_base.right + 3.0, q2_base.top))
-    cascode = rect(cell, "Metal1", box(q2_base.right + 2.6, q2_base.bottom - 0.3, q2_base.right + 3.5, q2_base.top + 0.3))
+    # cascode base: wide pad from the base strip to a strap along the damping resistor
+    strap = box(ground.right + 0.25, bottom, damping_x - 0.06, top - 0.22)
+    pad = box(q2_emitter.right + 0.25, q1_collector.top + 0.25, strap.right, q2_base.top)
+    # the base strip is widened under the mid node's plate, which is the return path, to cut its inductance
+    rect(cell, "Metal1", box(q2_base.left, q2_base.top - 1.45, pad.left + 0.2, q2_base.top))
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        rect(cell, layer, pad)
+        rect(cell, layer, strap)
+    inner = box(pad.left, pad.bottom, strap.left - 0.3, pad.top).enlarged(-0.05)
+    cut_array(cell, "Via1", inner)
+    cut_array(cell, "Via2", inner)
+    cut_array(cell, "Via1", box(damping_x - 0.43, bottom + 0.05, damping_x - 0.13, strap.top - 0.05))
+    cut_array(cell, "Via2", strap.enlarged(-0.05))
 
-    # mirror reference
-    rbr_vb, rbr_bref = sorted(pins(rbr, "Metal1"), key=lambda area: (area.left, area.bottom))[:2]
-    rect(cell, "Metal1", box(rbr_bref.left, qr_base.bottom, qr_base.right, qr_base.top))
-    rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, rbr_bref.right, qr_base.top))
+    # base feed under q1, both ends of rb below the input stack
+    rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), q1_base.center().x - 0.28,
+               q1.dbbox().bottom - 3.1, 1)
+    rb_ends = [end for end in pins(rb, "Metal1") if end.right > q1_base.center().x]
+    rb_vb, rb_in = sorted(rb_ends, key=lambda area: area.top)
+    rect(cell, "Metal1", box(rb_in.left, rb_in.bottom, rb_in.right, input_pad.center().y))
+    via(cell, "Via1", rb_vb)
+
+    # mirror reference feed at the far left
+    rbr_segment = rbr_length / 4
+    rbr_x = qr.dbbox().left - 7.6
+    rbr = place(cell, device("rppd", w="0.5u", l=f"{rbr_segment:g}u", NumberOfSegments=4), rbr_x,
+                top - 0.9 - rbr_segment)
+    foot = min(end.bottom for end in pins(rbr, "Metal1"))
+    feet = sorted((end for end in pins(rbr, "Metal1") if end.bottom < foot + 0.01), key=lambda area: area.left)
+    rbr_vb, rbr_bref = feet[0], feet[-1]
+    bref_x = qr.dbbox().left - 0.45
+    rect(cell, "Metal1", box(rbr_bref.left, rbr_bref.bottom, bref_x, rbr_bref.top))
+    rect(cell, "Metal1", box(bref_x - 0.3, rbr_bref.bottom, bref_x, qr_base.top))
+    rect(cell, "Metal1", box(bref_x - 0.3, qr_base.bottom, qr_base.right, qr_base.top))
     via(cell, "Via1", rbr_vb)
-    vb_drop = box(rbr_vb.left - 0.9, rbr_vb.bottom, rbr_vb.left - 0.6, qr_collector.bottom + 0.62)
-    rect(cell, "Metal2", box(vb_drop.left, rbr_vb.bottom, rbr_vb.right, rbr_vb.top))
-    rect(cell, "Metal2", vb_drop)
-    vb_bus = rect(cell, "Metal2", box(vb_drop.left, qr_collector.bottom + 0.02, rb_top.right, qr_collector.bottom + 0.62))
-    cut_array(cell, "Via1", qr_collector.enlarged(-0.05, -0.025))
-    rect(cell, "Metal2", box(rb_top.left, vb_bus.bottom, rb_top.right, rb_top.top))
-    via(cell, "Via1", rb_top)
 
-    ports = {"in": (input_pad, "TopMetal2"), "out": (output_pad, "TopMetal2"), "vcas": (cascode, "Metal1"),
+    # vb bus along the foot
+    bus_top = min(rbr_vb.bottom, rb_vb.bottom) - 0.1
+    vb_bus = rect(cell, "Metal2", box(rbr_vb.left, bus_top - 0.6, rb_vb.right, bus_top))
+    rect(cell, "Metal2", box(rbr_vb.left, bus_top - 0.6, rbr_vb.right, rbr_vb.top))
+    rect(cell, "Metal2", box(rb_vb.left, bus_top - 0.6, rb_vb.right, rb_vb.top))
+    cut_array(cell, "Via1", qr_collector.enlarged(-0.05))
+    drop_x = qr_collector.right + 0.75
+    rect(cell, "Metal2", box(qr_collector.left, qr_collector.bottom, drop_x + 0.3, qr_collector.top))
+    rect(cell, "Metal2", box(drop_x, bus_top - 0.6, drop_x + 0.3, qr_collector.top))
+
+    ports = {"in": (input_lane, "TopMetal2"), "out": (output_lane, "TopMetal2"), "vcas": (strap, "Metal3"),
              "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
     label_ports(cell, ports)
-    return cell, ports
+    return cell, ports, (damping_x, top - 0.2)
 
 
 def lna_stage1():
-    return stage("lna_stage1", nx=4, rb_length=12.57, rbr_length=50.65)
+    return stage("lna_stage1", nx=4, rb_length=18.9, rbr_length=76.0)
 
 
 def lna_stage2():
-    return stage("lna_stage2", nx=6, rb_length=8.68, rbr_length=52.95)
+    return stage("lna_stage2", nx=6, rb_length=13.15, rbr_length=79.5)
 
 
 def lna_switch():
     cell = layout.create_cell("lna_switch")
-    nx = 10
-    rb_width, rb_length = 1.0, 5.7
-    q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
+    q1 = place(cell, device("npn13G2", Nx=10), 0, 0)
     collector, base, emitter = npn_pins(q1)
-    rb = place(cell, device("rppd", w=f"{rb_width:g}u", l=f"{rb_length:g}u"), -4.9, base.bottom - rb_length - 0.13)
-    rb_bottom, rb_top = sorted(pins(rb, "Metal1"), key=lambda area: area.bottom)
+    top = q1.dbbox().top + 0.5
 
-    # emitter up to the rf port
-    via(cell, "Via2", emitter)
-    rf = box(emitter.left, -1.3, emitter.right, 1.3)
-    stack(cell, rf, "Metal3", "TopMetal2")
+    # emitter up from its middle only
+    rf = rf_stack(cell, emitter.center().x, emitter.center().y, "Metal2")
+    rf = rect(cell, "TopMetal2", box(rf.left, rf.bottom, rf.right, top))
+    rf_clear(cell, rf)
+    rf_clear(cell, box(emitter.left, base.bottom, emitter.right, collector.top), 0.25)
 
-    # collector to ground
-    cut_array(cell, "Via1", collector.enlarged(-0.05))
-    ground = box(emitter.right + 3.1, collector.bottom - 0.8, emitter.right + 5.1, collector.top + 0.8)
-    rect(cell, "Metal2", box(collector.left, collector.bottom, ground.right, collector.top))
-    rect(cell, "Metal1", box(collector.left, collector.bottom, ground.right, collector.top))
-    ground_stack(cell, ground, "Metal2")
-    substrate_tie(cell, ground.left, -3.5)
+    # collector to ground at both ends, on metal1 alone and clear of the emitter plate
+    grounds = []
+    for end, outward in ((collector.left, -1), (collector.right, 1)):
+        near, far = end + outward * 1.5, end + outward * 3.0
+        rect(cell, "Metal1", box(end, collector.bottom, far, collector.top))
+        ground = rect(cell, "Metal1", box(near, collector.bottom - 0.6, far, collector.top + 0.6))
+        cut_array(cell, "Via1", ground.enlarged(-0.05))
+        ground_stack(cell, ground, "Metal1")
+        grounds.append(ground)
+    substrate_tie(cell, grounds[0].left - 2.0, collector.bottom - 0.6)
 
     # base resistor from drv
-    rect(cell, "Metal1", box(rb_top.left, base.bottom, base.right, base.top))
-    via(cell, "Via1", rb_bottom)
-    drive = rect(cell, "Metal2", box(rb_bottom.left, rb_bottom.bottom - 0.6, rb_bottom.right, rb_bottom.top))
+    rb = place(cell, device("rppd", w="1u", l="12u"), base.left + 0.43, q1.dbbox().bottom - 0.6, 3)
+    rb_base, rb_drive = sorted(pins(rb, "Metal1"), key=lambda area: area.left)
+    rect(cell, "Metal1", box(rb_base.left, rb_base.bottom, rb_base.right, base.top))
+    via(cell, "Via1", rb_drive)
+    drive = rect(cell, "Metal2", box(rb_drive.left, rb_drive.bottom, rb_drive.right + 0.3, rb_drive.top))
 
-    ports = {"rf": (rf, "TopMetal2"), "drv": (drive, "Metal2"), "gnd": (ground, "Metal5")}
+    ports = {"rf": (rf, "TopMetal2"), "drv": (drive, "Metal2"), "gnd": (grounds[1], "Metal5")}
     label_ports(cell, ports)
     return cell, ports
 
@@ -565,20 +630,21 @@ def lna_bias():
     cell = layout.create_cell("lna_bias")
     # name, kind, w, l, ng, drain, gate, source, gate contact side
     switches = [
-        ("MP1", "pmosHV", 4, 0.4, 1, "core_top", "enhb", "vcc", "right"),
+        ("MP1", "pmosHV", 8, 0.4, 1, "core_top", "enhb", "vcc", "right"),
         ("MP3", "pmosHV", 2, 0.4, 1, "mirror_gate", "enh", "vcc", "right"),
     ]
-    mirror_unit = (10, 0.5)
+    mirror_unit = (4, 0.5)
     mirror = {"D": ("MP2", "mirror_gate", "diode_source"),
               "A": ("MP4", "vb1", "output1_source"),
               "B": ("MP5", "vb2", "output2_source")}
-    # 13 A and 11 B about the diode, one centroid for all three
-    mirror_order = "ABAABABABABADBBABABABABAA"
+    # 27 A, 26 B and 2 D, mirrored about the middle unit so that all three share one centroid
+    half = "".join("D" if offset == 1 else "B" if offset % 2 == 0 else "A" for offset in range(27, 0, -1))
+    mirror_order = half + "A" + half[::-1]
     branch_switches = [
         ("MP6", "pmosHV", 2, 0.4, 1, "reference1_top", "enhb", "vcc", "right"),
         ("MP7", "pmosHV", 2, 0.4, 1, "reference2_top", "enhb", "vcc", "right"),
-        ("MP8", "pmosHV", 20, 0.4, 2, "divider1_top", "enhb", "vcc", "right"),
-        ("MP9", "pmosHV", 20, 0.4, 2, "divider2_top", "enhb", "vcc", "right"),
+        ("MP8", "pmosHV", 40, 0.4, 4, "divider1_top", "enhb", "vcc", "right"),
+        ("MP9", "pmosHV", 40, 0.4, 4, "divider2_top", "enhb", "vcc", "right"),
     ]
     clamps = [
         ("MN1", "nmosHV", 1, 0.45, 1, "vb1", "enhb", "gnd", "right"),
@@ -589,21 +655,22 @@ def lna_bias():
     ]
     # name, w, l, segments, first net, second net
     resistors = [
-        ("RD", 0.5, 10, 1, "diode_source", "vcc"),
-        ("RS1", 6.5, 9.77, 1, "output1_source", "vcc"),
-        ("RS2", 5.5, 9.63, 1, "output2_source", "vcc"),
-        ("R1", 0.5, 65.9, 4, "core_top", "ptat_base"),
-        ("R2", 2, 8.83, 1, "ptat_emitter", "gnd"),
-        ("R3", 0.5, 42.5, 2, "reference1_top", "vb1"),
-        ("R4", 0.5, 42.5, 2, "reference2_top", "vb2"),
-        ("R5", 1, 7.42, 1, "divider1_top", "vcas1"),
-        ("R6", 1, 38.2, 2, "vcas1", "gnd"),
-        ("R7", 1, 7.42, 1, "divider2_top", "vcas2"),
-        ("R8", 1, 38.2, 2, "vcas2", "gnd"),
+        ("RD", 2, 24.81, 2, "diode_source", "vcc"),
+        ("RS1", 6.5, 5.755, 1, "output1_source", "vcc"),
+        ("RS2", 6.5, 5.985, 1, "output2_source", "vcc"),
+        ("R1", 0.5, 42.15, 2, "core_top", "ptat_base"),
+        ("R9", 0.5, 52.08, 4, "ptat_base", "ptat_emitter"),
+        ("R2", 2, 4.84, 1, "ptat_emitter", "gnd"),
+        ("R3", 0.5, 67.26, 4, "reference1_top", "vb1"),
+        ("R4", 0.5, 69.88, 4, "reference2_top", "vb2"),
+        ("R5", 1, 7.39, 1, "divider1_top", "vcas1"),
+        ("R6", 1, 43.26, 2, "vcas1", "gnd"),
+        ("R7", 1, 7.39, 1, "divider2_top", "vcas2"),
+        ("R8", 1, 43.26, 2, "vcas2", "gnd"),
     ]
-    # Q1a to Q1h (1) and Q2a to Q2h (2)
-    ptat_pattern = [[1, 2, 2, 1], [2, 1, 1, 2], [2, 1, 1, 2], [1, 2, 2, 1]]
-    ptat_slot, ptat_row_pitch = 24.0, 9.6
+    # Q1a to Q1d (1) about the centre of Q2a to Q2p (2)
+    ptat_pattern = [[2, 2, 2, 2, 2], [2, 1, 2, 1, 2], [2, 1, 2, 1, 2], [2, 2, 2, 2, 2]]
+    ptat_slot, ptat_row_pitch = 15.0, 9.6
     riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "vb2", "vcas1", "vcas2", "vcc"]
     upper_nets = ["vcc", "core_top", "ptat_base", "mirror_gate", "diode_source", "output1_source", "output2_source",
                   "vb1", "vb2", "reference1_top", "reference2_top", "divider1_top", "divider2_top", "ptat_emitter",
@@ -613,7 +680,7 @@ def lna_bias():
 
     tallest_n = max(spec[2] / spec[4] for spec in clamps)
 
-    channels = ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 10)
+    channels = ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 5)
     n_edge = channels[-1].end - Channel(0.0, -1, clamp_nets, supplies).end + tallest_n + 0.8
     lower = Channel(n_edge - tallest_n - 0.8, -1, clamp_nets, supplies)
     middle = Channel(n_edge + 1.0, 1, ["enhb", "enh", "mirror_gate"])
@@ -626,12 +693,11 @@ def lna_bias():
               "centre") for index, key in enumerate(mirror_order)]
     x = well_tie(cell, 2.0, p_edge, upper, "vcc")
     x = mos_row(cell, switches, x, p_edge, middle, upper)
-    # well ties split the mirror 8, 9, 8 so that its pattern keeps the centre
-    x = mos_row(cell, units[:8], x, p_edge, middle, upper)
-    x = well_tie(cell, x, p_edge, upper, "vcc")
-    x = mos_row(cell, units[8:17], x, p_edge, middle, upper)
-    x = well_tie(cell, x, p_edge, upper, "vcc")
-    x = mos_row(cell, units[17:], x, p_edge, middle, upper)
+    # well ties split the mirror into five groups of 11, so that its pattern keeps the centre
+    for group in range(5):
+        x = mos_row(cell, units[11 * group:11 * group + 11], x, p_edge, middle, upper, 0.2)
+        if group < 4:
+            x = well_tie(cell, x, p_edge, upper, "vcc")
     x = mos_row(cell, branch_switches, x, p_edge, middle, upper)
     x = well_tie(cell, x, p_edge, upper, "vcc")
     well = rect(cell, "NWell", box(1.38, p_edge - 0.9, x - 0.38, p_edge + tallest + 0.62))
@@ -667,20 +733,22 @@ def lna_bias():
 
 # core
 
-def damping(core, stage, ports, offset, width=20.0, length=0.5):
-    """The rppd from the cascode base toward its bypass port, upright beside the common-base device.
+def damping(core, stage, site):
+    """The rppd from the cascode base strap toward its bypass port, upright along the strap.
 
-    Returns its near end and the pad over its far end, which the caller stacks to the top metal.
+    Returns the pad over its far end, which the caller stacks to the top metal at the core edge.
     """
-    cascode, _ = ports["vcas"]
-    local = cascode.transformed(stage.dcplx_trans.inverted())
-    resistor = place_in(core, device("rppd", w=f"{width:g}u", l=f"{length:g}u"), stage,
-                        local.right + offset, local.center().y - width / 2, 90)
-    near, far = sorted(pins(resistor, "Metal1"), key=lambda area: area.left)
-    rect(core, "Metal1", box(cascode.left, cascode.bottom, near.right, cascode.top))
-    cut_array(core, "Via1", far.enlarged(-0.05))
-    rect(core, "Metal2", far)
-    return near, box(far.left, far.bottom, far.left + 2.4, far.top)
+    x, top = site
+    place_in(core, device("rppd", w="20u", l="0.5u"), stage, x, top, 270)
+    return box(x + 0.63, top - 19.98, x + 2.63, top - 0.02).transformed(stage.dcplx_trans)
+
+
+def extent(cell):
+    """Bounding box of the drawn layers, without the marks."""
+    area = pya.DBox()
+    for index in LAYER.values():
+        area += cell.dbbox_per_layer(index)
+    return area
 
 
 def riser(cell, x, bottom, top, width=0.3):
@@ -695,31 +763,39 @@ def jumper(cell, left, right, y, width=0.3):
 
 def lna_core():
     core = layout.create_cell("lna_core")
-    stage1, stage1_ports = lna_stage1()
-    stage2, stage2_ports = lna_stage2()
+    stage1, stage1_ports, site1 = lna_stage1()
+    stage2, stage2_ports, site2 = lna_stage2()
     switch, switch_ports = lna_switch()
     driver, driver_ports = lna_driver()
     bias, bias_ports = lna_bias()
 
-    # bias and driver below, rf cells along the top
-    # stage 2 is mirrored so that b and cb2 reach the right edge
+    # bias and driver below, the rf cells along the top edge
+    # stage 1 is mirrored so that both bypass ports lie on the side edges
     x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
     x4 = place(core, driver, x5.dbbox().right + 3.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
     width = x4.dbbox().right
     channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
-    band = channel.end + 3.6
-    x1 = place(core, stage1, 2.17 - stage1.dbbox().left, band - stage1.dbbox().bottom)
-    x2 = place(core, stage2, width - 21.28, band + 15.2, 0, True)
-    x3 = place(core, switch, 80.0, band + 10.7)
+    band = channel.end + 3.0
+    height = band + max(extent(cell).height() for cell in (stage1, stage2, switch))
+    # the bypass stacks stand 2 um in from the side edges, so that the ground plane reaches the edge beside them
+    x1 = place(core, stage1, site1[0] + 4.63, height - extent(stage1).top, 2, True)
+    x2 = place(core, stage2, width - site2[0] - 4.63, height - extent(stage2).top)
+    x3 = place(core, switch, width / 2 - extent(switch).center().x, height - extent(switch).top)
     stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
     switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
 
     # cascode base bypass ports
-    vcas1_end, cb1 = damping(core, x1, stage1_ports, 2.5)
-    vcas2_end, cb2 = damping(core, x2, stage2_ports, 2.5)
-    stack(core, cb1, "Metal2", "TopMetal2")
-    stack(core, cb2, "Metal2", "TopMetal2")
-    height = max(x1.dbbox().top, x2.dbbox().top, cb1.top) + 1.5
+    cb1 = damping(core, x1, site1)
+    cb2 = damping(core, x2, site2)
+    stack(core, cb1, "Metal1", "TopMetal2")
+    stack(core, cb2, "Metal1", "TopMetal2")
+
+    # top metal out over the plane to the edge, where a capacitor joins it above and the plane below
+    edges = []
+    for pad, edge in ((cb1, 0.0), (cb2, width)):
+        for layer in ("TopMetal1", "TopMetal2"):
+            rect(core, layer, box(edge, pad.bottom, pad.center().x, pad.top))
+        edges.append(box(edge, pad.bottom, edge + (2.0 if edge < pad.left else -2.0), pad.top))
 
     # enable lines cross at rows of the ptat core, where the bias cell has no tracks
     for net, y in (("enh", 9.6), ("enhb", 7.05)):
@@ -750,42 +826,26 @@ def lna_core():
     for net in risers:
         area, _ = driver_ports[net] if net == "drv" else bias_ports[net]
         riser(core, area.center().x, area.top - 0.5, channel.tracks[net].top)
-    for net, stage_ports in (("vb1", stage1_ports), ("vb2", stage2_ports)):
+    for suffix, stage_ports in (("1", stage1_ports), ("2", stage2_ports)):
         bus, _ = stage_ports["vb"]
-        drop = box(bus.left, bus.bottom, bus.left + 0.6, bus.top)
+        drop = box(bus.right - 0.6, bus.bottom, bus.right, bus.top)
         stack(core, drop, "Metal2", "Metal4")
-        channel.stub(net, drop.center().x, drop.bottom, "Metal4", 0.6)
-    for net, end in (("vcas1", vcas1_end), ("vcas2", vcas2_end)):
-        drop = box(end.left, end.bottom, end.right, end.bottom + 0.6)
-        stack(core, drop, "Metal1", "Metal4")
-        channel.stub(net, drop.center().x, drop.bottom, "Metal4", 0.3)
+        channel.stub("vb" + suffix, drop.center().x, drop.bottom, "Metal4", 0.6)
+        strap, _ = stage_ports["vcas"]
+        drop = box(strap.left, strap.bottom, strap.right, strap.bottom + 0.6)
+        stack(core, drop, "Metal3", "Metal4")
+        channel.stub("vcas" + suffix, drop.center().x, drop.bottom, "Metal4", 0.6)
     drive, _ = switch_ports["drv"]
     stack(core, drive, "Metal2", "Metal4")
     channel.stub("drv", drive.center().x, drive.bottom, "Metal4", 0.6)
     channel.draw(core, risers)
 
-    # rf ports on the top metal, out to the edges
-    edge = {}
-    area, _ = stage1_ports["in"]
-    edge["in1"] = rect(core, "TopMetal2", box(0.0, area.bottom, area.right, area.top))
-    area, _ = stage1_ports["out"]
-    edge["a"] = rect(core, "TopMetal2", box(area.left, area.bottom, area.right, height))
-    edge["cb1"] = rect(core, "TopMetal2", box(cb1.left, cb1.bottom, cb1.right, height))
-    area, _ = switch_ports["rf"]
-    edge["w"] = rect(core, "TopMetal2", box(area.center().x - 2.0, area.bottom, area.center().x + 2.0, height))
-    area, _ = stage2_ports["in"]
-    edge["in2"] = rect(core, "TopMetal2", box(area.left, area.bottom, area.right, height))
-    edge["cb2"] = rect(core, "TopMetal2", box(cb2.left, cb2.bottom, width, cb2.top))
-    area, _ = stage2_ports["out"]
-    rect(core, "TopMetal2", box(area.left, channel.end - 3.5, area.left + 3.0, area.top))
-    edge["b"] = rect(core, "TopMetal2", box(area.left, channel.end - 3.5, width, channel.end - 1.0))
-    for net, area in edge.items():
-        if area.left <= 0.0:
-            ports[net] = (box(0.0, area.bottom, 2.0, area.top), "TopMetal2")
-        elif area.right >= width:
-            ports[net] = (box(width - 2.0, area.bottom, width, area.top), "TopMetal2")
-        else:
-            ports[net] = (box(area.left, height - 2.0, area.right, height), "TopMetal2")
+    # rf ports at the top edge, bypass ports along the side edges
+    for net, (area, _) in (("in1", stage1_ports["in"]), ("a", stage1_ports["out"]), ("w", switch_ports["rf"]),
+                           ("in2", stage2_ports["in"]), ("b", stage2_ports["out"])):
+        ports[net] = (box(area.left, height - 2.0, area.right, height), "TopMetal2")
+    ports["cb1"] = (edges[0], "TopMetal2")
+    ports["cb2"] = (edges[1], "TopMetal2")
     ports["gnd"] = (box(width - 20.0, 0.0, width - 10.0, 2.0), "Metal5")
     label_ports(core, ports)
     core.shapes(BOUNDARY).insert(box(0.0, 0.0, width, height))
