@@ -11,8 +11,8 @@ xomn b rfout vcc gnd lna_omn
 * cascode base bypasses, beside each common-base device
 * lloop is the whole loop: base route to the cb port, the capacitor and its ground return
 xcb1 cb1 nb1 mim_q w=30u l=30u ; 1.35 pf
-lloop1 nb1 gnd 15p ; from the drawn route, see the datasheet
+lloop1 nb1 gnd 7p ; from the drawn route, see the datasheet
 xcb2 cb2 nb2 mim_q w=30u l=30u ; 1.35 pf
-lloop2 nb2 gnd 15p ; as lloop1
+lloop2 nb2 gnd 7.5p ; as lloop1, with the longer base strip of stage 2
 
 .ends lna
