@@ -146,3 +146,28 @@ currents rise 20% from 27 C to 85 C at the slow corner and the stage gm stays wi
 slow_cold) in ``signoff sim signoff/lna.toml wakeup`` run with its probes moved under the core instance. The worst
 of 20 mismatch seeds is 40.3 mW, set by the stage 2 mirror of one seed at 23% over nominal while the bias cell's
 own spread stays within 3%.
+
+Cascode bypass loop unstable at twice its estimate
+--------------------------------------------------
+
+With the bypass capacitors moved out of the stage cells, the first cut's networks held mu above 1 at the loop
+estimate but not at twice it. ``make bypass-sweep`` on that state gave the least mu at fast_cold as 1.04 up to
+5 pH and -0.08 (high state) at 10 pH, falling to -1.07 at 15 pH, with the minimum moving from 1 GHz to the S21
+peak near 140 GHz. The inductive cascode base regenerates: at slow_hot it raises the stage MAG at 140 GHz from
+10.4 dB (no loop) to 14.3 dB (10 pH), and at fast_cold it drives the stage K from 0.27 to -1.15 (cascade
+model block testbenches, stage 1 Nx 4). The loop was shortened in the layout (a 3.5 um wide base route on
+Metal1 to Metal3, the damping resistor and its via stack at the core edge), which brings the estimate to 7 pH
+and 7.5 pH, and the networks were sized again with both the estimate and twice it in the set of cases.
+
+RF nodes and bias lines in the first core layout
+------------------------------------------------
+
+The first drawn core loaded the RF nodes with 7 to 19 fF (19.1 fF on the switch node W), because the ports ran
+on wide top metal over the ground plane to distant edges, and the transistor-level peaks fell to 116 GHz and
+125.5 GHz. Each RF node now rises through a small via stack to a 2 um TopMetal2 lane straight to the top edge,
+with the ground plane cleared around it, which gives 1.6 to 4.6 fF. The same extraction coupled the bias
+lines of the two stages (vcas1 to vcas2 27 fF, vb1 to vb2 25.5 fF), which closed a loop around both stages
+through their cascode bases: the block testbench of the extracted core showed -25 dB from stage 1's input to
+stage 2's output against -100 dB on the schematic, and the cascade model missed the transistors by 1.1 dB at
+tt (``signoff sim signoff/lna.toml model --corner tt``). The two stages' bias lines now run in separate
+channels with grounded shields between them.
