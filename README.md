@@ -69,22 +69,27 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | peak_high_switch_limit | S21 peak, high state, model with the switch on resistance at 12 ohm, typical | 137 to 143 GHz | 137 | 137 | tt | schematic | met |
 <!-- end of results -->
 
-Every figure above is from the transistor-level schematic with estimated wire loads. No leaf is drawn yet, so
-the rows named for the extracted core hold on the schematic only. The gain in the high state and the noise
-figure in both states miss at slow_hot, and three stretch rows miss. Each open item, the undrawn cells and
-layout, and the planted faults not yet built are listed with their reasons in `signoff/pending`, which CI
-prints. `doc/datasheet.rst` has the main curves, `doc/design_review.rst` the review cases and the runs that
-cover them, and `doc/design_notes.rst` the failures met on the way.
+The rows named for the extracted core, and every other row of the testbenches, are simulated on the extraction
+of the drawn core (lna_core, capacitance only) with the networks, bypasses and supply in SPICE around it. The
+cascode base bypass loops are explicit inductors whose values are estimated from the drawn route, and the
+stability rows hold both at the estimate and at twice it. Each open item is listed with its reason in
+`signoff/pending`, which CI prints. `doc/datasheet.rst` has the main curves, the core's area and layout,
+`doc/design_review.rst` the review cases and the runs that cover them, `doc/design_notes.rst` the failures met
+on the way, and `doc/verification_runs.rst` the corner crossings and the bypass-loop sweep.
 
 ## Getting started
 
-The two commands below set up everything on a fresh machine of this kind (a Python virtual environment in
-`build/venv` with the packages of `requirements.txt`, and the xschem netlists) and then run.
+The commands below set up everything on a fresh machine of this kind (a Python virtual environment in
+`build/venv` with the packages of `requirements.txt`, the xschem netlists and the core's GDS under `build/`) and
+then run.
 
 | Command | What it does |
 |---|---|
 | `make sparam` | S-parameters of both band states at typical, printed and plotted to `doc/sparam_tt.png` |
-| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending`. `.ci/run` calls this |
+| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` (the core's DRC, LVS and extraction in `signoff/lna_core.toml`, the amplifier's rows in `signoff/lna.toml`), then the open items of `signoff/pending`. `.ci/run` calls this |
+| `make layout` | the core's GDS, `build/layout/lna_core.gds`, from `layout/lna_core.py` |
+| `make crossing` | the testbenches at the crossings of the corner ranges, outside CI |
+| `make bypass-sweep` | the cascode bypass loop from 0 to 30 pH at fast_cold, outside CI |
 
 `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, and `make signoff` runs the sign-off
 alone.
@@ -95,7 +100,8 @@ alone.
 |---|---|
 | `signoff` | the project's sign-off. It runs the testbenches at every corner and the mismatch samples and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 | every simulation, with the PDK's OSDI models |
-| xschem | netlists of the leaf cells |
+| xschem | netlists of lna_core and its leaf cells |
+| KLayout 0.30 | the core layout, with the PDK's PCells |
 | IHP SG13G2 PDK | under `$PDK_ROOT` (default `/opt/pdk`) |
 | Python 3.11 | measurements, the model and the plots, with numpy, scipy, scikit-rf and matplotlib |
 
@@ -115,10 +121,11 @@ alone.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: lna_stage1, lna_stage2, lna_switch, lna_driver, lna_bias |
-| `netlist/` | the levels above in SPICE: passive models, matching networks and decoupling, the top cell `lna` |
-| `benches/` | ngspice testbenches sparam, noise, wakeup, standby and p1db, and the block decks of the model |
+| `xschem/` | the drawn core lna_core and its leaf cells lna_stage1, lna_stage2, lna_switch, lna_driver, lna_bias, with their symbols |
+| `layout/` | the KLayout script that draws lna_core, and the one that draws its picture |
+| `netlist/` | the levels above in SPICE: passive models, matching networks, decoupling, the cascode base bypasses and the top cell `lna` |
+| `benches/` | ngspice testbenches sparam, noise, wakeup, standby, p1db and the core's supply, the block decks of the model, and the configurations of the crossing runs and the bypass-loop sweep |
 | `lna/` | measurements of the testbench results, the cascade model and the plots |
-| `signoff/` | the sign-off configuration, the copy of the specification's limits and the open items |
-| `tests/` | unit tests of the measurements and the model, with their input cases in `tests/cases/` |
-| `doc/` | datasheet, design review and design notes |
+| `signoff/` | the sign-off configurations of the amplifier and of the drawn core, the copy of the specification's limits and the open items |
+| `tests/` | unit tests of the measurements and the model, with their input cases in `tests/cases/`, and the planted layout fault in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes and verification runs |
