@@ -240,12 +240,13 @@ def draw_risers(cell, risers, channels, width=0.3):
     return drawn
 
 
-def ground_track(cell, channel, every=8.0):
-    """Ground stacks along the gnd track, clear of every Metal4 stub that crosses it."""
-    if "gnd" not in channel.drawn:
+def ground_track(cell, channel, every=8.0, net="gnd", risers=()):
+    """Ground stacks along a ground track, clear of every Metal4 stub and riser that crosses it."""
+    if net not in channel.drawn:
         return None
-    track = channel.tracks["gnd"]
+    track = channel.tracks[net]
     crossings = [(x, width) for _, x, _, layer, width in channel.stubs if layer == "Metal4"]
+    crossings += [(x, 0.3) for x in risers]
     placed = []
     left = track.left + 0.2
     while not placed or left + 1.5 <= track.right - 0.2:
@@ -257,6 +258,27 @@ def ground_track(cell, channel, every=8.0):
             ground_stack(cell, box(left, track.bottom, left + 1.5, track.top), "Metal3")
         left += 0.25
     return box(placed[0], track.bottom, placed[0] + 1.5, track.top)
+
+
+def shield(cell, channel, net, left, right, risers=(), every=4.0):
+    """A grounded Metal3 track between two bias lines, tied to the plane along its length."""
+    track = channel.tracks[net]
+    channel.tracks[net] = rect(cell, "Metal3", box(left, track.bottom, right, track.top))
+    channel.drawn.add(net)
+    if every is None:
+        return channel.tracks[net]
+    return ground_track(cell, channel, every, net, risers)
+
+
+def ground_riser(cell, x, bottom, top, width=0.3):
+    """Metal4 between two risers, tied to the plane over its whole length."""
+    area = box(x - width / 2, bottom, x + width / 2, top)
+    ground_stack(cell, area, "Metal4")
+    return area
+
+
+def tie(cell, riser, track):
+    cut_array(cell, "Via3", box(riser.left + 0.055, track.bottom + 0.055, riser.right - 0.055, track.top - 0.055))
 
 
 # rows
@@ -671,11 +693,14 @@ def lna_bias():
     # Q1a to Q1d (1) about the centre of Q2a to Q2p (2)
     ptat_pattern = [[2, 2, 2, 2, 2], [2, 1, 2, 1, 2], [2, 1, 2, 1, 2], [2, 2, 2, 2, 2]]
     ptat_slot, ptat_row_pitch = 15.0, 9.6
-    riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "vb2", "vcas1", "vcas2", "vcc"]
+    # grounded shields run between the bias lines of the two stages, on their own riser and channel tracks
+    riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "shield1", "vb2", "shield2",
+                  "vcas1", "shield3", "vcas2", "vcc"]
     upper_nets = ["vcc", "core_top", "ptat_base", "mirror_gate", "diode_source", "output1_source", "output2_source",
-                  "vb1", "vb2", "reference1_top", "reference2_top", "divider1_top", "divider2_top", "ptat_emitter",
-                  "vcas1", "vcas2", "gnd"]
-    clamp_nets = ["vb1", "vb2", "vcas1", "vcas2", "ptat_base", "gnd"]
+                  "vb1", "shield1", "vb2", "shield2", "reference1_top", "reference2_top", "divider1_top",
+                  "divider2_top", "ptat_emitter", "vcas1", "shield3", "vcas2", "gnd"]
+    clamp_nets = ["vb1", "shield1", "vb2", "shield2", "vcas1", "shield3", "vcas2", "ptat_base", "gnd"]
+    shields = ["shield1", "shield2", "shield3"]
     supplies = {"vcc": 1.0, "gnd": 1.0}
 
     tallest_n = max(spec[2] / spec[4] for spec in clamps)
@@ -711,8 +736,8 @@ def lna_bias():
 
     # resistors over the pmos
     r_edge = upper.end + 0.6
-    roof = Channel(r_edge + 1.85 + max(spec[2] / spec[3] for spec in resistors), 1, ["vcc", "vcas1", "vcas2", "gnd"],
-                   supplies)
+    roof = Channel(r_edge + 1.85 + max(spec[2] / spec[3] for spec in resistors), 1,
+                   ["vcc", "vcas1", "shield3", "vcas2", "gnd"], supplies)
     x = resistor_row(cell, resistors, 4.0, r_edge, upper, roof)
 
     right = max(x, p_right, len(ptat_pattern[0]) * ptat_slot) + 1.0
@@ -721,6 +746,24 @@ def lna_bias():
     for channel in every:
         channel.draw(cell, risers)
     drawn = draw_risers(cell, risers, every)
+
+    # shields
+    for channel in (lower, upper, roof):
+        names = list(channel.tracks)
+        for net in shields:
+            if net not in channel.tracks:
+                continue
+            index = names.index(net)
+            beside = [channel.tracks[other] for other in names[index - 1:index + 2:2] if other in channel.drawn]
+            shield(cell, channel, net, min(area.left for area in beside) - 0.2, risers[net] + 0.15, risers.values())
+    grounds = {}
+    for net in shields:
+        spans = [channel.tracks[net] for channel in (lower, upper, roof) if net in channel.drawn]
+        grounds[net] = ground_riser(cell, risers[net], min(span.bottom for span in spans),
+                                    max(span.top for span in spans))
+        for span in spans:
+            tie(cell, grounds[net], span)
+
     ground = ground_track(cell, lower)
     ground_track(cell, upper)
     ground_track(cell, roof)
@@ -728,7 +771,7 @@ def lna_bias():
     ports = {net: (drawn[net], "Metal4") for net in ("enh", "enhb", "vcc", "vb1", "vb2", "vcas1", "vcas2")}
     ports["gnd"] = (ground, "Metal5")
     label_ports(cell, ports)
-    return cell, ports
+    return cell, ports, grounds
 
 
 # core
@@ -767,14 +810,14 @@ def lna_core():
     stage2, stage2_ports, site2 = lna_stage2()
     switch, switch_ports = lna_switch()
     driver, driver_ports = lna_driver()
-    bias, bias_ports = lna_bias()
+    bias, bias_ports, bias_shields = lna_bias()
 
     # bias and driver below, the rf cells along the top edge
     # stage 1 is mirrored so that both bypass ports lie on the side edges
     x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
     x4 = place(core, driver, x5.dbbox().right + 3.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
     width = x4.dbbox().right
-    channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "vcas1", "vb1", "drv"])
+    channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "shield_stages", "vcas1", "vb1", "shield_drv", "drv"])
     band = channel.end + 3.0
     height = band + max(extent(cell).height() for cell in (stage1, stage2, switch))
     # the bypass stacks stand 2 um in from the side edges, so that the ground plane reaches the edge beside them
@@ -782,6 +825,7 @@ def lna_core():
     x2 = place(core, stage2, width - site2[0] - 4.63, height - extent(stage2).top)
     x3 = place(core, switch, width / 2 - extent(switch).center().x, height - extent(switch).top)
     stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
+    bias_shields = {net: area.transformed(x5.dcplx_trans) for net, area in bias_shields.items()}
     switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
 
     # cascode base bypass ports
@@ -839,6 +883,18 @@ def lna_core():
     stack(core, drive, "Metal2", "Metal4")
     channel.stub("drv", drive.center().x, drive.bottom, "Metal4", 0.6)
     channel.draw(core, risers)
+
+    # the bias shields go on up to a ground track between the two stages' lines, and another keeps drv apart
+    lines = list(risers.values())
+    upright = [area.center().x for area in bias_shields.values()]
+    shield(core, channel, "shield_stages", min(upright) - 0.15, max(upright) + 0.15, every=None)
+    for area in bias_shields.values():
+        # cuts keep clear of the riser's own below, so that the two arrays never merge
+        top = channel.tracks["shield_stages"]
+        tie(core, riser(core, area.center().x, area.top - 0.5, top.top), top)
+        ground_riser(core, area.center().x, area.top + 0.4, top.bottom - 0.4)
+    drive_line = channel.tracks["drv"]
+    shield(core, channel, "shield_drv", drive_line.left - 0.5, drive_line.right + 0.5, lines + upright)
 
     # rf ports at the top edge, bypass ports along the side edges
     for net, (area, _) in (("in1", stage1_ports["in"]), ("a", stage1_ports["out"]), ("w", switch_ports["rf"]),
