@@ -171,3 +171,51 @@ through their cascode bases: the block testbench of the extracted core showed -2
 stage 2's output against -100 dB on the schematic, and the cascade model missed the transistors by 1.1 dB at
 tt (``signoff sim signoff/lna.toml model --corner tt``). The two stages' bias lines now run in separate
 channels with grounded shields between them.
+
+Gain and noise figure at slow_hot with the denser stages
+--------------------------------------------------------
+
+The stages were re-sized to about 1.1 mA per Nx unit (stage 1 Nx 4 at 4.5 mA, stage 2 Nx 6 at 6.5 mA), and the
+bias cell now holds the stage currents at slow_hot within 2% of tt. Three attempts followed, each run on the
+transistors with ``signoff sim signoff/lna.toml sparam`` and ``noise`` at each corner. The first two ran on the
+schematic in a scratch copy with the RF port loads of the first layout (in1 10.8 fF, a 7.0 fF, in2 13.5 fF,
+b 11.8 fF, W 19.1 fF) and a loop estimate of 6 pH. The third runs on the extracted core as committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - slow_hot S21, low and high
+     - slow_hot NF, low and high
+     - tt S21, NF
+     - Stability at twice the loop
+   * - A1
+     - new stages and bias cell, 5 ohm damping in both cascode bases, networks of the first cut
+     - 6.8 dB, 11.1 dB
+     - 10.3 dB, 9.5 dB
+     - 15.7 and 21.2 dB, 7.6 and 6.7 dB
+     - mu -0.42 at fast_cold, high state
+   * - A2
+     - 2.5 ohm damping on stage 1 and 10 ohm on stage 2, networks sized again by a bounded local search of the
+       cascade model over the five corners, the MIM crossings and both loops
+     - 11.1 dB, 6.5 dB
+     - 9.8 dB, 10.1 dB
+     - 19.3 and 15.9 dB, 7.4 and 7.0 dB
+     - least mu 1.008 (fast_cold)
+   * - A3
+     - the drawn core with 10 ohm damping in both bases (rppd 20 x 0.5 um at the core edge), loops of 7 pH and
+       7.5 pH, networks sized again on the extracted core's blocks
+     - 10.8 dB, 6.9 dB
+     - 10.6 dB, 10.9 dB
+     - 19.5 and 15.7 dB, 8.3 and 7.6 dB
+     - least mu 1.08, mu-prime 1.013
+
+Each attempt trades the two states against each other at slow_hot and keeps the high state's gain at fast_cold
+low enough to stay stable with twice the loop. The stage blocks show why. At 140 GHz stage 1 has a MAG of about
+12 dB at slow_hot but a K of -1.0 and an MSG of 22 dB at fast_cold with twice the loop, so networks matched
+for slow_hot make the amplifier unstable at fast_cold, and every sizing that holds mu at fast_cold leaves 6 to 7
+dB in the high state at slow_hot. Stage 1's NFmin at 140 GHz is 7.1 to 7.2 dB at slow_hot with 2.5 ohm of
+damping and 7.5 dB with 10 ohm, so with the input network's loss and stage 2's share the noise figure cannot
+reach 9 dB there. Emitter degeneration of 5 to 20 pH was tried on the stage blocks and cost 0.8 to 2.4 dB of
+slow_hot MAG while leaving K negative at fast_cold, so it was not taken.
