@@ -179,7 +179,7 @@ The stages were re-sized to about 1.1 mA per Nx unit (stage 1 Nx 4 at 4.5 mA, st
 bias cell now holds the stage currents at slow_hot within 2% of tt. Three attempts followed, each run on the
 transistors with ``signoff sim signoff/lna.toml sparam`` and ``noise`` at each corner. The first two ran on the
 schematic in a scratch copy with the RF port loads of the first layout (in1 10.8 fF, a 7.0 fF, in2 13.5 fF,
-b 11.8 fF, W 19.1 fF) and a loop estimate of 6 pH. The third runs on the extracted core as committed.
+b 11.8 fF, W 19.1 fF) and a loop estimate of 6 pH. The third is the committed design, and its figures are from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,8 @@ b 11.8 fF, W 19.1 fF) and a loop estimate of 6 pH. The third runs on the extract
      - least mu 1.008 (fast_cold)
    * - A3
      - the drawn core with 10 ohm damping in both bases (rppd 20 x 0.5 um at the core edge), loops of 7 pH and
-       7.5 pH, networks sized again on the extracted core's blocks
+       7.5 pH, networks sized again on the extracted core's blocks (an extraction taken before the bias lines
+       were shielded, with their couplings to the other stage moved to ground as the shields now place them)
      - 10.8 dB, 6.9 dB
      - 10.6 dB, 10.9 dB
      - 19.5 and 15.7 dB, 8.3 and 7.6 dB
