@@ -3,19 +3,21 @@ lna supply current with en low, after vddl is lost, and with en and band open
 
 .param vdd=2.5 vddl=1.2 bandsel=0 running=0
 
-* supplies through bond wire and pad
-vvcc vcc_source 0 {vdd}
+* supplies through bond wire and pad, ramped up from zero
+* the operating point with every hbt off does not always converge (self-heating at zero current),
+* so each run starts from zero with uic
+vvcc vcc_source 0 pwl(0 0 5n {vdd})
 lvcc vcc_source vcc_bond 1n
 rvcc vcc_bond vcc 0.3
-vvddl vddl_source 0 pwl(0 {vddl} 100n {vddl} 100.1n {vddl*(1-running)})
+vvddl vddl_source 0 pwl(0 0 5n {vddl} 100n {vddl} 100.1n {vddl*(1-running)})
 lvddl vddl_source vddl_bond 1n
 rvddl vddl_bond vddl 0.3
 
-* control pins through 200 ohm. with running set, en rises at 5 ns, and
+* control pins through 200 ohm. with running set, en rises at 10 ns, and
 * vddl, en and band fall together at 100 ns
-ven en_source 0 pwl(0 0 5n 0 5.1n {vddl*running} 100n {vddl*running} 100.1n 0)
+ven en_source 0 pwl(0 0 10n 0 10.1n {vddl*running} 100n {vddl*running} 100.1n 0)
 ren en_source en 200
-vband band_source 0 pwl(0 {vddl*bandsel} 100n {vddl*bandsel} 100.1n {vddl*bandsel*(1-running)})
+vband band_source 0 pwl(0 0 5n {vddl*bandsel} 100n {vddl*bandsel} 100.1n {vddl*bandsel*(1-running)})
 rband band_source band 200
 
 rport1 rfin 0 50
@@ -25,7 +27,7 @@ xdut rfin rfout vcc vddl 0 en band lna
 
 * second amplifier with en and band open and a pin load only. vddl ramps up
 * after vcc, because a start from zero vcc stalls the cold hbts
-vvcc_open vcc_open_source 0 {vdd}
+vvcc_open vcc_open_source 0 pwl(0 0 5n {vdd})
 lvcc_open vcc_open_source vcc_open_bond 1n
 rvcc_open vcc_open_bond vcc_open 0.3
 vvddl_open vddl_open_source 0 pwl(0 0 50n {vddl})
@@ -48,7 +50,7 @@ save i(vvcc) i(vvddl) en_open band_open xdut.xcore.vb1 xdut.xcore.vb2 xdut.xcore
 + i(vvcc_open) i(vvddl_open) xopen.xcore.vb1 xopen.xcore.vb2 xopen.xcore.vcas1 xopen.xcore.vcas2 xopen.xcore.drv xopen.xcore.enh
 
 * an operating point alone can land on a false state, so the current is taken from a transient
-tran 100p 100n 0 500p
+tran 100p 100n 0 500p uic
 let idd = -i(vvcc)-i(vvddl)
 meas tran idd_low avg idd from=50n to=100n
 meas tran vb1_off_low find v(xdut.xcore.vb1) at=100n
@@ -58,7 +60,7 @@ print idd_off_low_ua
 
 alterparam bandsel=1
 reset
-tran 100p 100n 0 500p
+tran 100p 100n 0 500p uic
 let idd = -i(vvcc)-i(vvddl)
 meas tran idd_high avg idd from=50n to=100n
 meas tran vb2_off_high find v(xdut.xcore.vb2) at=100n
@@ -73,7 +75,7 @@ print idd_off_high_ua
 alterparam bandsel=0
 alterparam running=1
 reset
-tran 100p 1u 0 200p
+tran 100p 1u 0 200p uic
 let idd = abs(i(vvcc))+abs(i(vvddl))
 meas tran idd_running_low avg idd from=90n to=100n
 meas tran idd_vddl_low avg idd from=900n to=1u
@@ -105,7 +107,7 @@ meas tran band_open_final find v(band_open) at=1u
 * vddl lost after running, high state
 alterparam bandsel=1
 reset
-tran 100p 1u 0 200p
+tran 100p 1u 0 200p uic
 let idd = abs(i(vvcc))+abs(i(vvddl))
 meas tran idd_running_high avg idd from=90n to=100n
 meas tran idd_vddl_high avg idd from=900n to=1u

@@ -518,11 +518,11 @@ def stage(name, nx, rb_length, rbr_length):
 
 
 def lna_stage1():
-    return stage("lna_stage1", nx=4, rb_length=18.9, rbr_length=76.0)
+    return stage("lna_stage1", nx=4, rb_length=25.3, rbr_length=101.4)
 
 
 def lna_stage2():
-    return stage("lna_stage2", nx=6, rb_length=13.15, rbr_length=79.5)
+    return stage("lna_stage2", nx=6, rb_length=17.6, rbr_length=106.0)
 
 
 def lna_switch():

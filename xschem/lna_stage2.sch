@@ -7,8 +7,8 @@ E {}
 T {nx 6, 1.1 ma per unit at 6.5 ma for gain at slow_hot} 60 190 0 0 0.2 0.2 {}
 T {matches q1 so both run one density} 60 -10 0 0 0.2 0.2 {}
 T {mirror reference 1:6 beside q1} -240 190 0 0 0.2 0.2 {}
-T {6.9k, three times beta vt/ic of q1, against the area spread} -110 90 0 0 0.2 0.2 {}
-T {41.4k, rb scaled by the 1:6 mirror ratio} -260 40 0 0 0.2 0.2 {}
+T {9.2k, four times beta vt/ic of q1, against the area spread} -110 90 0 0 0.2 0.2 {}
+T {55.2k, rb scaled by the 1:6 mirror ratio} -260 40 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=vb}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -280 230 0 1 {name=l_QR_e lab=gnd}
 C {lab_pin.sym} -280 200 0 1 {name=l_QR_s lab=gnd}
 C {sg13g2_pr/rppd.sym} -150 100 0 0 {name=RB
 w=0.5e-6
-l=13.15e-6
+l=17.6e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -51,7 +51,7 @@ C {lab_pin.sym} -150 70 0 0 {name=l_RB_p lab=vb}
 C {lab_pin.sym} -150 130 0 0 {name=l_RB_m lab=in}
 C {sg13g2_pr/rppd.sym} -300 50 0 0 {name=RBR
 w=0.5e-6
-l=79.5e-6
+l=106e-6
 model=rppd
 body=gnd
 spiceprefix=X
