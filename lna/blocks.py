@@ -340,6 +340,15 @@ def sp_ports(design):
     return "\n".join(lines)
 
 
+def quiet_ports(nodes):
+    """50 ohm ports with no drive, so an s-parameter run can go before a noise run."""
+    lines = []
+    for number, node in enumerate(nodes, start=1):
+        lines.append(f"cblock{number} {node} port{number} 1n")
+        lines.append(f"vport{number} port{number} 0 dc 0 ac 0 portnum {number} z0 50")
+    return "\n".join(lines)
+
+
 def terminations(nodes):
     lines = []
     for node in nodes:
@@ -531,7 +540,7 @@ def simulate_stage_noise(corner):
 def simulate_switch_noise(corner):
     """Open-circuit noise voltage of the switch at its rf node, each band state."""
     text = fill("switch_noise.sp", **corner.common(), FIXTURE=fixture(corner.design),
-                PORTS=terminations(rf_ports(corner.design)[:4]),
+                PORTS=quiet_ports(rf_ports(corner.design)[:4]),
                 NODE=corner.design.core_node("w"),
                 LOW=CENTRE["low"], HIGH=CENTRE["high"])
     outputs = [f"switch_noise_{state}.txt" for state in CENTRE]

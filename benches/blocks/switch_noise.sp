@@ -27,10 +27,13 @@ rband band_source band 200
 iprobe 0 @NODE@ dc 0 ac 1
 
 .control
+* an s-parameter run goes first in each state: its operating point converges at slow_hot in the
+* high state, where the noise analysis's own does not, and the noise run starts from it
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+sp lin 2 @LOW@ @HIGH@
 noise v(@NODE@) iprobe lin 2 @LOW@ @HIGH@
 setplot noise1
 wrdata switch_noise_low.txt onoise_spectrum
@@ -38,6 +41,7 @@ destroy all
 
 alterparam bandsel=1
 reset
+sp lin 2 @LOW@ @HIGH@
 noise v(@NODE@) iprobe lin 2 @LOW@ @HIGH@
 setplot noise1
 wrdata switch_noise_high.txt onoise_spectrum
