@@ -50,13 +50,21 @@ def plot_sparam(folder, output, title):
     figure.savefig(output, dpi=90)
 
 
+def netlist_of(folder):
+    """Whether signoff simulated the extracted core or its schematic in a run folder."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise measure.MeasureError(f"{cells}: no such file")
+    return "extracted core" if "extracted by" in cells.read_text() else "schematic"
+
+
 def main(argv):
     if len(argv) != 4 or argv[1] != "sparam":
         print("usage: python3 -m lna.plots sparam RUN_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
     folder, output = argv[2], argv[3]
     try:
-        plot_sparam(folder, output, f"schematic, tt, run folder {folder}")
+        plot_sparam(folder, output, f"{netlist_of(folder)}, tt, run folder {folder}")
     except measure.MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1
