@@ -177,7 +177,8 @@ equired before the extracted rows count.
 Results of the covering runs
 ----------------------------
 
-The runs named above were made with ``signoff run signoff/lna.toml`` on the schematic.
+The rows were run with ``signoff run signoff/lna.toml`` on the extracted core, and the layout rows with
+``signoff run signoff/lna_core.toml``. The make targets are recorded in ``doc/verification_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -185,23 +186,41 @@ The runs named above were made with ``signoff run signoff/lna.toml`` on the sche
    * - #
      - Result
    * - 1
-     - With the switch at Ron of 12 ohm and C_off of 20 fF, the model's S21 peaks at 122 GHz and 137 GHz at tt,
-       within 3 GHz of the centres (rows peak_low_switch_limit and peak_high_switch_limit). With the switch as
-       simulated, the transistor-level peaks are at 127 GHz and 137.5 GHz.
+     - With the switch at Ron of 12 ohm and C_off of 20 fF, the model's S21 peaks at 125 GHz and 142 GHz at tt
+       (rows peak_low_switch_limit and peak_high_switch_limit). With the switch as simulated, the peaks are at
+       127.5 GHz and 142.5 GHz.
    * - 2, 3
-     - With EN low the supply current is 0.0059 uA at fast_hot and at most 0.0001 uA elsewhere, and vb1, vb2,
-       vcas1, vcas2 and drv sit within 3 uV of GND in both states at every corner (2.6 uV on vb1 at fast_hot).
-   * - 4
-     - 31.9 mW in the low state and 34.4 mW in the high state at tt.
-   * - 5
-     - 31.6 to 37.6 mW over 20 seeds in the high state, and at least 16.6 dB of gain in both states.
-   * - 6, 7
-     - Open. At slow_hot the gain is 10.6 dB (low state) and 7.8 dB (high state), and the noise figure 9.1 dB
-       and 9.6 dB. Both are listed in ``signoff/pending``.
+     - With EN low the supply current is at most 0.040 uA over the five corners (0.016 uA at fast_hot), and vb1,
+       vb2, vcas1, vcas2 and drv sit within 1.2 mV of GND in both states at every corner.
+   * - 4, 17
+     - 33.9 mW in the low state and 35.1 mW in the high state at tt. lna_core alone draws 14.2 mA from VCC with
+       EN and BAND high at tt (row idd_high of ``signoff/lna_core.toml``).
+   * - 5, 18
+     - 32.1 to 38.2 mW over 20 seeds in the high state, and at least 18.0 dB (low state) and 14.6 dB (high
+       state) of gain.
+   * - 6, 7, 15
+     - Open. At slow_hot the gain is 10.8 dB (low state) and 6.9 dB (high state), and the noise figure 10.6 dB
+       and 10.9 dB. Three attempts are recorded in the design notes, and the rows are listed in
+       ``signoff/pending``.
    * - 8
-     - 51 ns at slow_cold, 39 ns at tt.
-   * - 9
-     - Every cascode VCE lies between 1.01 V (slow_cold) and 1.31 V over the five corners.
+     - 77 ns at slow_cold, 52 ns at tt.
+   * - 9, 19
+     - Every cascode VCE lies between 1.04 V (fast_hot) and 1.35 V over the five corners.
    * - 10
      - A matched 3 dB pad and a 6 dB pad at 290 K give noise figures of 3.0 and 6.0 dB through the project's
        noise measurement (``tests/test_post.py``).
+   * - 11, 16
+     - With the loops at 7 pH and 7.5 pH and at twice them, the least mu is 1.079 and the least mu-prime 1.010
+       (fast_cold) over both states and the five corners. ``make bypass-sweep`` holds mu above 1.07 and
+       mu-prime above 1.01 from 0 to 30 pH at fast_cold.
+   * - 12
+     - With VDDL, EN and BAND at 0 V after a run, at most 0.024 uA, and with EN and BAND open, at most 0.006 uA,
+       over the five corners.
+   * - 13
+     - S11 is at most -9.6 dB over the corners (fast_cold, low state) and -10.1 dB over 20 seeds at tt.
+   * - 14
+     - Input P1dB is -21.5 dBm (low state) and -15.2 dBm (high state) at tt. The largest common-base VCE at
+       -20 dBm input is 1.34 V in stage 1 and 1.52 V in stage 2 (low state).
+   * - first cut
+     - lna_core is clean in DRC, matches in LVS, and its planted missing via fails LVS
+       (``signoff run signoff/lna_core.toml``: SIGNOFF PASS).
