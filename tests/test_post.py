@@ -1,12 +1,13 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,21 +18,7 @@ LN_3_PERCENT = math.log(1 / 0.03)
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("run")
-    for deck in DECKS:
-        shutil.copy(CASES / deck, folder)
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                                text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-        (folder / deck).unlink()
-    return folder
-
-
-@pytest.fixture
-def run_folder(simulated, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(simulated, folder)
-    return folder
+    return simulate(tmp_path_factory.mktemp("run"), DECKS)
 
 
 def post(bench, cwd, signoff_dir=None):

@@ -1,12 +1,13 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import simulate
 
 from lna.sweeps import CROSSING_ROWS, LOOP_STEPS_PH
 
@@ -18,20 +19,7 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("run")
-    shutil.copy(CASES / "loop_sweep.cir", folder)
-    result = subprocess.run(["ngspice", "-b", "loop_sweep.cir"], cwd=folder, capture_output=True,
-                            text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    (folder / "loop_sweep.cir").unlink()
-    return folder
-
-
-@pytest.fixture
-def run_folder(simulated, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(simulated, folder)
-    return folder
+    return simulate(tmp_path_factory.mktemp("run"), ["loop_sweep.cir"])
 
 
 def sweeps(*arguments, cwd=ROOT, signoff_dir=None):
