@@ -65,7 +65,8 @@ Pins
 Performance
 -----------
 
-Every figure is from ``signoff run signoff/lna.toml`` (its ``spec/values.csv``) on the extracted core. Typical is
+Every figure is from ``signoff run signoff/lna.toml`` at commit d063e5b (its ``spec/values.csv``) on the
+extracted core. Typical is
 tt at 2.5 V and 27 C. Worst is over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or over 20
 fixed mismatch seeds at tt where the row says so. Model figures are from the cascade model of ``lna/model.py``,
 whose stage and switch blocks are simulated on the same extraction at the same corner.
@@ -265,11 +266,11 @@ capacitors with a Q of 30).
 
 .. figure:: lna_core_layout.png
 
-   lna_core, 276.6 um x 144.9 um, from ``make layout-image``.
+   lna_core, 276.6 um x 144.9 um, from ``make layout-image`` at commit d063e5b.
 
 Curves
 ------
 
 .. figure:: sparam_tt.png
 
-   S-parameters of both band states at tt on the extracted core, from ``make sparam``.
+   S-parameters of both band states at tt on the extracted core, from ``make sparam`` at commit d063e5b.

@@ -416,7 +416,8 @@ Bypass loop sweep
 
 The base of each common-base device is bypassed by a 1.35 pF MIM capacitor in the level above the core, and the
 inductance of the whole loop (base route, capacitor and ground return) is the explicit element lloop1 or lloop2
-of ``netlist/lna.spice``, estimated at 15 pH until the core is drawn. An inductive common-base base is a
+of ``netlist/lna.spice``, estimated from the drawn route at 7 pH for stage 1 and 7.5 pH for stage 2 (see the
+datasheet). An inductive common-base base is a
 negative resistance, so stability depends on this inductance. On the first cut, 10 pH gave mu of -0.63 at
 fast_cold.
 
@@ -435,7 +436,71 @@ against matched pads with a series or shunt reactance, whose stability factors h
 Sweep results
 ~~~~~~~~~~~~~
 
-Made by ``make bypass-sweep`` at commit 2e6473c, fast_cold.
+Made by ``make bypass-sweep`` at commit d063e5b on the extracted core, fast_cold. Both loops are stepped
+together, so the 7 pH and 7.5 pH estimates lie between the 5 and 10 pH rows.
+
+.. list-table:: Stability and gain against the bypass loop inductance, extracted core
+   :header-rows: 1
+
+   * - Loop (pH)
+     - mu, low
+     - mu-prime, low
+     - S21 at 125 GHz, low (dB)
+     - mu, high
+     - mu-prime, high
+     - S21 at 140 GHz, high (dB)
+   * - 0
+     - 1.071
+     - 1.010
+     - 24.82
+     - 1.071
+     - 1.010
+     - 23.10
+   * - 5
+     - 1.080
+     - 1.010
+     - 25.42
+     - 1.081
+     - 1.010
+     - 23.56
+   * - 10
+     - 1.073
+     - 1.010
+     - 26.18
+     - 1.086
+     - 1.010
+     - 23.00
+   * - 15
+     - 1.081
+     - 1.010
+     - 25.60
+     - 1.082
+     - 1.010
+     - 20.52
+   * - 20
+     - 1.079
+     - 1.010
+     - 23.40
+     - 1.079
+     - 1.010
+     - 19.62
+   * - 25
+     - 1.077
+     - 1.010
+     - 22.49
+     - 1.078
+     - 1.010
+     - 19.73
+   * - 30
+     - 1.076
+     - 1.010
+     - 22.34
+     - 1.077
+     - 1.010
+     - 19.95
+
+At commit 2e6473c (schematic, the re-sized stages with the first cut's networks) the sweep gave the table
+below: mu held at 5 pH and failed from 10 pH.
 
 .. list-table:: Stability and gain against the bypass loop inductance
    :header-rows: 1

@@ -74,7 +74,8 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | s11_high_mc | S11 at 140 GHz, high state, under mismatch | at most -7 dB |  | -12.34 | tt sample 13 | extracted | met |
 <!-- end of results -->
 
-The rows named for the extracted core, and every other row of the testbenches, are simulated on the extraction
+The table was written from the run at commit d063e5b. The rows named for the extracted core, and every other
+row of the testbenches, are simulated on the extraction
 of the drawn core (lna_core, capacitance only) with the networks, bypasses and supply in SPICE around it. The
 cascode base bypass loops are explicit inductors whose values are estimated from the drawn route, and the
 stability rows hold both at the estimate and at twice it. Each open item is listed with its reason in
