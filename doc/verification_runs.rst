@@ -7,9 +7,8 @@ crossings of those ranges, and the other sweeps the inductance of the cascode ba
 ``signoff sim`` with a configuration of their own, so the PDK's corner libraries, the temperature and the supply
 parameters are written into each deck as in sign-off, and both can be rerun on any later state of the design.
 
-The figures below were measured at commit 2e6473c, a schematic state of the design taken while the bias cell
-and the matching networks were being re-sized. They record what the targets gave on that state and will move
-with the design.
+The figures below were measured at commit d063e5b on the extracted core, except the second table of the
+bypass-loop sweep, which records the earlier schematic state at commit 2e6473c.
 
 Corner crossings
 ----------------
@@ -119,7 +118,9 @@ while an open one rises towards a diode drop.
 Crossing results
 ~~~~~~~~~~~~~~~~
 
-Made by ``make crossing`` at commit 2e6473c. A blank cell is a run that gave no value.
+Made by ``make crossing`` at commit d063e5b on the extracted core (with the ``bases`` testbench started from
+zero, as committed after it). The rows held at typical only (power, the 12 dB gain rows and the band centres)
+are left out.
 
 .. list-table:: Rows at the crossings
    :header-rows: 1
@@ -134,282 +135,299 @@ Made by ``make crossing`` at commit 2e6473c. A blank cell is a run that gave no 
      - mim_wcs_fast_hot
      - mim_bcs_slow_cold
      - mim_bcs_slow_hot
-   * - gain_low (dB)
-     - at least 10
-     - 10.78
-     - 14.17
-     - 16.60
-     - 7.54
-     - 18.24
-     - 15.69
-     - 9.90
-     - 5.53
-   * - gain_high (dB)
-     - at least 10
-     - 12.79
-     - 18.08
-     - 20.61
-     - 8.14
-     - 22.23
-     - 19.27
-     - 12.37
-     - 5.65
-   * - s11_low (dB)
-     - at most -7
-     - -9.48
-     - -6.71
-     - -5.25
-     - -10.36
-     - -5.48
-     - -7.48
-     - -8.16
-     - -9.90
-   * - s11_high (dB)
-     - at most -7
-     - -16.32
-     - -8.96
-     - -5.35
-     - -21.50
-     - -5.60
-     - -8.64
-     - -18.03
-     - -19.51
-   * - nf_low (dB)
-     - at most 9
-     - 8.23
-     - 8.33
-     - 6.02
-     - 10.95
-     - 5.91
-     - 7.72
-     - 8.78
-     - 11.24
-   * - nf_high (dB)
-     - at most 9
-     - 7.66
-     - 7.33
-     - 5.20
-     - 10.57
-     - 5.09
-     - 6.98
-     - 7.95
-     - 10.97
+   * - gain_low
+     - at least 10 dB
+     - 14.54
+     - 23.32
+     - 25.23
+     - 11.44
+     - 26.96
+     - 24.73
+     - 13.73
+     - 10.08
+   * - gain_high
+     - at least 10 dB
+     - 10.94
+     - 19.87
+     - 22.38
+     - 7.62
+     - 23.97
+     - 20.72
+     - 10.62
+     - 6.565
+   * - s11_low
+     - at most -7 dB
+     - -15
+     - -16.77
+     - -10.81
+     - -9.578
+     - -10.55
+     - -22.65
+     - -10.63
+     - -9.289
+   * - s11_high
+     - at most -7 dB
+     - -19.69
+     - -14.91
+     - -10.1
+     - -12.85
+     - -8.942
+     - -11.25
+     - -19.43
+     - -13.33
+   * - nf_low
+     - 0 to 9 dB
+     - 8.202
+     - 8.306
+     - 5.761
+     - 11.27
+     - 5.677
+     - 7.471
+     - 9.049
+     - 11.4
+   * - nf_high
+     - 0 to 9 dB
+     - 7.866
+     - 7.304
+     - 4.979
+     - 11.09
+     - 4.909
+     - 6.914
+     - 8.245
+     - 11.23
    * - mu_low
      - at least 1
-     - -0.446
-     - -0.220
-     - -0.832
-     - 1.044
-     - -0.947
-     - -0.168
-     - -0.294
-     - 1.047
+     - 1.08
+     - 1.079
+     - 1.08
+     - 1.083
+     - 1.064
+     - 1.079
+     - 1.08
+     - 1.082
    * - mup_low
      - at least 1
-     - -0.436
-     - -0.087
-     - -0.969
-     - 1.026
-     - -0.984
-     - -0.141
-     - -0.425
-     - 1.022
+     - 1.013
+     - 1.019
+     - 1.009
+     - 1.036
+     - 1.011
+     - 1.021
+     - 1.012
+     - 1.031
    * - mu_high
      - at least 1
-     - -0.480
-     - -0.364
-     - -1.140
-     - 1.045
-     - -1.049
-     - -0.280
-     - -0.364
-     - 1.047
+     - 1.08
+     - 1.079
+     - 1.08
+     - 1.083
+     - 1.082
+     - 1.08
+     - 1.08
+     - 1.082
    * - mup_high
      - at least 1
-     - 0.306
-     - 0.033
-     - -0.432
-     - 1.026
-     - -0.686
-     - 0.056
-     - 0.330
-     - 1.022
-   * - wakeup_low (ns)
-     - at most 100
-     - 52.2
-     - 33.9
-     - 48.1
-     - 38.1
-     - 40.1
-     - 34.0
-     - 50.3
-     - 44.5
-   * - wakeup_high (ns)
-     - at most 100
-     - 52.2
-     - 33.9
-     - 48.1
-     - 38.1
-     - 40.1
-     - 34.0
-     - 50.3
-     - 44.5
-   * - power_low (mW)
-     - at most 40 (typical)
-     - 15.5
-     - 25.5
-     - 19.6
-     - 23.9
-     - 23.7
-     - 30.5
-     - 15.5
-     - 19.9
-   * - power_high (mW)
-     - at most 40 (typical)
-     - 17.4
-     - 27.9
-     - 22.1
-     - 26.3
-     - 26.7
-     - 33.6
-     - 17.4
-     - 21.9
-   * - vce_stage1_ce (V), both states
-     - 0.9 to 1.6
+     - 1.013
+     - 1.019
+     - 1.009
+     - 1.036
+     - 1.011
+     - 1.021
      - 1.012
-     - 1.108
-     - 1.256
-     - 1.043
-     - 1.240
-     - 1.312
-     - 1.012
-     - 1.071
-   * - vce_stage1_cb (V), both states
-     - 0.9 to 1.6
-     - 1.286
-     - 1.143
-     - 1.280
-     - 1.216
-     - 1.281
-     - 1.179
-     - 1.286
-     - 1.205
-   * - vce_stage2_ce (V), both states
-     - 0.9 to 1.6
-     - 1.016
-     - 1.114
-     - 1.260
-     - 1.047
-     - 1.244
-     - 1.317
-     - 1.016
+     - 1.031
+   * - wakeup_low
+     - 0 to 100 ns
+     - 76.97
+     - 43.44
+     - 87.81
+     - 40.78
+     - 72.02
+     - 45.36
+     - 67.8
+     - 46.48
+   * - wakeup_high
+     - 0 to 100 ns
+     - 76.95
+     - 43.47
+     - 87.73
+     - 40.95
+     - 72
+     - 45.32
+     - 67.92
+     - 46.64
+   * - vce_stage1_ce_low
+     - 0.9 to 1.6 V
+     - 1.066
+     - 1.145
+     - 1.308
      - 1.074
-   * - vce_stage2_cb (V), both states
-     - 0.9 to 1.6
-     - 1.319
-     - 1.202
-     - 1.319
-     - 1.274
-     - 1.330
-     - 1.244
-     - 1.319
-     - 1.251
-   * - idd_off_low_corners (uA)
-     - at most 10
-     -
-     - 0.0052
-     - 0.00015
-     - 0.00066
-     - 0.00015
-     - 0.0057
-     -
-     - 0.00066
-   * - idd_off_high_corners (uA)
-     - at most 10
-     -
-     - 0.0053
-     - 0.00015
-     - 0.00066
-     - 0.00015
-     - 0.0059
-     -
-     - 0.00066
-   * - idd_vddl_off_low (uA)
-     - at most 10
-     -
-     - 0.0054
-     - 0.00032
-     - 0.00094
-     - 0.00032
-     - 0.0059
-     -
-     - 0.00093
-   * - idd_vddl_off_high (uA)
-     - at most 10
-     -
-     - 0.0054
-     - 0.00039
-     - 0.0010
-     - 0.00039
-     - 0.0059
-     -
-     - 0.0010
-   * - idd_open (uA)
-     - at most 10
-     -
-     - 0.0052
-     - 0.00015
-     - 0.00066
-     - 0.00015
-     - 0.0057
-     -
-     - 0.00066
-   * - base_off_low and base_off_high (uV)
-     - at most 50 mV
-     - 0.057
-     - 2.5
-     - 0.053
-     - 0.34
-     - 0.053
-     - 2.6
-     - 0.057
-     - 0.34
+     - 1.296
+     - 1.352
+     - 1.066
+     - 1.097
+   * - vce_stage1_ce_high
+     - 0.9 to 1.6 V
+     - 1.066
+     - 1.145
+     - 1.308
+     - 1.073
+     - 1.296
+     - 1.352
+     - 1.066
+     - 1.097
+   * - vce_stage1_cb_low
+     - 0.9 to 1.6 V
+     - 1.199
+     - 1.017
+     - 1.185
+     - 1.102
+     - 1.177
+     - 1.044
+     - 1.199
+     - 1.105
+   * - vce_stage1_cb_high
+     - 0.9 to 1.6 V
+     - 1.199
+     - 1.017
+     - 1.185
+     - 1.102
+     - 1.177
+     - 1.044
+     - 1.199
+     - 1.105
+   * - vce_stage2_ce_low
+     - 0.9 to 1.6 V
+     - 1.065
+     - 1.144
+     - 1.309
+     - 1.062
+     - 1.297
+     - 1.351
+     - 1.065
+     - 1.085
+   * - vce_stage2_ce_high
+     - 0.9 to 1.6 V
+     - 1.065
+     - 1.144
+     - 1.309
+     - 1.062
+     - 1.297
+     - 1.351
+     - 1.065
+     - 1.085
+   * - vce_stage2_cb_low
+     - 0.9 to 1.6 V
+     - 1.249
+     - 1.121
+     - 1.242
+     - 1.212
+     - 1.248
+     - 1.157
+     - 1.249
+     - 1.196
+   * - vce_stage2_cb_high
+     - 0.9 to 1.6 V
+     - 1.249
+     - 1.121
+     - 1.242
+     - 1.212
+     - 1.248
+     - 1.157
+     - 1.249
+     - 1.196
+   * - idd_off_low_corners
+     - 0 to 10 uA
+     - 0.01103
+     - 0.01616
+     - 0.004733
+     - 0.02237
+     - 0.004344
+     - 0.01645
+     - 0.008506
+     - 0.02372
+   * - idd_off_high_corners
+     - 0 to 10 uA
+     - 0.01605
+     - 0.01981
+     - 0.006423
+     - 0.0324
+     - 0.005984
+     - 0.02041
+     - 0.01265
+     - 0.03286
+   * - idd_vddl_off_low
+     - 0 to 10 uA
+     - 0.00608
+     - 0.02064
+     - 0.005415
+     - 0.02413
+     - 0.005415
+     - 0.0176
+     - 0.006079
+     - 0.02411
+   * - idd_vddl_off_high
+     - 0 to 10 uA
+     - 0.00544
+     - 0.01843
+     - 0.004491
+     - 0.01892
+     - 0.004492
+     - 0.0161
+     - 0.00544
+     - 0.0189
+   * - idd_open
+     - 0 to 10 uA
+     - 0.0001287
+     - 0.005464
+     - 0.0001643
+     - 0.0006801
+     - 0.0001642
+     - 0.005784
+     - 0.0001285
+     - 0.000682
+   * - base_off_low
+     - 0 to 0.05 V
+     - 0.0002387
+     - 2.242e-05
+     - 0.0001093
+     - 6.948e-05
+     - 2.823e-05
+     - 7.991e-05
+     - 5.672e-05
+     - 0.0001679
+   * - base_off_high
+     - 0 to 0.05 V
+     - 0.0003522
+     - 8.127e-05
+     - 0.0001583
+     - 0.0001234
+     - 0.0001504
+     - 0.0001072
+     - 8.483e-05
+     - 0.0002576
 
-The two states of each VCE row differ by 1 mV at most, and the table gives the lower one.
-
-Misses and failed runs
-~~~~~~~~~~~~~~~~~~~~~~
+Misses
+~~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Missed or not measured
-   * - cross_slow_cold
-     - mu and mu-prime in both states. The standby rows were not measured.
-   * - cross_fast_hot_low_supply
-     - s11_low, and mu and mu-prime in both states
-   * - cross_passives_wcs
-     - s11_low and s11_high, and mu and mu-prime in both states
+     - Missed
    * - cross_passives_bcs
-     - gain_low, gain_high, nf_low and nf_high
-   * - cross_mim_wcs_fast_cold
-     - s11_low and s11_high, and mu and mu-prime in both states
-   * - cross_mim_wcs_fast_hot
-     - mu and mu-prime in both states
-   * - cross_mim_bcs_slow_cold
-     - gain_low, and mu and mu-prime in both states. The standby rows were not measured.
+     - gain_high (7.6 dB), nf_low (11.3 dB) and nf_high (11.1 dB)
    * - cross_mim_bcs_slow_hot
-     - gain_low, gain_high, nf_low and nf_high
+     - gain_high (6.6 dB), nf_low (11.4 dB) and nf_high (11.2 dB)
+   * - cross_mim_bcs_slow_cold
+     - nf_low (9.05 dB)
 
-The standby testbench gives no value at either cold slow case. Its first transient (EN low, BAND low) runs, and
-the second (BAND high, after ``reset``) finds no operating point at -40 C and stops with "timestep too small".
-The same failure occurs at the sign-off corner slow_cold
-(``signoff sim signoff/lna.toml standby --corner slow_cold --samples 0``). The ``bases`` testbench, which holds
-EN low in both states, runs at both cases. Wake-up, every cascode VCE and every measured standby current are
-within their limits at every case.
+The misses at the hot slow cases are those of the slow_hot corner, whose rows are open in ``signoff/pending``.
+The noise figure at cross_mim_bcs_slow_cold is listed there too. Every other row holds at every case: the least
+mu is 1.064 and the least mu-prime 1.009, S11 is at most -8.9 dB, wake-up at most 88 ns
+(cross_passives_wcs), every cascode VCE between 1.02 and 1.35 V, every standby current at most 0.033 uA, and
+every HBT base with EN low within 0.4 mV of GND.
 
-The whole target takes 4 min 16 s of wall time (5 min 41 s of CPU time) on two cores.
+The eight cases were run in parallel, one job each, and took about 5 minutes of wall time on eight cores.
 
 Bypass loop sweep
 -----------------

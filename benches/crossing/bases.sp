@@ -31,7 +31,7 @@ save xdut.in1 xdut.xcore.vcas1 xdut.xcore.x1_bref xdut.in2 xdut.xcore.vcas2 xdut
 
 * every npn13G2 base net of the core, low state first
 foreach state low high
-  tran 100p 100n 0 500p uic
+  tran 100p 200n 0 500p uic
   let q1_stage1 = abs(v(xdut.in1))
   let q2_stage1 = abs(v(xdut.xcore.vcas1))
   let reference_stage1 = abs(v(xdut.xcore.x1_bref))
@@ -42,7 +42,7 @@ foreach state low high
   let ptat = abs(v(xdut.xcore.x5_ptat_base))
   let largest = 0
   foreach base q1_stage1 q2_stage1 reference_stage1 q1_stage2 q2_stage2 reference_stage2 switch ptat
-    meas tran base_{$state}_{$base} max $base from=50n to=100n
+    meas tran base_{$state}_{$base} max $base from=150n to=200n
     let value = base_{$state}_{$base}
     if value > largest
       let largest = value
