@@ -220,3 +220,22 @@ dB in the high state at slow_hot. Stage 1's NFmin at 140 GHz is 7.1 to 7.2 dB at
 damping and 7.5 dB with 10 ohm, so with the input network's loss and stage 2's share the noise figure cannot
 reach 9 dB there. Emitter degeneration of 5 to 20 pH was tried on the stage blocks and cost 0.8 to 2.4 dB of
 slow_hot MAG while leaving K negative at fast_cold, so it was not taken.
+
+Operating point lost with every HBT off
+---------------------------------------
+
+With the re-sized bias cell, the operating point with EN low failed at slow_hot and fast_hot in the standby
+testbench ("Transient op failed"), and in 2 of 20 mismatch seeds of the wakeup testbench at tt, because the
+HBTs' self-heating has no stable solution at zero current. Both testbenches, and the ``bases`` testbench of the
+crossing runs, now ramp the supplies from zero in 5 ns and start every transient from zero with ``uic``. The
+EN-low currents then read the tail of that start, 0.002 to 0.04 uA against 0.0001 to 0.006 uA before, still far
+under the 10 uA limit (``signoff run signoff/lna.toml``).
+
+Switch noise of the model at slow_hot
+-------------------------------------
+
+The model's switch noise testbench found no operating point at slow_hot in the high state on the extracted core,
+although the s-parameter block testbench with the same circuit converged there. Each state now runs a short
+s-parameter analysis before its noise analysis, which then starts from that operating point. Run by hand in the
+model's tt folder, the changed deck gave the same switch noise as before to every printed digit, and
+``signoff sim signoff/lna.toml model`` then ran at all five corners.

@@ -1,18 +1,12 @@
 import math
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import simulate
+from conftest import figures, run_module, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 DECKS = ["rlc_sparam.cir", "pad_noise.cir", "rl_wake.cir", "cubic_p1db.cir"]
-FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
 LN_3_PERCENT = math.log(1 / 0.03)
 
 
@@ -22,22 +16,7 @@ def simulated(tmp_path_factory):
 
 
 def post(bench, cwd, signoff_dir=None):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "lna.post", bench], cwd=cwd, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"stray output line {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
+    return run_module("lna.post", [bench], cwd, signoff_dir)
 
 
 # closed forms of the stand-in circuits
@@ -223,9 +202,7 @@ def test_p1db_without_compression_fails(run_folder):
 
 @pytest.mark.parametrize("arguments", [[], ["nobench"], ["sparam", "noise"]])
 def test_bad_arguments(tmp_path, arguments):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-m", "lna.post", *arguments], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True)
+    result = run_module("lna.post", arguments, tmp_path)
     assert result.returncode == 2
     assert "usage" in result.stderr
 

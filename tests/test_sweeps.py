@@ -1,20 +1,13 @@
 import math
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import simulate
-
+from conftest import figures, run_module, simulate
 from lna.sweeps import CROSSING_ROWS, LOOP_STEPS_PH
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 CROSSING = "benches/crossing/lna_crossing.toml"
-FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
 
 
 @pytest.fixture(scope="module")
@@ -23,22 +16,7 @@ def simulated(tmp_path_factory):
 
 
 def sweeps(*arguments, cwd=ROOT, signoff_dir=None):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "lna.sweeps", *arguments], cwd=cwd,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"stray output line {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
+    return run_module("lna.sweeps", arguments, cwd, signoff_dir)
 
 
 def pad_and_reactance(loss_db, reactance):
