@@ -169,8 +169,9 @@ with the ground plane cleared around it, which gives 1.6 to 4.6 fF. The same ext
 lines of the two stages (vcas1 to vcas2 27 fF, vb1 to vb2 25.5 fF), which closed a loop around both stages
 through their cascode bases: the block testbench of the extracted core showed -25 dB from stage 1's input to
 stage 2's output against -100 dB on the schematic, and the cascade model missed the transistors by 1.1 dB at
-tt (``signoff sim signoff/lna.toml model --corner tt``). The two stages' bias lines now run in separate
-channels with grounded shields between them.
+tt (``signoff sim signoff/lna.toml model --corner tt``). Grounded tracks now run between the two stages' bias
+lines in every channel that carries them, which leaves 1.0 fF between vcas1 and vcas2 and 2.2 fF between vb1
+and vb2, and the model then agrees with the transistors within 0.11 dB at every corner.
 
 Gain and noise figure at slow_hot with the denser stages
 --------------------------------------------------------
