@@ -40,11 +40,19 @@ def sweep(folder, prefix, state):
     return measure.merge_sweeps(sweeps)
 
 
+def least_stability(freq, s):
+    """Least mu and mu-prime over the stability band."""
+    mu, mu_prime = measure.stability_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+    return (measure.band_minimum(freq, mu, *STABILITY_BAND),
+            measure.band_minimum(freq, mu_prime, *STABILITY_BAND))
+
+
 def sparam(folder):
     """Gain, match and peak at the estimated bypass loop, stability the worse of it and twice it."""
     figures = {}
     for state, centre in CENTRE.items():
-        freq, s = sweep(folder, "sp", state)
+        loops = {"loop": sweep(folder, "sp", state), "loop2x": sweep(folder, "loop2x", state)}
+        freq, s = loops["loop"]
         figures[f"s21_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_2_1"], centre))
         figures[f"s11_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_1_1"], centre))
         figures[f"s22_{state}_db"] = measure.db20(measure.magnitude_at(freq, s["s_2_2"], centre))
@@ -54,16 +62,12 @@ def sparam(folder):
         figures[f"f_peak_{state}_ghz"] = f_peak / 1e9
         figures[f"s21_peak_{state}_db"] = measure.db20(s21_peak)
 
-        worst = {}
-        for loop, prefix in (("loop", "sp"), ("loop2x", "loop2x")):
-            freq, s = sweep(folder, prefix, state)
-            mu, mu_prime = measure.stability_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
-            for name, values in (("mu", mu), ("mup", mu_prime)):
-                least = measure.band_minimum(freq, values, *STABILITY_BAND)
-                figures[f"{name}_{state}_{loop}_min"] = least
-                worst[name] = min(worst.get(name, least), least)
-        figures[f"mu_{state}_min"] = worst["mu"]
-        figures[f"mup_{state}_min"] = worst["mup"]
+        for loop, (freq, s) in loops.items():
+            mu, mu_prime = least_stability(freq, s)
+            figures[f"mu_{state}_{loop}_min"] = mu
+            figures[f"mup_{state}_{loop}_min"] = mu_prime
+        figures[f"mu_{state}_min"] = min(figures[f"mu_{state}_{loop}_min"] for loop in loops)
+        figures[f"mup_{state}_min"] = min(figures[f"mup_{state}_{loop}_min"] for loop in loops)
     return figures
 
 

@@ -24,11 +24,9 @@ def bypass(folder):
     for state, centre in post.CENTRE.items():
         for step in LOOP_STEPS_PH:
             freq, s = post.sweep(folder, f"loop{step}ph", state)
-            mu, mu_prime = measure.stability_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
-            figures[f"mu_{state}_{step}ph_min"] = measure.band_minimum(
-                freq, mu, *post.STABILITY_BAND)
-            figures[f"mup_{state}_{step}ph_min"] = measure.band_minimum(
-                freq, mu_prime, *post.STABILITY_BAND)
+            mu, mu_prime = post.least_stability(freq, s)
+            figures[f"mu_{state}_{step}ph_min"] = mu
+            figures[f"mup_{state}_{step}ph_min"] = mu_prime
             figures[f"s21_{state}_{step}ph_db"] = measure.db20(
                 measure.magnitude_at(freq, s["s_2_1"], centre))
     return measure.checked(figures)
