@@ -107,6 +107,13 @@ def label_ports(cell, ports):
         cell.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(area.center())))
 
 
+def label_nets(cell, nets):
+    """Text alone, no pin: names inner nets where no matched LVS lends them its names."""
+    for name, (area, layer) in nets.items():
+        number, _ = LAYERS[layer]
+        cell.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(area.center())))
+
+
 def device(kind, **parameters):
     return layout.create_cell(kind, "SG13_dev", parameters)
 
@@ -433,7 +440,7 @@ def stage(name, nx, rb_length, rbr_length):
 
     # mid node
     cut_array(cell, "Via1", q1_collector.enlarged(-0.05))
-    rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
+    mid = rect(cell, "Metal2", box(q1_collector.left, q1_collector.bottom, q1_collector.right, q2_emitter.top))
 
     # input: stack under the middle of the base strip, lane up the left side
     lane_x = -3.0
@@ -514,6 +521,8 @@ def stage(name, nx, rb_length, rbr_length):
     ports = {"in": (input_lane, "TopMetal2"), "out": (output_lane, "TopMetal2"), "vcas": (strap, "Metal3"),
              "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
     label_ports(cell, ports)
+    # mid is a pin of the schematic alone, labelled in the top cell
+    ports["mid"] = (mid, "Metal2")
     return cell, ports, (damping_x, top - 0.2)
 
 
@@ -842,11 +851,12 @@ def lna_core():
         edges.append(box(edge, pad.bottom, edge + (2.0 if edge < pad.left else -2.0), pad.top))
 
     # enable lines cross at rows of the ptat core, where the bias cell has no tracks
+    probes = {}
     for net, y in (("enh", 9.6), ("enhb", 7.05)):
         y += x5.dcplx_trans.disp.y
         near, _ = bias_ports[net]
         far, _ = driver_ports[net]
-        riser(core, near.center().x, y - 0.15, near.top)
+        probes[net] = (riser(core, near.center().x, y - 0.15, near.top), "Metal4")
         jumper(core, near.center().x, far.center().x, y)
 
     # supplies and logic pins at the bottom edge
@@ -869,7 +879,7 @@ def lna_core():
     risers["drv"] = driver_ports["drv"][0].center().x
     for net in risers:
         area, _ = driver_ports[net] if net == "drv" else bias_ports[net]
-        riser(core, area.center().x, area.top - 0.5, channel.tracks[net].top)
+        probes[net] = (riser(core, area.center().x, area.top - 0.5, channel.tracks[net].top), "Metal4")
     for suffix, stage_ports in (("1", stage1_ports), ("2", stage2_ports)):
         bus, _ = stage_ports["vb"]
         drop = box(bus.right - 0.6, bus.bottom, bus.right, bus.top)
@@ -904,6 +914,10 @@ def lna_core():
     ports["cb2"] = (edges[1], "TopMetal2")
     ports["gnd"] = (box(width - 20.0, 0.0, width - 10.0, 2.0), "Metal5")
     label_ports(core, ports)
+
+    # inner nets that the testbenches probe
+    probes["mid1"], probes["mid2"] = stage1_ports["mid"], stage2_ports["mid"]
+    label_nets(core, probes)
     core.shapes(BOUNDARY).insert(box(0.0, 0.0, width, height))
     return core
 
