@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lna import measure
+from lna import measure, post
 from lna.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -396,22 +396,49 @@ def spiceinit(header):
     raise MeasureError(f"{header}: loads no model library")
 
 
-def run(folder, name, text, outputs):
+@dataclass
+class Job:
+    folder: Path
+    name: str
+    outputs: list
+    process: subprocess.Popen
+    log: object
+
+
+def start(folder, name, text, outputs):
+    """An ngspice run in the background, for finish to check."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, text=True)
+    return Job(folder, name, outputs, process, log)
+
+
+def finish(job):
+    returncode = job.process.wait()
+    job.log.close()
+    log = (job.folder / f"{job.name}.log").read_text(errors="replace")
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
-        raise MeasureError(f"{name}.sp failed: {detail}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise MeasureError(f"{name}.sp wrote no {output}")
+    if returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {returncode}"
+        raise MeasureError(f"{job.name}.sp failed: {detail}")
+    for output in job.outputs:
+        if not (job.folder / output).is_file():
+            raise MeasureError(f"{job.name}.sp wrote no {output}")
+
+
+def stop(job):
+    if job.process.poll() is None:
+        job.process.kill()
+        job.process.wait()
+    job.log.close()
+
+
+def run(folder, name, text, outputs):
+    finish(start(folder, name, text, outputs))
 
 
 @dataclass
@@ -555,24 +582,36 @@ def simulate_switch_noise(corner):
 
 
 def simulate_lna(corner):
-    """S-parameters and noise of the whole amplifier on transistors."""
+    """S-parameters of the whole amplifier on transistors, and its noise figure from the deck
+    of the noise testbench, measured as that testbench's post measures it."""
     run(corner.folder, "lna_sp",
         fill("lna_sp.sp", **corner.common(), LNA=NETLIST / "lna.spice", SWEEP=sweep_card()),
         [f"lna_sp_{s}.txt" for s in CENTRE])
     run(corner.folder, "lna_noise",
-        fill("lna_noise.sp", **corner.common(), LNA=NETLIST / "lna.spice",
-             LOW=CENTRE["low"], HIGH=CENTRE["high"]),
-        [f"lna_noise_{s}.txt" for s in CENTRE])
+        fill("lna_noise.sp", **corner.common(), LNA=NETLIST / "lna.spice"),
+        [f"noise_{s}.txt" for s in CENTRE])
+    noise = post.noise(corner.folder)
     result = {}
     for state in CENTRE:
         freq, s = measure.read_wrdata(corner.folder / f"lna_sp_{state}.txt", "frequency")
         measure.require(s, ["s_1_1", "s_2_1"], f"lna_sp_{state}.txt")
-        noise_freq, n = measure.read_wrdata(corner.folder / f"lna_noise_{state}.txt",
-                                            "frequency")
-        measure.require(n, ["inoise_spectrum"], f"lna_noise_{state}.txt")
-        result[state] = dict(freq=freq, s11=s["s_1_1"], s21=s["s_2_1"], noise_freq=noise_freq,
-                             factor=measure.noise_factor(n["inoise_spectrum"]))
+        result[state] = dict(freq=freq, s11=s["s_1_1"], s21=s["s_2_1"],
+                             nf_db=noise[f"nf_{state}_db"])
     return result
+
+
+def start_lna_wakeup(corner):
+    """The deck of the wake-up testbench on the whole amplifier, started in the background."""
+    return start(corner.folder, "lna_wakeup",
+                 fill("lna_wakeup.sp", **corner.common(), LNA=NETLIST / "lna.spice"),
+                 [f"wake_{s}.txt" for s in CENTRE])
+
+
+def finish_lna_wakeup(job):
+    """Wake-up of each band state, measured as the wake-up testbench's post measures it."""
+    finish(job)
+    figures = post.wakeup(job.folder)
+    return {state: figures[f"settle_{state}_ns"] * 1e-9 for state in CENTRE}
 
 
 def bias_nodes(design):

@@ -282,6 +282,13 @@ def time_constant(time, value):
     return (crossing(time, value, 0.9) - crossing(time, value, 0.1)) / math.log(9)
 
 
+def wakeup_margin(estimate, transistor):
+    """Estimate less the slower band state of the transistor wake-up."""
+    if not transistor:
+        raise ModelError("no transistor wake-up to compare")
+    return estimate - max(transistor.values())
+
+
 def wakeup_estimate(step):
     """Enable delay, the slowest bias pole settled on a base voltage, and the thermal pole.
 
@@ -409,9 +416,9 @@ def figures(design, data, temperature):
                                                                           lna["s21"], centre))
         values[f"lna_s11_{state}_db"] = measure.db20(measure.magnitude_at(lna["freq"],
                                                                           lna["s11"], centre))
-        values[f"lna_nf_{state}_db"] = 10 * math.log10(
-            measure.interpolate_at(lna["noise_freq"], lna["factor"], centre))
+        values[f"lna_nf_{state}_db"] = lna["nf_db"]
         values[f"gain_error_{state}_db"] = abs(model_gain[state] - values[f"lna_s21_{state}_db"])
+        values[f"nf_error_{state}_db"] = values[f"model_nf_{state}_db"] - lna["nf_db"]
     values["gain_delta_db"] = abs(model_gain["low"] - model_gain["high"])
     return values
 
@@ -432,15 +439,26 @@ def main():
         design = blocks.Design.read()
         (folder / ".spiceinit").write_text(blocks.spiceinit(header))
         corner = blocks.Corner(folder, header, netlist, design)
-        data = dict(passives=blocks.simulate_passives(corner),
-                    stages=blocks.simulate_stages(corner),
-                    noise=blocks.simulate_stage_noise(corner),
-                    switch=blocks.simulate_switch_noise(corner),
-                    lna=blocks.simulate_lna(corner))
+
+        # the transistor wake-up is the longest run, so it goes alongside the others
+        wakeup = blocks.start_lna_wakeup(corner)
+        try:
+            data = dict(passives=blocks.simulate_passives(corner),
+                        stages=blocks.simulate_stages(corner),
+                        noise=blocks.simulate_stage_noise(corner),
+                        switch=blocks.simulate_switch_noise(corner),
+                        lna=blocks.simulate_lna(corner))
+            step = blocks.simulate_wakeup(corner)
+            transistor = blocks.finish_lna_wakeup(wakeup)
+        finally:
+            blocks.stop(wakeup)
         values = figures(design, data, temperature)
-        delay, bias, total = wakeup_estimate(blocks.simulate_wakeup(corner))
+        delay, bias, total = wakeup_estimate(step)
         values.update(wakeup_delay_ns=delay * 1e9, wakeup_bias_tau_ns=bias * 1e9,
                       wakeup_estimate_ns=total * 1e9)
+        for state, settle in transistor.items():
+            values[f"lna_wakeup_{state}_ns"] = settle * 1e9
+        values["wakeup_margin_ns"] = wakeup_margin(total, transistor) * 1e9
         measure.checked(values)
     except (ModelError, NetlistError, MeasureError) as error:
         print(f"lna.model: {error}", file=sys.stderr)

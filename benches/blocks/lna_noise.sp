@@ -1,9 +1,11 @@
-lna on transistors, noise of both band states
-.include @HEADER@
+lna noise figure from .noise, both band states
 .include @NETLIST@
 .include @LNA@
 
-.param bandsel=0
+.param vdd=2.5 vddl=1.2 bandsel=0
+
+* the corner's supplies come after the nominal ones above and take their place
+.include @HEADER@
 
 * supplies through bond wire and pad
 vvcc vcc_source 0 {vdd}
@@ -19,7 +21,7 @@ ren en_source en 200
 vband band_source 0 {vddl*bandsel}
 rband band_source band 200
 
-* noise source and load carry no noise of their own
+* source and load resistors carry no noise of their own
 vsource source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0
@@ -31,15 +33,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-noise v(rfout) vsource lin 2 @LOW@ @HIGH@
+noise v(rfout) vsource lin 11 120e9 130e9
 setplot noise1
-wrdata lna_noise_low.txt inoise_spectrum
+wrdata noise_low.txt inoise_spectrum
 destroy all
 
 alterparam bandsel=1
 reset
-noise v(rfout) vsource lin 2 @LOW@ @HIGH@
+noise v(rfout) vsource lin 11 135e9 145e9
 setplot noise1
-wrdata lna_noise_high.txt inoise_spectrum
+wrdata noise_high.txt inoise_spectrum
 .endc
 .end
