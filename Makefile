@@ -10,7 +10,8 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all venv netlists layout layout-image sim sparam signoff test check results crossing bypass-sweep clean
+.PHONY: all venv netlists layout layout-image sim sparam signoff test check results crossing bypass-sweep \
+	touchstone clean
 
 all: netlists venv
 
@@ -97,6 +98,23 @@ bypass-sweep: netlists venv
 	signoff sim benches/sweeps/lna_sweeps.toml bypass --corner fast_cold --samples 0 -j 1 \
 	  --out build/sweeps
 	python3 -m lna.sweeps bypass-table build/sweeps/spec/bypass/fast_cold
+
+# touchstone files of the cascade model at every corner, outside ci. signoff sim exits 1
+# on the missed stretch row of the model, so a corner fails only when its files are missing
+TOUCHSTONE_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+touchstone: netlists venv layout
+	@rm -rf build/touchstone
+	@for corner in $(TOUCHSTONE_CORNERS); do \
+	  echo "== touchstone $$corner"; \
+	  signoff sim signoff/lna.toml model --corner $$corner --samples 0 -j 1 \
+	    --out build/touchstone/run/$$corner; \
+	  test $$? -le 1 || exit 1; \
+	  mkdir -p build/touchstone/$$corner; \
+	  cp build/touchstone/run/$$corner/spec/model/$$corner/lna_low.s2p \
+	    build/touchstone/run/$$corner/spec/model/$$corner/lna_high.s2p \
+	    build/touchstone/$$corner/ || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,15 +1,19 @@
+import functools
 import math
+import operator
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from skrf.network import a2s, s2a
+import skrf as rf
+from skrf.constants import K_BOLTZMANN
+from skrf.network import a2s
 
 from lna import blocks, measure
 from lna.blocks import CENTRE, NetlistError
-from lna.measure import BOLTZMANN, T0, Z0, MeasureError
+from lna.measure import Z0, MeasureError
 
 
 class ModelError(ValueError):
@@ -26,7 +30,7 @@ class OnePort:
 
 def thermal(z, temperature):
     z = np.asarray(z, dtype=complex)
-    return OnePort(z, 4 * BOLTZMANN * temperature * z.real)
+    return OnePort(z, 4 * K_BOLTZMANN * temperature * z.real)
 
 
 def noiseless(z):
@@ -44,55 +48,78 @@ def parallel(*parts):
     return OnePort(1 / y, current / abs(y) ** 2)
 
 
-# two-ports as chain matrices with their chain noise correlation matrix
-# (Hillbrand and Russer), one-sided, in V^2/Hz, V A/Hz and A^2/Hz
+# two-ports as skrf networks: s-parameters on the sweep, and the chain noise
+# correlation matrix (Hillbrand and Russer, one-sided, in V^2/Hz, V A/Hz and
+# A^2/Hz) at the noise points, which skrf carries through the ** cascade.
+# skrf joins noise only between networks with the same noise points, so every
+# element carries its noise at the stages' noise points
 
-@dataclass
-class TwoPort:
-    abcd: np.ndarray
-    noise: np.ndarray
+class Sweep:
+    def __init__(self, freq, noise_freq):
+        self.freq = np.asarray(freq, dtype=float)
+        self.noise_freq = np.asarray(noise_freq, dtype=float)
+        self.noise_index = on_grid(self.freq, self.noise_freq)
+        self.frequency = rf.Frequency.from_f(self.freq, unit="hz")
+        self.noise_frequency = rf.Frequency.from_f(self.noise_freq, unit="hz")
+
+    def network(self, s, noise=None):
+        network = rf.Network(frequency=self.frequency, s=s, z0=Z0)
+        if noise is not None:
+            network.noise = noise
+            network.noise_freq = self.noise_frequency
+        return network
+
+    def element(self, abcd, noise):
+        return self.network(a2s(abcd, Z0), noise)
+
+
+def same_points(first, second):
+    first, second = np.asarray(first), np.asarray(second)
+    return first.shape == second.shape and np.allclose(first, second, rtol=1e-9)
+
+
+def on_grid(freq, points):
+    index = []
+    for f in points:
+        match = np.flatnonzero(np.isclose(freq, f, rtol=1e-9))
+        if len(match) != 1:
+            raise ModelError(f"noise point {f:g} Hz is not on the sweep")
+        index.append(int(match[0]))
+    return np.array(index, dtype=int)
 
 
 def identity(count):
     return np.tile(np.eye(2, dtype=complex), (count, 1, 1))
 
 
-def series_element(part):
+def series_element(part, sweep):
     abcd = identity(len(part.z))
     abcd[:, 0, 1] = part.z
-    noise = np.zeros_like(abcd)
-    noise[:, 0, 0] = part.noise
-    return TwoPort(abcd, noise)
+    noise = np.zeros((len(sweep.noise_index), 2, 2), dtype=complex)
+    noise[:, 0, 0] = part.noise[sweep.noise_index]
+    return sweep.element(abcd, noise)
 
 
-def shunt_element(part):
+def shunt_element(part, sweep):
     abcd = identity(len(part.z))
     abcd[:, 1, 0] = 1 / part.z
-    noise = np.zeros_like(abcd)
-    noise[:, 1, 1] = part.noise / abs(part.z) ** 2
-    return TwoPort(abcd, noise)
+    noise = np.zeros((len(sweep.noise_index), 2, 2), dtype=complex)
+    noise[:, 1, 1] = (part.noise / abs(part.z) ** 2)[sweep.noise_index]
+    return sweep.element(abcd, noise)
 
 
 def cascade(*stages):
-    abcd, noise = stages[0].abcd, stages[0].noise
-    for stage in stages[1:]:
-        noise = noise + abcd @ stage.noise @ np.conj(np.swapaxes(abcd, 1, 2))
-        abcd = abcd @ stage.abcd
-    return TwoPort(abcd, noise)
+    return functools.reduce(operator.pow, stages)
 
 
-def correlation(fmin, rn, yopt):
-    """Chain correlation matrix of a two-port from its noise parameters."""
-    cross = (fmin - 1) / 2 - rn * np.conj(yopt)
-    return 4 * BOLTZMANN * T0 * np.array([[rn, cross], [np.conj(cross), rn * abs(yopt) ** 2]])
+def noise_factor(network, zs):
+    """F at the network's noise points, fed from a source impedance zs."""
+    at_noise = network.copy_subset(on_grid(network.f, network.noise_freq.f))
+    return at_noise.nf(zs)
 
 
-def noise_factor(noise, zs):
-    """F of a chain correlation matrix fed from a source impedance zs."""
-    zs = np.asarray(zs, dtype=complex)
-    power = (noise[..., 0, 0] + 2 * np.real(np.conj(zs) * noise[..., 0, 1])
-             + abs(zs) ** 2 * noise[..., 1, 1])
-    return 1 + np.real(power) / (4 * BOLTZMANN * T0 * zs.real)
+def optimum_reflection(yopt):
+    return (1 - Z0 * yopt) / (1 + Z0 * yopt)
 
 
 def fit_noise(ys, factor, tolerance=0.01):
@@ -148,11 +175,12 @@ def check_shape(subckt, expected):
 class Network:
     """The elements of one network subcircuit, each used exactly once."""
 
-    def __init__(self, design, name, kit, freq, temperature):
+    def __init__(self, design, name, kit, sweep, temperature):
         self.design = design
         self.subckt = design.subckts[name]
         self.kit = kit
-        self.omega = 2 * np.pi * freq
+        self.sweep = sweep
+        self.omega = 2 * np.pi * sweep.freq
         self.temperature = temperature
         self.used = set()
 
@@ -199,10 +227,10 @@ class Network:
         check_shape(self.design.subckts["line"], {
             "c1": ("a", "gnd"), "l1": ("a", "m"), "r1": ("m", "b"), "c2": ("b", "gnd")})
         return cascade(
-            shunt_element(noiseless(1 / (1j * self.omega * values["c1"]))),
+            shunt_element(noiseless(1 / (1j * self.omega * values["c1"])), self.sweep),
             series_element(thermal(1j * self.omega * values["l1"] + values["r1"],
-                                   self.temperature)),
-            shunt_element(noiseless(1 / (1j * self.omega * values["c2"]))))
+                                   self.temperature), self.sweep),
+            shunt_element(noiseless(1 / (1j * self.omega * values["c2"])), self.sweep))
 
     def finish(self):
         left = set(self.subckt.elements) - self.used
@@ -228,29 +256,20 @@ def check_top(design):
 
 # active blocks
 
-def stage_twoport(s, noise):
-    return TwoPort(s2a(s, Z0), noise)
-
-
-def stage_noise(data, freq):
-    """Chain correlation of a stage on freq, NaN where no noise was simulated."""
-    noise = np.full((len(freq), 2, 2), np.nan, dtype=complex)
-    for index, f in enumerate(data["freq"]):
-        match = np.flatnonzero(np.isclose(freq, f, rtol=1e-9))
-        if len(match) != 1:
-            raise ModelError(f"noise point {f:g} Hz is not on the sweep")
-        fmin, rn, yopt = fit_noise(1 / data["impedance"][index], data["factor"][index])
-        noise[match[0]] = correlation(fmin, rn, yopt)
-    return noise
+def stage_twoport(s, noise, sweep):
+    """A stage with the noise parameters fitted at each noise point."""
+    if not same_points(noise["freq"], sweep.noise_freq):
+        raise ModelError("the stages' noise was simulated at different points")
+    fitted = [fit_noise(1 / z, f) for z, f in zip(noise["impedance"], noise["factor"])]
+    fmin, rn, yopt = (np.array(values) for values in zip(*fitted))
+    network = sweep.network(s)
+    network.set_noise_a(sweep.noise_frequency, 10 * np.log10(fmin), optimum_reflection(yopt), rn)
+    return network
 
 
 def on_sweep(freq, points, values):
     out = np.full(len(freq), np.nan)
-    for f, value in zip(points, values):
-        match = np.flatnonzero(np.isclose(freq, f, rtol=1e-9))
-        if len(match) != 1:
-            raise ModelError(f"noise point {f:g} Hz is not on the sweep")
-        out[match[0]] = value
+    out[on_grid(freq, points)] = values
     return out
 
 
@@ -310,22 +329,24 @@ SWITCH_ROFF = 12.0
 SWITCH_COFF = 20e-15
 PEAK_BAND = (110e9, 170e9)
 
-def amplifier(design, data, state, temperature, limit_switch=False):
+def sections(design, data, state, temperature, limit_switch=False):
+    """The amplifier's two-ports from input to output."""
     freq = data["stages"][state]["freq"]
     kit_freq, kit = data["passives"]
-    if not np.allclose(kit_freq, freq, rtol=1e-9):
+    if not same_points(kit_freq, freq):
         raise ModelError("kit devices and stages were simulated on different sweeps")
+    sweep = Sweep(freq, data["noise"]["stage1"]["freq"])
     omega = 2 * np.pi * freq
     check_top(design)
     loads = design.wire_loads()
 
     def wire(node):
         if node not in loads:
-            return TwoPort(identity(len(freq)), np.zeros((len(freq), 2, 2), dtype=complex))
-        return shunt_element(noiseless(1 / (1j * omega * loads[node])))
+            return series_element(noiseless(np.zeros(len(freq))), sweep)
+        return shunt_element(noiseless(1 / (1j * omega * loads[node])), sweep)
 
     def network(name):
-        return Network(design, name, kit, freq, temperature)
+        return Network(design, name, kit, sweep, temperature)
 
     supply = network("lna_supply")
     vcc = parallel(supply.capacitor("xcdec", ("vcc", "gnd")),
@@ -335,10 +356,10 @@ def amplifier(design, data, state, temperature, limit_switch=False):
 
     imn = network("lna_imn")
     input_network = cascade(
-        series_element(imn.capacitor("xcin", ("rfin", "n1"))),
+        series_element(imn.capacitor("xcin", ("rfin", "n1")), sweep),
         imn.line("xl1", ("n1", "base", "gnd")),
         shunt_element(series(imn.inductor("xl2", ("base", "n2")),
-                             imn.capacitor("xcg", ("n2", "gnd")))))
+                             imn.capacitor("xcg", ("n2", "gnd"))), sweep))
     imn.finish()
 
     ismn = network("lna_ismn")
@@ -346,9 +367,11 @@ def amplifier(design, data, state, temperature, limit_switch=False):
                   parallel(ismn.capacitor("xcstub", ("vstub", "gnd")),
                            series(ismn.resistor("xrstub", ("vstub", "vcc", "gnd")), vcc)))
     switch_node = design.core_node("w")
+    switch_noise = data["switch"][state]
+    if not same_points(switch_noise["freq"], sweep.noise_freq):
+        raise ModelError("the switch and the stages' noise were simulated at different points")
     switch = OnePort(data["stages"][state]["switch"],
-                     on_sweep(freq, data["switch"][state]["freq"],
-                              data["switch"][state]["voltage2"]))
+                     on_sweep(freq, switch_noise["freq"], switch_noise["voltage2"]))
     if limit_switch:
         switch = thermal(SWITCH_RON if state == "high"
                          else SWITCH_ROFF + 1 / (1j * omega * SWITCH_COFF), temperature)
@@ -359,9 +382,9 @@ def amplifier(design, data, state, temperature, limit_switch=False):
                   ismn.inductor("xlsw", ("n2", "w")),
                   parallel(*ground))
     interstage = cascade(
-        shunt_element(stub),
-        shunt_element(band),
-        series_element(ismn.capacitor("xcis", ("a", "n1"))),
+        shunt_element(stub, sweep),
+        shunt_element(band, sweep),
+        series_element(ismn.capacitor("xcis", ("a", "n1")), sweep),
         ismn.line("xl5", ("n1", "in2", "gnd")))
     ismn.finish()
 
@@ -370,20 +393,32 @@ def amplifier(design, data, state, temperature, limit_switch=False):
         shunt_element(series(omn.inductor("xl8", ("b", "vstub")),
                              parallel(omn.capacitor("xcstub", ("vstub", "gnd")),
                                       series(omn.resistor("xrstub", ("vstub", "vcc", "gnd")),
-                                             vcc)))),
+                                             vcc))), sweep),
         omn.line("xl7", ("b", "n1", "gnd")),
-        series_element(omn.capacitor("xcout", ("n1", "rfout"))))
+        series_element(omn.capacitor("xcout", ("n1", "rfout")), sweep))
     omn.finish()
 
     in1, out1, in2, out2, _ = blocks.rf_ports(design)
     stages = data["stages"][state]
-    whole = cascade(
-        input_network, wire(in1),
-        stage_twoport(stages["stage1"], stage_noise(data["noise"]["stage1"], freq)),
-        wire(out1), interstage, wire(in2),
-        stage_twoport(stages["stage2"], stage_noise(data["noise"]["stage2"], freq)),
-        wire(out2), output_network)
-    return freq, a2s(whole.abcd, Z0), noise_factor(whole.noise, Z0)
+    return [input_network, wire(in1),
+            stage_twoport(stages["stage1"], data["noise"]["stage1"], sweep),
+            wire(out1), interstage, wire(in2),
+            stage_twoport(stages["stage2"], data["noise"]["stage2"], sweep),
+            wire(out2), output_network]
+
+
+def amplifier(design, data, state, temperature, limit_switch=False):
+    return cascade(*sections(design, data, state, temperature, limit_switch))
+
+
+def noise_figure_db(network, frequency):
+    index = np.flatnonzero(np.isclose(network.noise_freq.f, frequency, rtol=1e-9))
+    if len(index) != 1:
+        raise ModelError(f"no model noise at {frequency:g} Hz")
+    factor = noise_factor(network, Z0)[index[0]]
+    if not np.isfinite(factor) or factor < 1:
+        raise ModelError(f"model noise factor at {frequency:g} Hz is {factor:g}")
+    return 10 * math.log10(factor)
 
 
 def peak(freq, s21):
@@ -391,25 +426,24 @@ def peak(freq, s21):
 
 
 def figures(design, data, temperature):
-    values = {}
+    """The printed figures, and the model of each band state."""
+    values, models = {}, {}
     model_gain = {}
     for state, centre in CENTRE.items():
-        freq, s, factor = amplifier(design, data, state, temperature)
+        whole = models[state] = amplifier(design, data, state, temperature)
+        freq, s = whole.f, whole.s
         f_peak, _ = peak(freq, s[:, 1, 0])
         values[f"model_f_peak_{state}_ghz"] = f_peak / 1e9
-        limit_freq, limit_s, _ = amplifier(design, data, state, temperature, limit_switch=True)
-        f_peak, _ = peak(limit_freq, limit_s[:, 1, 0])
+        limit = amplifier(design, data, state, temperature, limit_switch=True)
+        f_peak, _ = peak(limit.f, limit.s[:, 1, 0])
         values[f"limit_f_peak_{state}_ghz"] = f_peak / 1e9
         values[f"limit_s21_{state}_db"] = measure.db20(
-            measure.magnitude_at(limit_freq, limit_s[:, 1, 0], centre))
+            measure.magnitude_at(limit.f, limit.s[:, 1, 0], centre))
         model_gain[state] = measure.db20(measure.magnitude_at(freq, s[:, 1, 0], centre))
         values[f"model_s21_{state}_db"] = model_gain[state]
         values[f"model_s11_{state}_db"] = measure.db20(measure.magnitude_at(freq, s[:, 0, 0],
                                                                             centre))
-        index = np.flatnonzero(np.isclose(freq, centre, rtol=1e-9))
-        if len(index) != 1 or not np.isfinite(factor[index[0]]):
-            raise ModelError(f"no model noise at {centre:g} Hz")
-        values[f"model_nf_{state}_db"] = 10 * math.log10(factor[index[0]])
+        values[f"model_nf_{state}_db"] = noise_figure_db(whole, centre)
 
         lna = data["lna"][state]
         values[f"lna_s21_{state}_db"] = measure.db20(measure.magnitude_at(lna["freq"],
@@ -420,7 +454,20 @@ def figures(design, data, temperature):
         values[f"gain_error_{state}_db"] = abs(model_gain[state] - values[f"lna_s21_{state}_db"])
         values[f"nf_error_{state}_db"] = values[f"model_nf_{state}_db"] - lna["nf_db"]
     values["gain_delta_db"] = abs(model_gain["low"] - model_gain["high"])
-    return values
+    return values, models
+
+
+def write_touchstone(network, path, state, corner):
+    """S-parameters on the sweep and noise parameters at the noise points, Touchstone 1.0."""
+    if not network.noisy:
+        raise ModelError(f"{path.name}: the model has no noise")
+    network = network.copy()
+    network.frequency.unit = "ghz"
+    network.noise_freq.unit = "ghz"
+    network.comments = (f" lna, {state} band state, {corner}\n"
+                        " from the cascade model (lna.model) on the extracted core lna_core\n"
+                        " noise parameters at the band centres, Rn normalised to 50 ohm")
+    network.write_touchstone(str(path), skrf_comment=False)
 
 
 def environment(name):
@@ -435,12 +482,16 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER"))
         netlist = Path(environment("SIGNOFF_NETLIST"))
-        temperature = float(environment("SIGNOFF_TEMP")) + 273.15
+        celsius = float(environment("SIGNOFF_TEMP"))
+        temperature = celsius + 273.15
+        corner_name = (f"corner {environment('SIGNOFF_CORNER')}, "
+                       f"{float(environment('SIGNOFF_VDD')):g} V, {celsius:g} C")
         design = blocks.Design.read()
         (folder / ".spiceinit").write_text(blocks.spiceinit(header))
         corner = blocks.Corner(folder, header, netlist, design)
 
-        # the transistor wake-up is the longest run, so it goes alongside the others
+        # the transistor wake-up takes as long as the other runs together, so it runs
+        # beside them and the model holds two cores for that time
         wakeup = blocks.start_lna_wakeup(corner)
         try:
             data = dict(passives=blocks.simulate_passives(corner),
@@ -452,7 +503,7 @@ def main():
             transistor = blocks.finish_lna_wakeup(wakeup)
         finally:
             blocks.stop(wakeup)
-        values = figures(design, data, temperature)
+        values, models = figures(design, data, temperature)
         delay, bias, total = wakeup_estimate(step)
         values.update(wakeup_delay_ns=delay * 1e9, wakeup_bias_tau_ns=bias * 1e9,
                       wakeup_estimate_ns=total * 1e9)
@@ -460,6 +511,8 @@ def main():
             values[f"lna_wakeup_{state}_ns"] = settle * 1e9
         values["wakeup_margin_ns"] = wakeup_margin(total, transistor) * 1e9
         measure.checked(values)
+        for state, network in models.items():
+            write_touchstone(network, folder / f"lna_{state}.s2p", state, corner_name)
     except (ModelError, NetlistError, MeasureError) as error:
         print(f"lna.model: {error}", file=sys.stderr)
         return 1

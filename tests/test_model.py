@@ -3,19 +3,30 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from skrf.network import a2s
+import skrf as rf
 
 from lna import blocks, model
 from lna.blocks import NetlistError
-from lna.measure import BOLTZMANN, T0
-from lna.model import ModelError
+from lna.measure import T0, MeasureError
+from lna.model import K_BOLTZMANN, ModelError
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 FREQ = np.array([125e9, 140e9])
+SWEEP = model.Sweep(FREQ, FREQ)
+LN_3_PERCENT = math.log(1 / 0.03)
 
 
 def resistor(value, temperature=T0):
     return model.thermal(np.full(len(FREQ), value, dtype=complex), temperature)
+
+
+def series(part):
+    return model.series_element(part, SWEEP)
+
+
+def shunt(part):
+    return model.shunt_element(part, SWEEP)
 
 
 def classic_factor(fmin, rn, yopt, zs):
@@ -27,21 +38,21 @@ def classic_factor(fmin, rn, yopt, zs):
 
 def test_series_then_shunt_matches_closed_form():
     z, y = 30 + 20j, 0.01 - 0.004j
-    chain = model.cascade(model.series_element(model.noiseless(np.full(2, z))),
-                          model.shunt_element(model.noiseless(np.full(2, 1 / y))))
+    chain = model.cascade(series(model.noiseless(np.full(2, z))),
+                          shunt(model.noiseless(np.full(2, 1 / y))))
     a, b, c, d = 1 + z * y, z, y, 1
     denominator = a + b / 50 + c * 50 + d
-    s = a2s(chain.abcd, 50)
+    s = chain.s
     assert s[0, 1, 0] == pytest.approx(2 / denominator, rel=1e-12)
     assert s[0, 0, 0] == pytest.approx((a + b / 50 - c * 50 - d) / denominator, rel=1e-12)
     assert s[0, 1, 1] == pytest.approx((-a + b / 50 - c * 50 + d) / denominator, rel=1e-12)
 
 
 def test_order_of_elements_matters():
-    series = model.series_element(model.noiseless(np.full(2, 30.0 + 0j)))
-    shunt = model.shunt_element(model.noiseless(np.full(2, 80.0 + 0j)))
-    forward = a2s(model.cascade(series, shunt).abcd, 50)
-    reverse = a2s(model.cascade(shunt, series).abcd, 50)
+    arm = series(model.noiseless(np.full(2, 30.0 + 0j)))
+    leg = shunt(model.noiseless(np.full(2, 80.0 + 0j)))
+    forward = model.cascade(arm, leg).s
+    reverse = model.cascade(leg, arm).s
     assert forward[0, 0, 0] == pytest.approx(reverse[0, 1, 1], rel=1e-12)
     assert abs(forward[0, 0, 0] - reverse[0, 0, 0]) > 0.1
 
@@ -52,59 +63,77 @@ def test_lossy_element_noise_is_4ktr():
     z = np.array([12 - 40j, 3 + 90j])
     for temperature in (233.15, 358.15):
         part = model.thermal(z, temperature)
-        assert part.noise / (4 * BOLTZMANN * temperature) == pytest.approx(z.real, rel=1e-12)
-        shunt = model.shunt_element(part)
-        assert shunt.noise[:, 1, 1].real / (4 * BOLTZMANN * temperature) == pytest.approx(
+        assert part.noise / (4 * K_BOLTZMANN * temperature) == pytest.approx(z.real, rel=1e-12)
+        assert shunt(part).noise[:, 1, 1].real / (4 * K_BOLTZMANN * temperature) == pytest.approx(
             (1 / z).real, rel=1e-12)
 
 
 def test_parallel_and_series_resistors_keep_4ktr():
     pair = model.parallel(resistor(100.0), resistor(300.0))
     assert pair.z.real == pytest.approx(75.0)
-    assert pair.noise / (4 * BOLTZMANN * T0) == pytest.approx(75.0, rel=1e-12)
+    assert pair.noise / (4 * K_BOLTZMANN * T0) == pytest.approx(75.0, rel=1e-12)
     chain = model.series(resistor(100.0), resistor(300.0, 2 * T0))
-    assert chain.noise / (4 * BOLTZMANN * T0) == pytest.approx(100 + 600, rel=1e-12)
+    assert chain.noise / (4 * K_BOLTZMANN * T0) == pytest.approx(100 + 600, rel=1e-12)
 
 
 def test_noise_behind_a_reactance():
     # a shunt resistor's current seen through a series reactance from the source
     reactance, resistance = 70.0, 400.0
-    chain = model.cascade(
-        model.series_element(model.noiseless(np.full(2, 1j * reactance))),
-        model.shunt_element(resistor(resistance)))
-    factor = model.noise_factor(chain.noise, 50)
-    assert factor == pytest.approx(1 + (50 ** 2 + reactance ** 2) / (50 * resistance), rel=1e-12)
+    chain = model.cascade(series(model.noiseless(np.full(2, 1j * reactance))),
+                          shunt(resistor(resistance)))
+    factor = model.noise_factor(chain, 50)
+
+    # skrf goes through Fmin, Rn and Yopt, and Gopt is zero here, which costs a few parts in 1e9
+    assert factor == pytest.approx(1 + (50 ** 2 + reactance ** 2) / (50 * resistance), rel=1e-8)
 
 
 def t_pad(loss_db, temperature):
     k = 10 ** (loss_db / 20)
     arm = 50 * (k - 1) / (k + 1)
     leg = 2 * 50 * k / (k * k - 1)
-    return model.cascade(model.series_element(resistor(arm, temperature)),
-                         model.shunt_element(resistor(leg, temperature)),
-                         model.series_element(resistor(arm, temperature)))
+    return model.cascade(series(resistor(arm, temperature)),
+                         shunt(resistor(leg, temperature)),
+                         series(resistor(arm, temperature)))
 
 
 def test_matched_attenuator_noise_figure_equals_loss():
     pad = t_pad(6.0, T0)
-    s = a2s(pad.abcd, 50)
-    assert abs(s[0, 0, 0]) < 1e-12
-    assert 20 * math.log10(abs(s[0, 1, 0])) == pytest.approx(-6.0, abs=1e-9)
-    factor = model.noise_factor(pad.noise, 50)
+    assert abs(pad.s[0, 0, 0]) < 1e-12
+    assert 20 * math.log10(abs(pad.s[0, 1, 0])) == pytest.approx(-6.0, abs=1e-9)
+    factor = model.noise_factor(pad, 50)
     assert 10 * np.log10(factor) == pytest.approx([6.0, 6.0], abs=1e-9)
 
 
 def test_hot_attenuator_is_noisier_by_its_temperature():
     loss = 10 ** (6.0 / 10)
-    factor = model.noise_factor(t_pad(6.0, 2 * T0).noise, 50)
+    factor = model.noise_factor(t_pad(6.0, 2 * T0), 50)
     assert factor == pytest.approx(1 + 2 * (loss - 1), rel=1e-9)
 
 
 def test_cascade_follows_friis():
     first, second = t_pad(3.0, T0), t_pad(4.0, T0)
-    factor = model.noise_factor(model.cascade(first, second).noise, 50)
+    factor = model.noise_factor(model.cascade(first, second), 50)
     f1, f2 = 10 ** 0.3, 10 ** 0.4
     assert factor == pytest.approx(f1 + (f2 - 1) / (1 / f1), rel=1e-9)
+
+
+def noisy_stage(s, fmin, rn, yopt):
+    stage = SWEEP.network(np.broadcast_to(s, (len(FREQ), 2, 2)).astype(complex))
+    stage.set_noise_a(SWEEP.noise_frequency, 10 * math.log10(fmin), model.optimum_reflection(yopt),
+                      rn)
+    return stage
+
+
+def test_correlated_stage_behind_a_pad_follows_friis():
+    # the pad shows 50 ohm to the stage, whose optimum is far from it, so the
+    # stage's correlation decides its own noise factor
+    fmin, rn, yopt = PARAMETERS
+    stage = noisy_stage([[0.3, 0.02], [5.0, 0.2]], fmin, rn, yopt)
+    own = classic_factor(fmin, rn, yopt, 50.0)
+    assert model.noise_factor(stage, 50) == pytest.approx([own, own], rel=1e-9)
+    loss = 10 ** 0.3
+    factor = model.noise_factor(model.cascade(t_pad(3.0, T0), stage), 50)
+    assert factor == pytest.approx(loss + (own - 1) * loss, rel=1e-9)
 
 
 # noise parameters
@@ -113,13 +142,32 @@ PARAMETERS = (10 ** (4.2 / 10), 23.0, 0.012 - 0.017j)
 IMPEDANCES = np.array(blocks.SOURCE_IMPEDANCES, dtype=complex)
 
 
-def test_correlation_gives_fmin_at_zopt():
+def stage_noise(parameters, impedances=IMPEDANCES, points=FREQ):
+    factor = classic_factor(*parameters, impedances)
+    return dict(freq=points, impedance=np.tile(impedances, (len(points), 1)),
+                factor=np.tile(factor, (len(points), 1)))
+
+
+def test_stage_takes_its_fitted_noise_parameters():
     fmin, rn, yopt = PARAMETERS
-    noise = model.correlation(fmin, rn, yopt)
-    assert model.noise_factor(noise, 1 / yopt) == pytest.approx(fmin, rel=1e-12)
+    stage = model.stage_twoport(np.tile([[0.3, 0.02], [5.0, 0.2]], (2, 1, 1)),
+                                stage_noise(PARAMETERS), SWEEP)
+    assert model.noise_factor(stage, 1 / yopt) == pytest.approx([fmin, fmin], rel=1e-9)
+    assert stage.rn == pytest.approx([rn, rn], rel=1e-9)
     for zs in IMPEDANCES:
-        assert model.noise_factor(noise, zs) == pytest.approx(
-            classic_factor(fmin, rn, yopt, zs), rel=1e-12)
+        assert model.noise_factor(stage, zs) == pytest.approx(
+            classic_factor(fmin, rn, yopt, zs), rel=1e-9)
+
+
+def test_stage_noise_at_other_points_fails():
+    with pytest.raises(ModelError):
+        model.stage_twoport(np.tile([[0.3, 0.02], [5.0, 0.2]], (2, 1, 1)),
+                            stage_noise(PARAMETERS, points=np.array([125e9, 141e9])), SWEEP)
+
+
+def test_noise_point_off_the_sweep_fails():
+    with pytest.raises(ModelError, match="not on the sweep"):
+        model.Sweep(np.linspace(105e9, 175e9, 71), [125e9, 140.5e9])
 
 
 def test_fit_recovers_noise_parameters():
@@ -208,7 +256,7 @@ def copy_cases(folder, old="", new=""):
 
 
 def network(design, name):
-    return model.Network(design, name, {}, FREQ, T0)
+    return model.Network(design, name, {}, SWEEP, T0)
 
 
 def test_missing_element_fails(tmp_path):
@@ -267,3 +315,186 @@ def test_time_constant_of_a_first_order_step():
     assert model.time_constant(time, falling) == pytest.approx(7e-9, rel=1e-3)
     with pytest.raises(ModelError):
         model.time_constant(time, np.zeros_like(time))
+
+
+def test_margin_is_taken_over_the_slower_state():
+    assert model.wakeup_margin(80e-9, {"low": 52e-9, "high": 61e-9}) == pytest.approx(19e-9)
+    assert model.wakeup_margin(80e-9, {"low": 61e-9, "high": 52e-9}) == pytest.approx(19e-9)
+    assert model.wakeup_margin(50e-9, {"low": 61e-9, "high": 52e-9}) == pytest.approx(-11e-9)
+    with pytest.raises(ModelError):
+        model.wakeup_margin(80e-9, {})
+
+
+def test_transistor_wakeup_is_read_as_the_testbench_reads_it(tmp_path):
+    # the stand-in loads settle in 20 ns then 30 ns (low), 25 ns then 10 ns (high)
+    job = blocks.start(tmp_path, "lna_wakeup", (CASES / "rl_wake.cir").read_text(),
+                       ["wake_low.txt", "wake_high.txt"])
+    settle = blocks.finish_lna_wakeup(job)
+    assert settle["low"] == pytest.approx(30e-9 * LN_3_PERCENT, abs=0.05e-9)
+    assert settle["high"] == pytest.approx(25e-9 * LN_3_PERCENT, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("garble", ["missing", "failing"])
+def test_transistor_wakeup_without_its_records_fails(tmp_path, garble):
+    text = (CASES / "rl_wake.cir").read_text()
+    if garble == "missing":
+        text = text.replace("wrdata wake_high.txt", "wrdata other_high.txt")
+    else:
+        text = text.replace("let ic2 = i(l2)", "let ic2 = i(l9)")
+    job = blocks.start(tmp_path, "lna_wakeup", text, ["wake_low.txt", "wake_high.txt"])
+    with pytest.raises(MeasureError):
+        blocks.finish_lna_wakeup(job)
+
+
+# decks of the testbenches inside the model
+
+def deck_lines(path):
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    return [line for line in lines if line and not line.startswith(("*", ".include"))]
+
+
+@pytest.mark.parametrize("bench, template", [("noise.sp", "lna_noise.sp"),
+                                             ("wakeup.sp", "lna_wakeup.sp")])
+def test_model_runs_the_testbench_deck(bench, template):
+    assert deck_lines(blocks.DECKS / template) == deck_lines(ROOT / "benches" / bench)
+    text = blocks.fill(template, HEADER="header.spice", NETLIST="cells.spice", LNA="lna.spice")
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert includes == [".include cells.spice", ".include lna.spice", ".include header.spice"]
+
+
+# the amplifier of the case networks, with made-up kit devices, stages and switch
+
+def case_kit(design, freq):
+    omega = 2 * np.pi * freq
+    devices = {}
+    for network in ("lna_imn", "lna_ismn", "lna_omn", "lna_supply"):
+        for element in design.subckts[network].elements.values():
+            if element.model == "mim_q":
+                params = blocks.element_values(design.subckts["mim_q"], element.params)["xc"]
+                capacitance = 1.5e-15 * params["w"] * params["l"] * 1e12
+                devices[("cap_cmim", params["w"], params["l"])] = (
+                    0.055 + 1 / (1j * omega * capacitance))
+            elif element.model == "rppd":
+                params = {key: blocks.parse_number(text) for key, text in element.params.items()}
+                devices[("rppd", params["w"], params["l"])] = np.full(
+                    len(freq), 260 * params["l"] / params["w"], dtype=complex)
+    return devices
+
+
+def case_stage(freq, gain, phase):
+    turn = np.exp(-2j * np.pi * freq / 100e9)
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.5 * turn
+    s[:, 0, 1] = 0.05 * np.exp(1j * phase)
+    s[:, 1, 0] = gain * turn ** 2
+    s[:, 1, 1] = 0.4 * np.conj(turn)
+    return s
+
+
+def case_data():
+    design = blocks.Design.read(CASES / "model_lna.spice")
+    freq = np.linspace(*blocks.SWEEP)
+    noise = {"stage1": stage_noise(PARAMETERS),
+             "stage2": stage_noise((10 ** 0.5, 30.0, 0.010 - 0.008j))}
+    stages, switch = {}, {}
+    for state in ("low", "high"):
+        z = (400 + 1 / (1j * 2 * np.pi * freq * 30e-15) if state == "low"
+             else np.full(len(freq), 8.0 + 0j))
+        stages[state] = dict(freq=freq, stage1=case_stage(freq, 4.0, 1.0),
+                             stage2=case_stage(freq, 3.0, 0.5), switch=z)
+        switch[state] = dict(freq=FREQ, voltage2=4 * K_BOLTZMANN * 300 * z[[20, 35]].real)
+    data = dict(passives=(freq, case_kit(design, freq)), stages=stages, noise=noise,
+                switch=switch)
+    return design, data
+
+
+def chain_cascade(sections, zs):
+    """NF in dB and S21 of sections joined by their chain and correlation matrices."""
+    index = [20, 35]
+    abcd, noise = sections[0].a[index], sections[0].noise
+    for section in sections[1:]:
+        noise = noise + abcd @ section.noise @ np.conj(np.swapaxes(abcd, 1, 2))
+        abcd = abcd @ section.a[index]
+    power = (noise[:, 0, 0] + 2 * np.real(np.conj(zs) * noise[:, 0, 1])
+             + abs(zs) ** 2 * noise[:, 1, 1])
+    factor = 1 + np.real(power) / (4 * K_BOLTZMANN * T0 * zs.real)
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    return 10 * np.log10(factor), 2 / (a + b / zs + c * zs + d)
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+@pytest.mark.parametrize("limit_switch", [False, True])
+def test_skrf_cascade_matches_the_chain_matrices(state, limit_switch):
+    design, data = case_data()
+    sections = model.sections(design, data, state, 300.0, limit_switch)
+    whole = model.cascade(*sections)
+    nf_db, s21 = chain_cascade(sections, 50.0)
+    assert 10 * np.log10(model.noise_factor(whole, 50)) == pytest.approx(nf_db, abs=1e-6)
+    assert whole.s[[20, 35], 1, 0] == pytest.approx(s21, rel=1e-9)
+    assert 3 < nf_db[0] < 10
+
+
+def test_noise_figure_only_at_the_noise_points():
+    design, data = case_data()
+    whole = model.amplifier(design, data, "low", 300.0)
+    assert model.noise_figure_db(whole, 140e9) == pytest.approx(
+        10 * math.log10(model.noise_factor(whole, 50)[1]), abs=1e-12)
+    with pytest.raises(ModelError, match="no model noise"):
+        model.noise_figure_db(whole, 130e9)
+
+
+def test_figures_compare_model_and_transistors():
+    design, data = case_data()
+    models = {state: model.amplifier(design, data, state, 300.0) for state in ("low", "high")}
+    model_nf = {state: model.noise_figure_db(models[state], centre)
+                for state, centre in blocks.CENTRE.items()}
+    data["lna"] = {}
+    for state, offset_db in (("low", 0.25), ("high", -0.4)):
+        s = models[state].s
+        data["lna"][state] = dict(freq=models[state].f, s11=s[:, 0, 0], s21=0.5 * s[:, 1, 0],
+                                  nf_db=model_nf[state] - offset_db)
+    values, written = model.figures(design, data, 300.0)
+    assert set(written) == {"low", "high"}
+    assert values["nf_error_low_db"] == pytest.approx(0.25, abs=1e-9)
+    assert values["nf_error_high_db"] == pytest.approx(-0.4, abs=1e-9)
+    assert values["model_nf_low_db"] == pytest.approx(model_nf["low"], abs=1e-12)
+    assert values["gain_error_low_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert values["gain_error_high_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [[125e9], [125e9, 140e9, 150e9], [125e9, 141e9]])
+def test_switch_noise_at_other_points_fails(points):
+    design, data = case_data()
+    data["switch"]["high"]["freq"] = np.array(points)
+    data["switch"]["high"]["voltage2"] = np.full(len(points), 1e-18)
+    with pytest.raises(ModelError):
+        model.amplifier(design, data, "high", 300.0)
+
+
+# touchstone
+
+def test_touchstone_reads_back(tmp_path):
+    design, data = case_data()
+    whole = model.amplifier(design, data, "high", 300.0)
+    path = tmp_path / "lna_high.s2p"
+    model.write_touchstone(whole, path, "high", "corner tt, 2.5 V, 27 C")
+    assert whole.frequency.unit == "Hz"
+
+    text = path.read_text()
+    assert text.startswith("! lna, high band state, corner tt, 2.5 V, 27 C\n")
+    assert "# GHz S RI R 50" in text
+    back = rf.Network(path)
+    assert back.f == pytest.approx(whole.f, rel=1e-12)
+    assert back.s[:, 1, 0] == pytest.approx(whole.s[:, 1, 0], rel=1e-12)
+    assert back.noise_freq.f == pytest.approx([125e9, 140e9], rel=1e-12)
+    points = back.copy_subset([20, 35])
+    expected = whole.copy_subset([20, 35])
+    assert points.nfmin_db == pytest.approx(expected.nfmin_db, abs=1e-9)
+    assert points.rn == pytest.approx(expected.rn, rel=1e-9)
+    assert points.g_opt == pytest.approx(expected.g_opt, abs=1e-9)
+
+
+def test_touchstone_without_noise_fails(tmp_path):
+    pad = SWEEP.network(np.tile([[0, 1], [1, 0]], (2, 1, 1)).astype(complex))
+    with pytest.raises(ModelError):
+        model.write_touchstone(pad, tmp_path / "lna_low.s2p", "low", "corner tt")
