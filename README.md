@@ -96,6 +96,7 @@ then run.
 | `make layout` | the core's GDS, `build/layout/lna_core.gds`, from `layout/lna_core.py` |
 | `make crossing` | the testbenches at the crossings of the corner ranges, outside CI |
 | `make bypass-sweep` | the cascode bypass loop from 0 to 30 pH at fast_cold, outside CI |
+| `make touchstone` | the cascade model at every corner, one corner at a time, and its Touchstone files `lna_low.s2p` and `lna_high.s2p` in `build/touchstone/CORNER/`, outside CI |
 
 `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, and `make signoff` runs the sign-off
 alone.
