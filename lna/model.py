@@ -311,8 +311,9 @@ def wakeup_margin(estimate, transistor):
 def wakeup_estimate(step):
     """Enable delay, the slowest bias pole settled on a base voltage, and the thermal pole.
 
-    The poles follow one another, so their settling times are added, which
-    bounds the transistor figure from above.
+    The poles follow one another, so their settling times are added. This is
+    not a bound on the transistor figure: wakeup_margin_ns says how far above
+    it the estimate lies, and it can be negative.
     """
     time = step["time"]
     delay = crossing(time, step["enable"], 0.5) - step["edge"]
