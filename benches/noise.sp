@@ -29,14 +29,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-noise v(rfout) vsource lin 11 120e9 130e9
+* both states from 110 to 160 ghz in 1 ghz steps, which hold the band centres
+noise v(rfout) vsource lin 51 110e9 160e9
 setplot noise1
 wrdata noise_low.txt inoise_spectrum
 destroy all
 
 alterparam bandsel=1
 reset
-noise v(rfout) vsource lin 11 135e9 145e9
+noise v(rfout) vsource lin 51 110e9 160e9
 setplot noise1
 wrdata noise_high.txt inoise_spectrum
 .endc
