@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all venv netlists layout layout-image sim sparam signoff test check results crossing bypass-sweep clean
+.PHONY: all venv netlists layout layout-image sim sparam plots signoff test check results crossing bypass-sweep clean
 
 all: netlists venv
 
@@ -56,9 +56,30 @@ doc/lna_core_layout.png: build/layout/lna_core.gds layout/snapshot.py
 sim: netlists venv
 	signoff sim signoff/lna.toml $(BENCH) --corner $(CORNER)
 
-sparam: netlists venv
+sparam: netlists venv layout
 	signoff sim signoff/lna.toml sparam --corner tt --samples 0
-	python3 -m lna.plots sparam build/signoff/lna.sim.sparam/spec/sparam/tt doc/sparam_tt.png
+	python3 -m lna.plots sparam doc/sparam_tt.png build/signoff/lna.sim.sparam/spec/sparam/tt
+
+# datasheet curves on the extracted core, one run folder each under build/plots. signoff sim
+# exits 1 on a missed row as well as on a failed run (slow_hot misses gain_high and the noise
+# figure), so only 2 stops the loop here, and lna.plots fails on a missing or garbled file
+PLOT_RUNS := sparam:tt sparam:slow_hot noise:tt noise:slow_hot wakeup:tt wakeup:slow_cold
+
+plots: netlists venv layout
+	@rm -rf build/plots
+	@for run in $(PLOT_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "== plots $$bench $$corner"; \
+	  signoff sim signoff/lna.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/plots/$${bench}_$$corner; \
+	  test $$? -le 1 || exit 1; \
+	done
+	python3 -m lna.plots sparam doc/sparam_tt.png build/plots/sparam_tt/spec/sparam/tt
+	python3 -m lna.plots sparam doc/sparam_slow_hot.png build/plots/sparam_slow_hot/spec/sparam/slow_hot
+	python3 -m lna.plots noise doc/nf.png build/plots/noise_tt/spec/noise/tt \
+	  build/plots/noise_slow_hot/spec/noise/slow_hot
+	python3 -m lna.plots wakeup doc/wakeup.png build/plots/wakeup_tt/spec/wakeup/tt \
+	  build/plots/wakeup_slow_cold/spec/wakeup/slow_cold
 
 test: venv
 	python3 -m pytest -q tests

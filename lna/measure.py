@@ -153,6 +153,28 @@ def peak(freq, magnitude, f_low, f_high):
     return float(freq[best]), float(magnitude[best])
 
 
+def drop_edges(freq, level_db, drop_db, f_low, f_high):
+    """Frequencies either side of the peak within f_low..f_high where level_db first lies drop_db under it.
+
+    Each edge is placed by linear interpolation in dB between samples.
+    """
+    freq = np.asarray(freq, dtype=float)
+    level_db = np.asarray(level_db, dtype=float)
+    f_peak, top = peak(freq, level_db, f_low, f_high)
+    centre = int(np.flatnonzero(freq == f_peak)[0])
+    below = np.flatnonzero(level_db < top - drop_db)
+    lower, upper = below[below < centre], below[below > centre]
+    if len(lower) == 0 or len(upper) == 0:
+        side = "under" if len(lower) == 0 else "over"
+        raise MeasureError(f"level does not fall {drop_db:g} dB {side} the peak at {f_peak:g} Hz")
+
+    def crossing(outside, inside):
+        fraction = (top - drop_db - level_db[outside]) / (level_db[inside] - level_db[outside])
+        return float(freq[outside] + fraction * (freq[inside] - freq[outside]))
+
+    return crossing(lower[-1], lower[-1] + 1), crossing(upper[0], upper[0] - 1)
+
+
 def noise_factor(inoise, resistance=Z0, temperature=T0):
     return 1.0 + np.asarray(inoise) ** 2 / (4 * BOLTZMANN * temperature * resistance)
 

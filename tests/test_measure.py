@@ -187,6 +187,36 @@ def test_peak_with_no_point_in_window():
         measure.peak(np.array([90e9, 180e9]), np.array([1.0, 2.0]), 100e9, 170e9)
 
 
+def resonance_db(freq, f0=125e9, q=2.0):
+    return -10 * np.log10(1 + q ** 2 * (freq / f0 - f0 / freq) ** 2)
+
+
+HALF_POWER = 10 * math.log10(2)
+RESONANCE_EDGES = (125e9 * (math.sqrt(1.0625) - 0.25), 125e9 * (math.sqrt(1.0625) + 0.25))
+
+
+def test_drop_edges_of_resonance():
+    freq = np.linspace(60e9, 220e9, 1601)
+    lower, upper = measure.drop_edges(freq, resonance_db(freq), HALF_POWER, 100e9, 170e9)
+    assert lower == pytest.approx(RESONANCE_EDGES[0], abs=0.02e9)
+    assert upper == pytest.approx(RESONANCE_EDGES[1], abs=0.02e9)
+
+
+@pytest.mark.parametrize("bump_ghz", [70, 200])
+def test_drop_edges_ignore_bump_beyond_a_dip(bump_ghz):
+    freq = np.linspace(60e9, 220e9, 1601)
+    level = resonance_db(freq) + 20 * np.exp(-((freq - bump_ghz * 1e9) / 3e9) ** 2)
+    lower, upper = measure.drop_edges(freq, level, HALF_POWER, 100e9, 170e9)
+    assert (lower, upper) == pytest.approx(RESONANCE_EDGES, abs=0.02e9)
+
+
+@pytest.mark.parametrize("start, stop", [(110e9, 220e9), (60e9, 150e9)])
+def test_drop_edges_need_both_sides(start, stop):
+    freq = np.linspace(start, stop, 501)
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.drop_edges(freq, resonance_db(freq), HALF_POWER, 100e9, 170e9)
+
+
 def test_magnitude_between_points_and_outside():
     freq = np.array([120e9, 130e9])
     s = np.array([0.5 + 0.0j, 0.0 + 1.5j])

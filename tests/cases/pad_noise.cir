@@ -12,12 +12,12 @@ rl out 0 50 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(out) vs lin 3 120e9 130e9
+noise v(out) vs lin 6 110e9 160e9
 setplot noise1
 wrdata noise_low.txt inoise_spectrum
 alterparam loss=6
 reset
-noise v(out) vs lin 3 135e9 145e9
+noise v(out) vs lin 6 110e9 160e9
 setplot noise3
 wrdata noise_high.txt inoise_spectrum
 .endc

@@ -92,6 +92,7 @@ then run.
 | Command | What it does |
 |---|---|
 | `make sparam` | S-parameters of both band states at typical, printed and plotted to `doc/sparam_tt.png` |
+| `make plots` | the curves of the datasheet on the extracted core, each testbench run in its own folder under `build/plots/` and plotted to `doc/` (S-parameters at tt and slow_hot, noise figure from 110 to 160 GHz at tt and slow_hot, wake-up at tt and slow_cold), outside CI |
 | `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` (the core's DRC, LVS and extraction in `signoff/lna_core.toml`, the amplifier's rows in `signoff/lna.toml`), then the open items of `signoff/pending`. `.ci/run` calls this |
 | `make layout` | the core's GDS, `build/layout/lna_core.gds`, from `layout/lna_core.py` |
 | `make crossing` | the testbenches at the crossings of the corner ranges, outside CI |
