@@ -13,7 +13,8 @@ from lna.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
-DECKS = ROOT / "benches" / "blocks"
+BENCHES = ROOT / "benches"
+DECKS = BENCHES / "blocks"
 CENTRE = {"low": 125e9, "high": 140e9}
 SWEEP = (105e9, 175e9, 71)
 SOURCE_IMPEDANCES = [50, 20, 20 + 30j, 20 - 30j, 10 + 15j, 35 + 40j, 100 - 50j]
@@ -581,6 +582,21 @@ def simulate_switch_noise(corner):
     return result
 
 
+def testbench(name, corner):
+    """A testbench deck of the whole amplifier, with the corner's header and the core's netlist.
+
+    The corner's supplies must follow the deck's nominal .param line to take its place.
+    """
+    path = BENCHES / f"{name}.sp"
+    text = path.read_text()
+    include = ".include ../netlist/lna.spice\n"
+    params = re.search(r"^\.param .*\n", text, re.M)
+    if text.count(include) != 1 or params is None:
+        raise NetlistError(f"{path}: no single include of the amplifier and .param line")
+    text = (text[:params.end()] + f".include {corner.header}\n" + text[params.end():])
+    return text.replace(include, f".include {corner.netlist}\n.include {NETLIST / 'lna.spice'}\n")
+
+
 def simulate_lna(corner):
     """S-parameters of the whole amplifier on transistors, and its noise figure from the deck
     of the noise testbench, measured as that testbench's post measures it."""
@@ -588,7 +604,7 @@ def simulate_lna(corner):
         fill("lna_sp.sp", **corner.common(), LNA=NETLIST / "lna.spice", SWEEP=sweep_card()),
         [f"lna_sp_{s}.txt" for s in CENTRE])
     run(corner.folder, "lna_noise",
-        fill("lna_noise.sp", **corner.common(), LNA=NETLIST / "lna.spice"),
+        testbench("noise", corner),
         [f"noise_{s}.txt" for s in CENTRE])
     noise = post.noise(corner.folder)
     result = {}
@@ -603,7 +619,7 @@ def simulate_lna(corner):
 def start_lna_wakeup(corner):
     """The deck of the wake-up testbench on the whole amplifier, started in the background."""
     return start(corner.folder, "lna_wakeup",
-                 fill("lna_wakeup.sp", **corner.common(), LNA=NETLIST / "lna.spice"),
+                 testbench("wakeup", corner),
                  [f"wake_{s}.txt" for s in CENTRE])
 
 

@@ -348,18 +348,33 @@ def test_transistor_wakeup_without_its_records_fails(tmp_path, garble):
 
 # decks of the testbenches inside the model
 
-def deck_lines(path):
-    lines = [line.strip() for line in path.read_text().splitlines()]
+def deck_lines_of(text):
+    lines = [line.strip() for line in text.splitlines()]
     return [line for line in lines if line and not line.startswith(("*", ".include"))]
 
 
-@pytest.mark.parametrize("bench, template", [("noise.sp", "lna_noise.sp"),
-                                             ("wakeup.sp", "lna_wakeup.sp")])
-def test_model_runs_the_testbench_deck(bench, template):
-    assert deck_lines(blocks.DECKS / template) == deck_lines(ROOT / "benches" / bench)
-    text = blocks.fill(template, HEADER="header.spice", NETLIST="cells.spice", LNA="lna.spice")
+def deck_lines(path):
+    return deck_lines_of(path.read_text())
+
+
+@pytest.mark.parametrize("bench", ["noise", "wakeup"])
+def test_model_runs_the_testbench_deck(bench):
+    corner = blocks.Corner(Path("."), Path("header.spice"), Path("cells.spice"), None)
+    text = blocks.testbench(bench, corner)
+    assert deck_lines_of(text) == deck_lines(ROOT / "benches" / f"{bench}.sp")
     includes = [line for line in text.splitlines() if line.startswith(".include")]
-    assert includes == [".include cells.spice", ".include lna.spice", ".include header.spice"]
+    assert includes == [".include cells.spice", f".include {blocks.NETLIST / 'lna.spice'}",
+                        ".include header.spice"]
+    params = text.index(".param vdd=")
+    assert params < text.index(".include header.spice")
+
+
+def test_testbench_without_the_amplifier_fails(tmp_path, monkeypatch):
+    (tmp_path / "noise.sp").write_text("deck\n.param vdd=2.5\n.end\n")
+    monkeypatch.setattr(blocks, "BENCHES", tmp_path)
+    corner = blocks.Corner(tmp_path, Path("header.spice"), Path("cells.spice"), None)
+    with pytest.raises(NetlistError):
+        blocks.testbench("noise", corner)
 
 
 # the amplifier of the case networks, with made-up kit devices, stages and switch
