@@ -89,6 +89,8 @@ signoff: netlists venv layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
+	@echo "== model against the testbenches"
+	python3 -m lna.results comparison build/signoff/lna/spec/model
 	@echo "== open items in signoff/pending"
 	@cat signoff/pending
 

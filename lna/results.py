@@ -112,9 +112,62 @@ def replace_block(text, block):
     return f"{head}{START}\n{block}\n{END}{tail}"
 
 
+# the model's noise figure and wake-up estimate against the testbenches it reruns, at every corner
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+COMPARED = ("model_nf_low_db", "lna_nf_low_db", "model_nf_high_db", "lna_nf_high_db",
+            "wakeup_estimate_ns", "lna_wakeup_low_ns", "lna_wakeup_high_ns")
+
+
+def read_printed(path):
+    """The figures that a command bench printed, one "name = number" a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition(" = ")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or not name.isidentifier() or not math.isfinite(value):
+            raise ResultsError(f"{path}:{number}: not a figure: {line.strip()!r}")
+        figures[name] = value
+    missing = [name for name in COMPARED if name not in figures]
+    if missing:
+        raise ResultsError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def comparison(folder):
+    lines = ["| Corner | NF 125 GHz, model | NF 125 GHz, testbench | NF 140 GHz, model | NF 140 GHz, testbench "
+             "| Wake-up estimate | Wake-up testbench, slower state | Estimate less testbench |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = read_printed(Path(folder) / corner / "command.log")
+        slower = max(figures["lna_wakeup_low_ns"], figures["lna_wakeup_high_ns"])
+        estimate = figures["wakeup_estimate_ns"]
+        lines.append(f"| {corner} | {figures['model_nf_low_db']:.2f} dB | {figures['lna_nf_low_db']:.2f} dB | "
+                     f"{figures['model_nf_high_db']:.2f} dB | {figures['lna_nf_high_db']:.2f} dB | "
+                     f"{estimate:.1f} ns | {slower:.1f} ns | {estimate - slower:+.1f} ns |")
+    return "\n".join(lines)
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "comparison":
+        try:
+            print(f"Model against the testbenches, from {argv[2]}\n")
+            print(comparison(argv[2]))
+        except (ResultsError, OSError) as error:
+            print(f"lna.results: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 5:
-        print("usage: python3 -m lna.results CONFIG VALUES_CSV RUN_NAME DOCUMENT", file=sys.stderr)
+        print("usage: python3 -m lna.results CONFIG VALUES_CSV RUN_NAME DOCUMENT\n"
+              "       python3 -m lna.results comparison MODEL_RUN_FOLDER", file=sys.stderr)
         return 2
     config, values_path, run, document = argv[1:]
     try:

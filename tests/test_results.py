@@ -91,3 +91,52 @@ def test_unknown_netlist_fails(tmp_path):
     values = results.read_values(write(tmp_path, HEADER + "gain,tt,12.5,dB,drawn\n"))
     with pytest.raises(ResultsError, match="drawn"):
         results.table([GAIN], values)
+
+
+# model against the testbenches
+
+def model_log(low_wakeup=52.0, high_wakeup=53.0, estimate=60.0, extra=""):
+    figures = {"model_nf_low_db": 8.25, "lna_nf_low_db": 8.5, "model_nf_high_db": 7.6,
+               "lna_nf_high_db": 7.0, "wakeup_estimate_ns": estimate,
+               "lna_wakeup_low_ns": low_wakeup, "lna_wakeup_high_ns": high_wakeup}
+    return "".join(f"{name} = {value:.6f}\n" for name, value in figures.items()) + extra
+
+
+def model_folder(tmp_path, text_of=lambda corner: model_log()):
+    for corner in results.CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(text_of(corner))
+    return tmp_path
+
+
+def corner_line(table, corner):
+    return next(line for line in table.splitlines() if line.startswith(f"| {corner} |"))
+
+
+def test_comparison_lists_every_corner_with_its_figures(tmp_path):
+    table = results.comparison(model_folder(tmp_path))
+    line = corner_line(table, "slow_hot")
+    assert "| 8.25 dB | 8.50 dB | 7.60 dB | 7.00 dB | 60.0 ns | 53.0 ns | +7.0 ns |" in line
+    assert len(table.splitlines()) == 2 + len(results.CORNERS)
+
+
+@pytest.mark.parametrize("low, high", [(70.0, 40.0), (40.0, 70.0)])
+def test_comparison_takes_the_slower_state_in_both_orders(tmp_path, low, high):
+    folder = model_folder(tmp_path, lambda corner: model_log(low, high, 58.0))
+    assert corner_line(results.comparison(folder), "tt").endswith("| 58.0 ns | 70.0 ns | -12.0 ns |")
+
+
+def test_comparison_without_a_corner_fails(tmp_path):
+    folder = model_folder(tmp_path)
+    (folder / "fast_hot" / "command.log").unlink()
+    with pytest.raises(ResultsError, match="no such file"):
+        results.comparison(folder)
+
+
+@pytest.mark.parametrize("text", [model_log(extra="lna_wakeup_low_ns 12\n"),
+                                  model_log(extra="wakeup_margin_ns = nan\n"),
+                                  model_log().replace("lna_nf_high_db", "lna_nf_hi_db")])
+def test_comparison_of_a_garbled_log_fails(tmp_path, text):
+    folder = model_folder(tmp_path, lambda corner: text if corner == "slow_cold" else model_log())
+    with pytest.raises(ResultsError):
+        results.comparison(folder)
