@@ -240,3 +240,25 @@ although the s-parameter block testbench with the same circuit converged there. 
 s-parameter analysis before its noise analysis, which then starts from that operating point. Run by hand in the
 model's tt folder, the changed deck gave the same switch noise as before to every printed digit, and
 ``signoff sim signoff/lna.toml model`` then ran at all five corners.
+
+Probes lost on a layout that does not match
+-------------------------------------------
+
+The first run of the planted reference fault stopped in the standby testbench with "no such vector as
+v(xdut.xcore.vb1)". The extraction takes the names of the core's inner nets from the LVS match, and a layout
+that matches no schematic leaves them with Magic's generated names, so every probe of an inner net failed and
+the fault could not be judged. The inner nets that the testbenches and the model probe (enh, enhb, vb1, vb2,
+vcas1, vcas2, drv, mid1, mid2) now carry text labels, without pin shapes, in the core's top cell. LVS still
+matches, and ``signoff sim signoff/lna.toml sparam --corner tt`` gave the same S21 as before to the printed digit
+(19.417 dB in the low state). On the faulted copy the standby testbench then measured 78 uA at fast_hot.
+
+Wake-up estimate under the testbench at fast_cold
+-------------------------------------------------
+
+The model's wake-up estimate adds the enable delay, 6.3 time constants of the slowest bias node (its 10% to 90%
+rise over ln 9) and 3.5 time constants of a 5 ns thermal pole. Compared with the wake-up testbench at every
+corner in the sign-off run at commit b92cbb9, it lies 9.5 to 41.5 ns over the transistor figure, except at
+fast_cold, where it is 58.2 ns against 61.0 ns. The fixed 6.3 time constants settle a base voltage to about
+1.6 mV, which holds a collector current to 3% at 27 C but not at -40 C, where 3% of the current is about 0.6 mV
+of base voltage. The count was not changed, and no estimate scaled with temperature was run. The datasheet gives the estimate as a comparison only and
+the testbench figure as the one to design against.

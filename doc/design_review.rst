@@ -177,8 +177,8 @@ equired before the extracted rows count.
 Results of the covering runs
 ----------------------------
 
-The rows were run with ``signoff run signoff/lna.toml`` on the extracted core, and the layout rows with
-``signoff run signoff/lna_core.toml``. The make targets are recorded in ``doc/verification_runs.rst``.
+The rows were run with ``signoff run signoff/lna.toml`` at commit b92cbb9 on the extracted core, and the
+layout rows with ``signoff run signoff/lna_core.toml``. The make targets are recorded in ``doc/verification_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,9 @@ The rows were run with ``signoff run signoff/lna.toml`` on the extracted core, a
        127.5 GHz and 142.5 GHz.
    * - 2, 3
      - With EN low the supply current is at most 0.040 uA over the five corners (0.016 uA at fast_hot), and vb1,
-       vb2, vcas1, vcas2 and drv sit within 1.2 mV of GND in both states at every corner.
+       vb2, vcas1, vcas2 and drv sit within 1.2 mV of GND in both states at every corner. The planted fault
+       that joins stage 1's reference resistor to VCC past its enable switch draws 78 uA at fast_hot and fails
+       both power-down rows.
    * - 4, 17
      - 33.9 mW in the low state and 35.1 mW in the high state at tt. lna_core alone draws 14.2 mA from VCC with
        EN and BAND high at tt (row idd_high of ``signoff/lna_core.toml``).
@@ -219,8 +221,10 @@ The rows were run with ``signoff run signoff/lna.toml`` on the extracted core, a
    * - 13
      - S11 is at most -9.6 dB over the corners (fast_cold, low state) and -10.1 dB over 20 seeds at tt.
    * - 14
-     - Input P1dB is -21.5 dBm (low state) and -15.2 dBm (high state) at tt. The largest common-base VCE at
-       -20 dBm input is 1.34 V in stage 1 and 1.52 V in stage 2 (low state).
+     - Open. Input P1dB is -21.5 dBm (low state) and -15.2 dBm (high state) at tt. The largest common-base VCE
+       at -20 dBm input is 1.34 V in stage 1 and 1.52 V in stage 2 (low state) at tt, but stage 2 reaches
+       1.75 V at fast_hot and 1.99 V at fast_cold, where -20 dBm is 3 to 7 dB past compression. Listed in
+       ``signoff/pending`` and stated in the datasheet.
    * - first cut
      - lna_core is clean in DRC, matches in LVS, and its planted missing via fails LVS
        (``signoff run signoff/lna_core.toml``: SIGNOFF PASS).

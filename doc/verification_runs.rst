@@ -7,8 +7,44 @@ crossings of those ranges, and the other sweeps the inductance of the cascode ba
 ``signoff sim`` with a configuration of their own, so the PDK's corner libraries, the temperature and the supply
 parameters are written into each deck as in sign-off, and both can be rerun on any later state of the design.
 
-The figures below were measured at commit d063e5b on the extracted core, except the second table of the
-bypass-loop sweep, which records the earlier schematic state at commit 2e6473c.
+The figures of the crossings and the bypass sweep below were measured at commit d063e5b on the extracted core,
+except the second table of the bypass-loop sweep, which records the earlier schematic state at commit 2e6473c.
+The circuit has not changed since d063e5b.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults`` that ``signoff run`` applies to a copy of the project, which
+it then rebuilds and on which it reruns the rows that the fault must fail. A fault passes when a row that holds
+on the clean design fails on the copy. The circuit faults are aimed at rows of short testbenches, because each
+reruns its row at every corner that the row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Rows that must fail
+     - Result
+   * - ``missing_ground_via.patch`` (``signoff/lna_core.toml``)
+     - the Via3 cuts of stage 1's bypass stack are left out of the layout
+     - lvs
+     - LVS fails
+   * - ``ptat_resistor_tenfold.patch``
+     - R2, the PTAT core's emitter resistor that sets every stage current, at ten times its value in the
+       schematic and the layout
+     - gain_high_typ, peak_high_switch_limit (model)
+     - -20.7 dB at 140 GHz, and the model's high-state peak with the switch at its limits at 150 GHz
+   * - ``reference_past_enable.patch``
+     - the top of stage 1's reference resistor R3 joined to VCC in place of its enable switch MP6, in the layout
+     - idd_off_low, idd_off_high
+     - 78 uA at fast_hot in both band states
+
+The results are from ``signoff run signoff/lna.toml`` at commit b92cbb9 (faults: 4 of 4 passed, 136 s) and
+``signoff run signoff/lna_core.toml``. Run by hand on a copy with the tenfold resistor (``signoff sim signoff/lna.toml sparam`` and ``model`` at tt),
+S21 is -19.7 dB and -20.7 dB in the two states and S11 -5.0 dB and -7.6 dB. The model still agrees with those
+transistors within 0.01 dB, so the model row that catches the fault is its band-centre check with the switch at
+its limits.
 
 Corner crossings
 ----------------
