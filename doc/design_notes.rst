@@ -259,6 +259,7 @@ The model's wake-up estimate adds the enable delay, 6.3 time constants of the sl
 rise over ln 9) and 3.5 time constants of a 5 ns thermal pole. Compared with the wake-up testbench at every
 corner in the sign-off run at commit b92cbb9, it lies 9.5 to 41.5 ns over the transistor figure, except at
 fast_cold, where it is 58.2 ns against 61.0 ns. The fixed 6.3 time constants settle a base voltage to about
-1.6 mV, which holds a collector current to 3% at 27 C but not at -40 C, where 3% of the current is about 0.6 mV
-of base voltage. The count was not changed, and no estimate scaled with temperature was run. The datasheet gives the estimate as a comparison only and
+1.6 mV, the error that the plan allowed a base voltage at 27 C. At -40 C the thermal voltage falls from 26 mV
+to 20 mV, so the same error moves the collector current about 30% more, and the cold corner is where the
+estimate falls short. The count was not changed, and no estimate scaled with temperature was run. The datasheet gives the estimate as a comparison only and
 the testbench figure as the one to design against.
