@@ -74,14 +74,14 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | s11_high_mc | S11 at 140 GHz, high state, under mismatch | at most -7 dB |  | -12.34 | tt sample 13 | extracted | met |
 <!-- end of results -->
 
-The table was written from the run at commit d063e5b. The rows named for the extracted core, and every other
+The table was written from the run at commit b92cbb9. The rows named for the extracted core, and every other
 row of the testbenches, are simulated on the extraction
 of the drawn core (lna_core, capacitance only) with the networks, bypasses and supply in SPICE around it. The
 cascode base bypass loops are explicit inductors whose values are estimated from the drawn route, and the
 stability rows hold both at the estimate and at twice it. Each open item is listed with its reason in
 `signoff/pending`, which CI prints. `doc/datasheet.rst` has the main curves, the core's area and layout,
 `doc/design_review.rst` the review cases and the runs that cover them, `doc/design_notes.rst` the failures met
-on the way, and `doc/verification_runs.rst` the corner crossings and the bypass-loop sweep.
+on the way, and `doc/verification_runs.rst` the planted faults, the corner crossings and the bypass-loop sweep.
 
 ## Getting started
 
@@ -93,7 +93,7 @@ then run.
 |---|---|
 | `make sparam` | S-parameters of both band states at typical, printed and plotted to `doc/sparam_tt.png` |
 | `make plots` | the curves of the datasheet on the extracted core, each testbench run in its own folder under `build/plots/` and plotted to `doc/` (S-parameters at tt and slow_hot, noise figure from 110 to 160 GHz at tt and slow_hot, wake-up at tt and slow_cold), outside CI |
-| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` (the core's DRC, LVS and extraction in `signoff/lna_core.toml`, the amplifier's rows in `signoff/lna.toml`), then the open items of `signoff/pending`. `.ci/run` calls this |
+| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` (the core's DRC, LVS and extraction in `signoff/lna_core.toml`, the amplifier's rows in `signoff/lna.toml`), then the model's noise figure and wake-up estimate against the testbenches at every corner, then the open items of `signoff/pending`. `.ci/run` calls this |
 | `make layout` | the core's GDS, `build/layout/lna_core.gds`, from `layout/lna_core.py` |
 | `make crossing` | the testbenches at the crossings of the corner ranges, outside CI |
 | `make bypass-sweep` | the cascode bypass loop from 0 to 30 pH at fast_cold, outside CI |
@@ -135,5 +135,5 @@ alone.
 | `benches/` | ngspice testbenches sparam, noise, wakeup, standby, p1db and the core's supply, the block decks of the model, and the configurations of the crossing runs and the bypass-loop sweep |
 | `lna/` | measurements of the testbench results, the cascade model and the plots |
 | `signoff/` | the sign-off configurations of the amplifier and of the drawn core, the copy of the specification's limits and the open items |
-| `tests/` | unit tests of the measurements and the model, with their input cases in `tests/cases/`, and the planted layout fault in `tests/faults/` |
+| `tests/` | unit tests of the measurements and the model, with their input cases in `tests/cases/`, and the planted faults (one in the layout, two in the circuit) in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and verification runs |
