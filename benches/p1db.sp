@@ -23,6 +23,9 @@ vsource source 0 dc 0 sin(0 {amplitude} {ftone})
 rsource source rfin 50
 rload rfout 0 50
 
+* run clock, 1 V per ns
+vclock clock 0 pwl(0 0 1n 1)
+
 xdut rfin rfout vcc vddl 0 en band lna
 
 .control
@@ -30,12 +33,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save source rfout xdut.a xdut.b xdut.xcore.mid1 xdut.xcore.mid2
+save source rfout clock xdut.a xdut.b xdut.xcore.mid1 xdut.xcore.mid2
+
+* Each run is stopped at its first point past 600 ps and never reaches its tstop. The last step onto
+* tstop can be a few fs long, and at fast_cold the switch device does not converge on a step that short.
+* A stop on a node voltage adds no breakpoint. reset clears the stop, so it is set again for every run.
 
 foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
   alterparam pin=$level
   reset
-  tran 2p 600p 0 0.4p
+  stop when v(clock) > 0.6
+  tran 2p 640p 0 0.4p
   let vsrc = v(source)
   let vout = v(rfout)
   let vcb1 = v(xdut.a) - v(xdut.xcore.mid1)
@@ -49,7 +57,8 @@ alterparam ftone=140e9
 foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
   alterparam pin=$level
   reset
-  tran 2p 600p 0 0.4p
+  stop when v(clock) > 0.6
+  tran 2p 640p 0 0.4p
   let vsrc = v(source)
   let vout = v(rfout)
   let vcb1 = v(xdut.a) - v(xdut.xcore.mid1)

@@ -355,6 +355,21 @@ def test_fundamental_of_uneven_record():
     assert np.angle(value) == pytest.approx(-0.7, abs=1e-3)
 
 
+@pytest.mark.parametrize("end_periods", [75.03, 75.5, 75.97])
+def test_fundamental_of_record_ending_mid_period(end_periods):
+    # the compression runs stop at their first point past 600 ps, not on a period boundary
+    frequency = 125e9
+    time = uneven_time(0, end_periods / frequency, 40 * 76)
+    angle = 2 * np.pi * frequency * time
+    drive = 0.5 * np.cos(angle)
+    output = 0.3 + 0.8 * np.cos(angle - 0.7) + 0.2 * np.cos(3 * angle + 1.0)
+    source = measure.fundamental(time, drive, frequency)
+    load = measure.fundamental(time, output, frequency)
+    assert abs(source) == pytest.approx(0.5, rel=1e-3)
+    assert abs(load) == pytest.approx(0.8, rel=1e-3)
+    assert np.angle(load / source) == pytest.approx(-0.7, abs=1e-3)
+
+
 def test_fundamental_needs_a_period():
     time = np.linspace(0, 0.5 / 140e9, 50)
     with pytest.raises(MeasureError):
