@@ -76,8 +76,8 @@ Performance
 -----------
 
 The run column names the command that made each figure. "sign-off" is ``signoff run signoff/lna.toml`` at
-commit b92cbb9 (its ``spec/values.csv``), "plots" is ``make plots`` at commit 59f3d8e, and "model" is the cascade
-model's own printout in that sign-off run. Typical is tt. Worst is over the five corners, or over 20 fixed
+commit b92cbb9 (its ``spec/values.csv``), "plots" is ``make plots`` at commit 59f3d8e, and "p1db" is ``signoff
+sim signoff/lna.toml p1db`` at each corner at commit 634582f, whose testbench runs at fast_cold too. Typical is tt. Worst is over the five corners, or over 20 fixed
 mismatch seeds at tt where it says so.
 
 .. list-table::
@@ -212,10 +212,10 @@ mismatch seeds at tt where it says so.
    * - Input 1 dB compression
      - 125 GHz, 140 GHz
      - -21.5 dBm, -15.2 dBm
-     -
-     - -20 dBm at tt (stretch)
+     - -26.9 dBm, -22.7 dBm (fast_cold)
+     - -20 dBm (stretch)
      - extracted
-     - sign-off
+     - sign-off, p1db
    * - Gain difference of the states
      - at their centres
      - 3.7 dB
@@ -240,8 +240,8 @@ mismatch seeds at tt where it says so.
 
 The VCE of every stage device stays between 1.04 V and 1.35 V at every corner in both states (window 0.9 to
 1.6 V). Under a -20 dBm input, which is past compression at every corner but slow_hot, the peak VCE of stage
-2's common-base device in the low state is 1.52 V at tt, 1.75 V at fast_hot and 1.99 V at fast_cold (p1db
-testbench of the sign-off run), above the 1.6 V for which the PDK's model flags the device. The largest input
+2's common-base device in the low state is 1.52 V at tt, 1.75 V at fast_hot and 1.99 V at fast_cold (1.87 V
+in the high state there, p1db runs), above the 1.6 V for which the PDK's model flags the device. The largest input
 that keeps it under 1.6 V at the fast corners was not measured.
 
 Noise parameters
@@ -424,7 +424,8 @@ was unstable at fast_cold with twice the bypass loop, and 9.8 dB and 9.5 dB of n
 bypass loop leave 6 to 7 dB of gain in the high state there. At the corner crossing of wcs HBTs with MIM
 capacitors 10% down at -40 C the low state's noise figure is 9.05 dB (``doc/verification_runs.rst``).
 
-Three stretch rows are not met. Compression in the low state is -21.5 dBm at tt against -20 dBm, and the gain
+Three stretch rows are not met. Compression in the low state is -21.5 dBm at tt against -20 dBm, and falls to
+-26.9 dBm (low state) and -22.7 dBm (high state) at fast_cold, where the gain is 6 to 8 dB higher. The gain
 difference of the states is 3.7 dB at tt and 3.9 dB at slow_hot against 1.5 dB. Both would need less gain in
 the low state, which already has only 0.75 dB in hand at slow_hot, or more stage 2 current, which the worst
 mismatch seed's 38.2 mW leaves no room for. Each open item is listed in ``signoff/pending``.

@@ -263,3 +263,16 @@ fast_cold, where it is 58.2 ns against 61.0 ns. The fixed 6.3 time constants set
 to 20 mV, so the same error moves the collector current about 30% more, and the cold corner is where the
 estimate falls short. The count was not changed, and no estimate scaled with temperature was run. The datasheet gives the estimate as a comparison only and
 the testbench figure as the one to design against.
+
+Compression testbench at fast_cold
+----------------------------------
+
+At fast_cold the p1db transient of the high state at -8 dBm stopped 3 fs before its end ("timestep too small"
+on the switch device). The 0.4 ps steps had placed the last point 3.2 fs short of 600 ps, and ngspice takes one
+short step to land on the end time. At fast_cold the switch device does not converge on a step of 1 to 3 fs
+anywhere in the large-signal run, but it does on steps of 6 fs and longer, and at tt a 3.2 fs step converges.
+More iterations per point (itl4 of 100), a larger pivot ratio, trapezoidal integration, a smaller chgtol and
+the minbreak option did not help. Each run is now ended by a stop on an unconnected ramp node at its first
+point past 600 ps, which adds no breakpoint, so the short step is never taken. The figures at tt moved by less
+than 0.01 dB, and the testbench runs at all five corners (``signoff sim signoff/lna.toml p1db --corner
+CORNER`` at commit 634582f).
