@@ -48,13 +48,13 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | power_high | supply power, high state | 0 to 40 mW | 35.13 | 35.13 | tt | extracted | met |
 | model_error_low | model S21 less transistor S21, magnitude, 125 GHz, low state | 0 to 1 dB | 0.05731 | 0.09389 | fast_hot | model on the extracted core | met |
 | model_error_high | model S21 less transistor S21, magnitude, 140 GHz, high state | 0 to 1 dB | 0.01877 | 0.1067 | fast_cold | model on the extracted core | met |
-| ip1db_low | input-referred 1 dB compression at 125 GHz, low state, extracted core | at least -20 dBm | -21.53 | -21.53 | tt | extracted | missed (stretch) |
+| ip1db_low | input-referred 1 dB compression at 125 GHz, low state, extracted core | at least -20 dBm | -21.54 | -21.54 | tt | extracted | missed (stretch) |
 | ip1db_high | input-referred 1 dB compression at 140 GHz, high state, extracted core | at least -20 dBm | -15.24 | -15.24 | tt | extracted | met (stretch) |
 | gain_balance | model S21 difference between the band states at their centres | 0 to 1.5 dB | 3.745 | 3.871 | slow_hot | model on the extracted core | missed (stretch) |
 | idd_off_low_corners | supply current with EN low, BAND low, every corner | 0 to 10 uA | 0.009827 | 0.02891 | slow_hot | extracted | met |
 | idd_off_high_corners | supply current with EN low, BAND high, every corner | 0 to 10 uA | 0.01348 | 0.03977 | slow_hot | extracted | met |
-| ip1db_low_corners | input 1 dB compression at 125 GHz, low state, every corner | at least -20 dBm | | | | | not measured (stretch) |
-| ip1db_high_corners | input 1 dB compression at 140 GHz, high state, every corner | at least -20 dBm | | | | | not measured (stretch) |
+| ip1db_low_corners | input 1 dB compression at 125 GHz, low state, every corner | at least -20 dBm | -21.54 | -26.91 | fast_cold | extracted | missed (stretch) |
+| ip1db_high_corners | input 1 dB compression at 140 GHz, high state, every corner | at least -20 dBm | -15.24 | -22.69 | fast_cold | extracted | missed (stretch) |
 | vce_stage1_ce_low | VCE of the stage 1 common-emitter device, low state, settled | 0.9 to 1.6 V | 1.208 | 1.066 | slow_cold | extracted | met |
 | vce_stage1_ce_high | VCE of the stage 1 common-emitter device, high state, settled | 0.9 to 1.6 V | 1.208 | 1.066 | slow_cold | extracted | met |
 | vce_stage1_cb_low | VCE of the stage 1 common-base device, low state, settled | 0.9 to 1.6 V | 1.126 | 1.044 | fast_hot | extracted | met |
@@ -74,7 +74,7 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 | s11_high_mc | S11 at 140 GHz, high state, under mismatch | at most -7 dB |  | -12.34 | tt sample 13 | extracted | met |
 <!-- end of results -->
 
-The table was written from the run at commit b92cbb9. The rows named for the extracted core, and every other
+The table was written from the run at commit 35c0aad. The rows named for the extracted core, and every other
 row of the testbenches, are simulated on the extraction
 of the drawn core (lna_core, capacitance only) with the networks, bypasses and supply in SPICE around it. The
 cascode base bypass loops are explicit inductors whose values are estimated from the drawn route, and the
