@@ -41,17 +41,21 @@ build/xschem/lvs/lna_core.spice: $(SOURCES)
 	@! grep -q 'IS MISSING' $@
 	@test -s $@
 
-# the core layout, drawn with the kit's pcells
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the core layout, drawn with the kit's pcells. the pcell library writes its preprocessed
+# modules to fixed names in the temp folder and removes them, so each tree gets its own
+# folder to keep parallel builds (the planted faults' copies) apart
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/layout/lna_core.gds
 
 build/layout/lna_core.gds: layout/lna_core.py
+	@mkdir -p build/tmp
 	$(KLAYOUT) -r $<
 
 layout-image: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/snapshot.py
+	@mkdir -p build/tmp
 	$(KLAYOUT) -r layout/snapshot.py
 
 sim: netlists venv

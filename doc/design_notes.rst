@@ -276,3 +276,13 @@ the minbreak option did not help. Each run is now ended by a stop on an unconnec
 point past 600 ps, which adds no breakpoint, so the short step is never taken. The figures at tt moved by less
 than 0.01 dB, and the testbench runs at all five corners (``signoff sim signoff/lna.toml p1db --corner
 CORNER`` at commit 634582f).
+
+Planted fault's layout build failed beside another
+--------------------------------------------------
+
+In the first CI run with the circuit faults, one fault's copy failed to build its layout ("No such file or
+directory: '/tmp/rfnmosHV_code_pre.py'"), so the fault could not be judged. The PDK's PCell library writes its
+preprocessed modules to fixed names in the temp folder and removes them after loading, and ``signoff run``
+builds the faults' copies at the same time, so one KLayout removed the file that another was loading. The
+Makefile now gives every KLayout run a temp folder inside its own tree (``build/tmp``). Three pairs of
+``make -B layout`` run at once in two clones then all built.
