@@ -69,17 +69,18 @@ def corner_caption(styles):
     return " and ".join(f"{corner} ({names[line]})" for _, corner, line in styles)
 
 
-def footer(figure, folders):
-    label = "run folder" if len(folders) == 1 else "run folders"
-    figure.text(0.01, 0.005, f"{label} " + ", ".join(str(folder) for folder in folders),
-                fontsize=6.5, color="0.35", ha="left", va="bottom")
-
-
-def save(figure, output, folders):
-    """Write the figure as a 256-colour PNG that names its run folders.
+def finish(figure, output, folders, figures, bottom=0.03):
+    """Lay out the figure with a footer naming its run folders, check its figures, and write it
+    as a 256-colour PNG that names them too.
 
     The antialiased RGB image is several times larger for no visible gain.
     """
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    label = "run folder" if len(folders) == 1 else "run folders"
+    figure.text(0.01, 0.005, f"{label} " + ", ".join(str(folder) for folder in folders),
+                fontsize=6.5, color="0.35", ha="left", va="bottom")
+    figures = measure.checked(figures)
+
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
@@ -89,6 +90,7 @@ def save(figure, output, folders):
     info = PngImagePlugin.PngInfo()
     info.add_text("Source", "lna.plots from " + ", ".join(str(folder) for folder in folders))
     image.save(output, format="PNG", optimize=True, dpi=(DPI, DPI), pnginfo=info)
+    return figures
 
 
 def mark_centres(axes):
@@ -165,11 +167,8 @@ def plot_sparam(folder, output):
     reverse_axis.legend(fontsize=7, loc="lower center", ncol=2)
     for axis in (gain_axis, match_axis, reverse_axis):
         axis.grid(True, linewidth=0.4)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    footer(figure, [folder])
-    figures = measure.checked({f"{corner}_{name}": value for name, value in figures.items()})
-    save(figure, output, [folder])
-    return figures
+    return finish(figure, output, [folder],
+                  {f"{corner}_{name}": value for name, value in figures.items()}, bottom=0.02)
 
 
 # noise figure
@@ -217,11 +216,7 @@ def plot_noise(folders, output):
     axis.set_title(f"noise figure, {source_of(folders)}, {corner_caption(styles)}", fontsize=10)
     axis.grid(True, linewidth=0.4)
     axis.legend(fontsize=7, loc="lower left", ncol=2)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, folders)
-    figures = measure.checked(figures)
-    save(figure, output, folders)
-    return figures
+    return finish(figure, output, folders, figures)
 
 
 # wake-up
@@ -276,11 +271,7 @@ def plot_wakeup(folders, output):
         axis.legend(fontsize=7, loc="lower right")
     axes[-1, 0].set_xlim(-10, 150)
     axes[-1, 0].set_xlabel("time after the EN edge (ns)")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, folders)
-    figures = measure.checked(figures)
-    save(figure, output, folders)
-    return figures
+    return finish(figure, output, folders, figures)
 
 
 def main(argv):

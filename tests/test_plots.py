@@ -40,10 +40,8 @@ def simulated(tmp_path_factory):
 
 
 @pytest.fixture
-def runs(simulated, tmp_path):
-    folder = tmp_path / "runs"
-    shutil.copytree(simulated, folder)
-    return folder
+def runs(run_folder):
+    return run_folder
 
 
 def plot(kind, output, *folders):
