@@ -426,7 +426,7 @@ def rf_clear(cell, area, margin=RF_CLEARANCE):
 
 
 def stage(name, nx, rb_length, rbr_length):
-    """Returns the cell, its ports and the site of the damping resistor (near end x, top)."""
+    """Returns the cell, its ports and the site of the damping resistor (near end x, top, centre of the base pad)."""
     cell = layout.create_cell(name)
     q1 = place(cell, device("npn13G2", Nx=nx), 0, 0)
     q2 = place(cell, device("npn13G2", Nx=nx), 0, 6.21)
@@ -486,6 +486,14 @@ def stage(name, nx, rb_length, rbr_length):
     cut_array(cell, "Via1", box(damping_x - 0.43, bottom + 0.05, damping_x - 0.13, strap.top - 0.05))
     cut_array(cell, "Via2", strap.enlarged(-0.05))
 
+    # cascode base feed from the vcas pad, under q1 beside the strap
+    feed_x = strap.left - 0.93
+    feed = place(cell, device("rppd", w="0.5u", l="1.67u"), feed_x, q1.dbbox().bottom - 1.27, 1)
+    feed_vcas, feed_base = sorted(pins(feed, "Metal1"), key=lambda area: area.left)
+    rect(cell, "Metal1", box(feed_base.left, feed_base.bottom, strap.left + 0.1, feed_base.top))
+    vcas_pad = box(feed_vcas.left - 0.3, feed_vcas.bottom - 0.16, feed_vcas.right, feed_vcas.top + 0.16)
+    stack(cell, vcas_pad, "Metal1", "Metal3")
+
     # base feed under q1, both ends of rb below the input stack
     rb = place(cell, device("rppd", w="0.5u", l=f"{rb_length / 2:g}u", NumberOfSegments=2), q1_base.center().x - 0.28,
                q1.dbbox().bottom - 3.1, 1)
@@ -518,12 +526,12 @@ def stage(name, nx, rb_length, rbr_length):
     rect(cell, "Metal2", box(qr_collector.left, qr_collector.bottom, drop_x + 0.3, qr_collector.top))
     rect(cell, "Metal2", box(drop_x, bus_top - 0.6, drop_x + 0.3, qr_collector.top))
 
-    ports = {"in": (input_lane, "TopMetal2"), "out": (output_lane, "TopMetal2"), "vcas": (strap, "Metal3"),
-             "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5")}
+    ports = {"in": (input_lane, "TopMetal2"), "out": (output_lane, "TopMetal2"), "vcas": (vcas_pad, "Metal3"),
+             "vb": (vb_bus, "Metal2"), "gnd": (ground, "Metal5"), "cb": (strap, "Metal3")}
     label_ports(cell, ports)
     # mid is a pin of the schematic alone, labelled in the top cell
     ports["mid"] = (mid, "Metal2")
-    return cell, ports, (damping_x, top - 0.2)
+    return cell, ports, (damping_x, top - 0.2, pad.center().y)
 
 
 def lna_stage1():
@@ -785,14 +793,40 @@ def lna_bias():
 
 # core
 
-def damping(core, stage, site):
-    """The rppd from the cascode base strap toward its bypass port, upright along the strap.
+def damping(core, stage, site, strap):
+    """The damping rppd in two halves, upright on either side of the bypass pad, with an outer base strap.
 
-    Returns the pad over its far end, which the caller stacks to the top metal at the core edge.
+    strap is the stage's own base strap in the core. Returns the pad and the part of it level with the base pad,
+    which the caller stacks to the top metal at the core edge.
     """
-    x, top = site
-    place_in(core, device("rppd", w="20u", l="0.5u"), stage, x, top, 270)
-    return box(x + 0.63, top - 19.98, x + 2.63, top - 0.02).transformed(stage.dcplx_trans)
+    x, top, centre = site
+
+    def local(area):
+        return area.transformed(stage.dcplx_trans)
+
+    # one 40 um resistor along the strap would carry base current 33 um down from the base pad. two 20 um
+    # halves on either side of the pad keep that run within 14 um
+    for offset in (0.0, 2.36):
+        place_in(core, device("rppd", w="20u", l="0.5u"), stage, x + offset, top, 270)
+    pad = box(x + 0.63, top - 19.98, x + 2.23, top - 0.02)
+    # only the part as tall as the capacitor rises to the top metal. the rest stays under the plane to keep the
+    # pad's own capacitance, which adds to the bypass, low
+    tongue = box(pad.center().x - 1.0, centre - 4.0, pad.center().x + 1.0, centre + 4.0)
+
+    # outer strap, joined to the stage's strap across the pad above and below the tongue
+    inner = strap.transformed(stage.dcplx_trans.inverted())
+    outer = box(x + 2.92, inner.bottom, x + 3.895, inner.top)
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        rect(core, layer, local(outer))
+    cut_array(core, "Via1", local(box(x + 2.99, outer.bottom + 0.05, x + 3.29, outer.top - 0.05)))
+    cut_array(core, "Via2", local(outer.enlarged(-0.05)))
+    rungs = (box(inner.left, tongue.bottom - 2.4, outer.right, tongue.bottom - 0.4),
+             box(inner.left, tongue.top + 0.4, outer.right, min(tongue.top + 2.4, inner.top)))
+    for rung in rungs:
+        rect(core, "Metal4", local(rung))
+        for side in (inner, outer):
+            cut_array(core, "Via3", local(box(side.left, rung.bottom, side.right, rung.top).enlarged(-0.05)))
+    return local(pad), local(tongue)
 
 
 def extent(cell):
@@ -829,23 +863,26 @@ def lna_core():
     channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "shield_stages", "vcas1", "vb1", "shield_drv", "drv"])
     band = channel.end + 3.0
     height = band + max(extent(cell).height() for cell in (stage1, stage2, switch))
-    # the bypass stacks stand 2 um in from the side edges, so that the ground plane reaches the edge beside them
-    x1 = place(core, stage1, site1[0] + 4.63, height - extent(stage1).top, 2, True)
-    x2 = place(core, stage2, width - site2[0] - 4.63, height - extent(stage2).top)
+    # the bypass stacks stand 2.6 um in from the side edges, with the outer base straps between, so that the
+    # ground plane reaches the edge beside them
+    x1 = place(core, stage1, site1[0] + 5.03, height - extent(stage1).top, 2, True)
+    x2 = place(core, stage2, width - site2[0] - 5.03, height - extent(stage2).top)
     x3 = place(core, switch, width / 2 - extent(switch).center().x, height - extent(switch).top)
     stage1_ports, stage2_ports = moved(stage1_ports, x1), moved(stage2_ports, x2)
     bias_shields = {net: area.transformed(x5.dcplx_trans) for net, area in bias_shields.items()}
     switch_ports, driver_ports, bias_ports = moved(switch_ports, x3), moved(driver_ports, x4), moved(bias_ports, x5)
 
     # cascode base bypass ports
-    cb1 = damping(core, x1, site1)
-    cb2 = damping(core, x2, site2)
-    stack(core, cb1, "Metal1", "TopMetal2")
-    stack(core, cb2, "Metal1", "TopMetal2")
+    cb1, tongue1 = damping(core, x1, site1, stage1_ports["cb"][0])
+    cb2, tongue2 = damping(core, x2, site2, stage2_ports["cb"][0])
+    stack(core, cb1, "Metal1", "Metal3")
+    stack(core, cb2, "Metal1", "Metal3")
+    stack(core, tongue1, "Metal3", "TopMetal2")
+    stack(core, tongue2, "Metal3", "TopMetal2")
 
     # top metal out over the plane to the edge, where a capacitor joins it above and the plane below
     edges = []
-    for pad, edge in ((cb1, 0.0), (cb2, width)):
+    for pad, edge in ((tongue1, 0.0), (tongue2, width)):
         for layer in ("TopMetal1", "TopMetal2"):
             rect(core, layer, box(edge, pad.bottom, pad.center().x, pad.top))
         edges.append(box(edge, pad.bottom, edge + (2.0 if edge < pad.left else -2.0), pad.top))
@@ -885,10 +922,9 @@ def lna_core():
         drop = box(bus.right - 0.6, bus.bottom, bus.right, bus.top)
         stack(core, drop, "Metal2", "Metal4")
         channel.stub("vb" + suffix, drop.center().x, drop.bottom, "Metal4", 0.6)
-        strap, _ = stage_ports["vcas"]
-        drop = box(strap.left, strap.bottom, strap.right, strap.bottom + 0.6)
-        stack(core, drop, "Metal3", "Metal4")
-        channel.stub("vcas" + suffix, drop.center().x, drop.bottom, "Metal4", 0.6)
+        pad, _ = stage_ports["vcas"]
+        stack(core, pad, "Metal3", "Metal4")
+        channel.stub("vcas" + suffix, pad.center().x, pad.bottom, "Metal4", 0.6)
     drive, _ = switch_ports["drv"]
     stack(core, drive, "Metal2", "Metal4")
     channel.stub("drv", drive.center().x, drive.bottom, "Metal4", 0.6)
@@ -917,6 +953,7 @@ def lna_core():
 
     # inner nets that the testbenches probe
     probes["mid1"], probes["mid2"] = stage1_ports["mid"], stage2_ports["mid"]
+    probes["base1"], probes["base2"] = stage1_ports["cb"], stage2_ports["cb"]
     label_nets(core, probes)
     core.shapes(BOUNDARY).insert(box(0.0, 0.0, width, height))
     return core

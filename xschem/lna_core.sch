@@ -23,6 +23,7 @@ C {lab_pin.sym} -250 -210 0 1 {name=l502 lab=vb1}
 C {lab_pin.sym} -250 -190 0 1 {name=l503 lab=vcas1}
 C {lab_pin.sym} -250 -170 0 1 {name=l504 lab=gnd}
 C {lab_pin.sym} -250 -150 0 1 {name=l505 lab=mid1}
+C {lab_pin.sym} -250 -130 0 1 {name=l512 lab=base1}
 T {stage 1, noise} -500 -290 0 0 0.2 0.2 {}
 C {lna_stage2.sym} 300 -200 0 0 {name=x2}
 C {lab_pin.sym} 450 -250 0 1 {name=l506 lab=in2}
@@ -31,6 +32,7 @@ C {lab_pin.sym} 450 -210 0 1 {name=l508 lab=vb2}
 C {lab_pin.sym} 450 -190 0 1 {name=l509 lab=vcas2}
 C {lab_pin.sym} 450 -170 0 1 {name=l510 lab=gnd}
 C {lab_pin.sym} 450 -150 0 1 {name=l511 lab=mid2}
+C {lab_pin.sym} 450 -130 0 1 {name=l513 lab=base2}
 T {stage 2, gain} 200 -290 0 0 0.2 0.2 {}
 C {lna_switch.sym} 300 100 0 0 {name=x3}
 C {lab_pin.sym} 450 90 0 1 {name=l11 lab=w}
@@ -58,27 +60,27 @@ C {lab_pin.sym} 450 430 0 1 {name=l28 lab=vcas1}
 C {lab_pin.sym} 450 450 0 1 {name=l29 lab=vcas2}
 T {bias, switched by enh and enhb} 200 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 -500 0 0 {name=RD1
-w=20e-6
+w=40e-6
 l=0.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} -400 -530 0 0 {name=l30 lab=vcas1}
+C {lab_pin.sym} -400 -530 0 0 {name=l30 lab=base1}
 C {lab_pin.sym} -400 -470 0 0 {name=l31 lab=cb1}
 C {sg13g2_pr/rppd.sym} 300 -500 0 0 {name=RD2
-w=20e-6
+w=40e-6
 l=0.5e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 300 -530 0 0 {name=l32 lab=vcas2}
+C {lab_pin.sym} 300 -530 0 0 {name=l32 lab=base2}
 C {lab_pin.sym} 300 -470 0 0 {name=l33 lab=cb2}
-T {7.5 ohm, damps the bypass loop inductance} -360 -520 0 0 0.2 0.2 {}
-T {7.5 ohm, as rd1} 340 -520 0 0 0.2 0.2 {}
+T {5 ohm, damps the bypass resonance with its loop near 145 ghz, drawn as two 20 um halves} -360 -520 0 0 0.2 0.2 {}
+T {5 ohm, as rd1} 340 -520 0 0 0.2 0.2 {}
 C {capa.sym} -400 800 0 0 {name=CW1
 m=1
 value=5f
@@ -135,4 +137,20 @@ device="ceramic capacitor"
 lvs_ignore=open}
 C {lab_pin.sym} 500 770 0 0 {name=l46 lab=drv}
 C {lab_pin.sym} 500 830 0 0 {name=l47 lab=gnd}
+C {capa.sym} 650 800 0 0 {name=CW8
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {lab_pin.sym} 650 770 0 0 {name=l48 lab=base1}
+C {lab_pin.sym} 650 830 0 0 {name=l49 lab=gnd}
+C {capa.sym} 800 800 0 0 {name=CW9
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {lab_pin.sym} 800 770 0 0 {name=l50 lab=base2}
+C {lab_pin.sym} 800 830 0 0 {name=l51 lab=gnd}
 T {estimated wire loads, 5 ff each, left out of the lvs netlist} -400 720 0 0 0.2 0.2 {}

@@ -6,10 +6,15 @@ S {}
 E {}
 T {nx 6, 1.1 ma per unit at 6.5 ma for gain at slow_hot} 810 190 0 0 0.2 0.2 {}
 T {matches q1 so both run one density} 840 50 0 0 0.2 0.2 {}
+T {about 1k, keeps the vcas route's capacitance off the base} 400 100 0 0 0.2 0.2 {}
 T {mirror reference 1:6 beside q1} 200 380 0 0 0.2 0.2 {}
 T {9.2k, four times beta vt/ic of q1, against the area spread} 330 250 0 0 0.2 0.2 {}
 T {55.2k, rb scaled by the 1:6 mirror ratio} -380 330 0 0 0.2 0.2 {}
-N -400 60 700 60 {}
+N -400 60 470 60 {}
+N 530 60 600 60 {}
+N 600 60 700 60 {}
+N 600 60 600 -100 {}
+N 600 -100 960 -100 {}
 N -400 200 300 200 {}
 N 300 200 700 200 {}
 N 300 240 300 200 {}
@@ -41,6 +46,7 @@ C {iopin.sym} -400 300 0 1 {name=p3 lab=vb}
 C {iopin.sym} -400 60 0 1 {name=p4 lab=vcas}
 C {iopin.sym} -400 440 0 1 {name=p5 lab=gnd}
 C {iopin.sym} 960 130 0 0 {name=p6 lab=mid}
+C {iopin.sym} 960 -100 0 0 {name=p7 lab=cb}
 C {sg13g2_pr/npn13G2.sym} 720 200 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -71,3 +77,11 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_wire.sym} 0 360 0 0 {name=l2 lab=bref}
+C {sg13g2_pr/rppd.sym} 500 60 1 0 {name=RF
+w=0.5e-6
+l=1.67e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
