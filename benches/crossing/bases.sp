@@ -26,17 +26,17 @@ xdut rfin rfout vcc vddl 0 en band lna
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save xdut.in1 xdut.xcore.vcas1 xdut.xcore.x1_bref xdut.in2 xdut.xcore.vcas2 xdut.xcore.x2_bref
+save xdut.in1 xdut.xcore.base1 xdut.xcore.x1_bref xdut.in2 xdut.xcore.base2 xdut.xcore.x2_bref
 + xdut.xcore.x3_base xdut.xcore.x5_ptat_base
 
 * every npn13G2 base net of the core, low state first
 foreach state low high
   tran 100p 200n 0 500p uic
   let q1_stage1 = abs(v(xdut.in1))
-  let q2_stage1 = abs(v(xdut.xcore.vcas1))
+  let q2_stage1 = abs(v(xdut.xcore.base1))
   let reference_stage1 = abs(v(xdut.xcore.x1_bref))
   let q1_stage2 = abs(v(xdut.in2))
-  let q2_stage2 = abs(v(xdut.xcore.vcas2))
+  let q2_stage2 = abs(v(xdut.xcore.base2))
   let reference_stage2 = abs(v(xdut.xcore.x2_bref))
   let switch = abs(v(xdut.xcore.x3_base))
   let ptat = abs(v(xdut.xcore.x5_ptat_base))
