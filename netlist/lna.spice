@@ -10,9 +10,9 @@ xomn b rfout vcc gnd lna_omn
 
 * cascode base bypasses, beside each common-base device
 * lloop is the whole loop: base route to the cb port, the capacitor and its ground return
-xcb1 cb1 nb1 mim_q w=30u l=30u ; 1.35 pf
-lloop1 nb1 gnd 7p ; from the drawn route, see the datasheet
-xcb2 cb2 nb2 mim_q w=30u l=30u ; 1.35 pf
-lloop2 nb2 gnd 7.5p ; as lloop1, with the longer base strip of stage 2
+xcb1 cb1 nb1 mim_q w=7.25u l=7.25u ; 80 ff
+lloop1 nb1 gnd 5.1p ; from the drawn route, see the datasheet
+xcb2 cb2 nb2 mim_q w=7.25u l=7.25u ; 80 ff
+lloop2 nb2 gnd 5.4p ; as lloop1, with the longer base strip of stage 2
 
 .ends lna

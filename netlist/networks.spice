@@ -13,14 +13,14 @@ xl6 a vstub ind_q l=450p ; collector stub, resonates node a at 125 ghz
 xcstub vstub gnd mim_q w=25u l=25u ; 942 ff, own rf ground of the stub
 xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0 ; 10 ohm, damps the stub against the shared vcc
 xcis a n1 mim_q w=4.00u l=4.00u ; 25 ff, coupling to stage 2
-xl5 n1 in2 gnd line l=99p ; series line to the stage 2 base
+xl5 n1 in2 gnd line l=104p ; series line to the stage 2 base
 xcsb a n2 mim_q w=9.15u l=9.15u ; 127 ff, keeps the switch at dc ground
-xlsw n2 w ind_q l=96p ; switched shunt, moves the resonance to 140 ghz
+xlsw n2 w ind_q l=112p ; switched shunt, moves the resonance to 140 ghz
 xl11 w gnd ind_q l=65p ; dc return of w, sets the off-state branch reactance
 .ends lna_ismn
 
 .subckt lna_omn b rfout vcc gnd
-xl8 b vstub ind_q l=55p ; collector stub of stage 2
+xl8 b vstub ind_q l=58p ; collector stub of stage 2
 xcstub vstub gnd mim_q w=25u l=25u ; 942 ff, own rf ground of the stub
 xrstub vstub vcc gnd rppd w=20e-6 l=0.5e-6 m=1 b=0 ; 10 ohm, damps the stub against the shared vcc
 xl7 b n1 gnd line l=101p ; series line, sets the load reflection for equal gain
