@@ -412,6 +412,62 @@ def amplifier(design, data, state, temperature, limit_switch=False):
     return cascade(*sections(design, data, state, temperature, limit_switch))
 
 
+# ledger: where the gain and the noise go
+
+LEDGER = (("input", slice(0, 2)), ("stage1", slice(2, 3)), ("interstage", slice(3, 6)),
+          ("stage2", slice(6, 7)), ("output", slice(7, 9)))
+
+
+def available_gain(s, source):
+    """Available gain of a two-port fed from a source reflection, and its output reflection."""
+    out = s[1, 1] + s[0, 1] * s[1, 0] * source / (1 - s[0, 0] * source)
+    gain = (abs(s[1, 0]) ** 2 * (1 - abs(source) ** 2)
+            / (abs(1 - s[0, 0] * source) ** 2 * (1 - abs(out) ** 2)))
+    return gain, out
+
+
+def ledger(parts, frequency):
+    """Each part's available gain from the chain before it, its noise factor from that source,
+    and its share of the whole noise factor (Friis), at one noise point; then the loss of the
+    output's mismatch to Z0 and the whole noise factor.
+
+    parts: (name, network) in chain order, from a Z0 source into a Z0 load.
+    """
+    source, gain, total = 0j, 1.0, 0.0
+    rows = []
+    for name, network in parts:
+        index = np.flatnonzero(np.isclose(network.f, frequency, rtol=1e-9))
+        if len(index) != 1:
+            raise ModelError(f"{name}: {frequency:g} Hz is not on the sweep")
+        part_gain, out = available_gain(network.s[index[0]], source)
+        impedance = Z0 * (1 + source) / (1 - source)
+        factors = noise_factor(network, impedance)
+        points = np.flatnonzero(np.isclose(network.noise_freq.f, frequency, rtol=1e-9))
+        if len(points) != 1:
+            raise ModelError(f"{name}: no noise at {frequency:g} Hz")
+        factor = float(np.real(factors[points[0]]))
+        share = factor if not rows else (factor - 1) / gain
+        if not (np.isfinite(part_gain) and np.isfinite(factor)) or part_gain <= 0 or factor < 1:
+            raise ModelError(f"{name}: available gain {part_gain:g}, noise factor {factor:g}")
+        rows.append((name, float(part_gain), factor, share))
+        gain *= part_gain
+        total += share
+        source = out
+    return rows, 1 - abs(source) ** 2, total
+
+
+def ledger_figures(sectioned, state, frequency):
+    parts = [(name, cascade(*sectioned[where])) for name, where in LEDGER]
+    rows, mismatch, total = ledger(parts, frequency)
+    figures = {}
+    for name, gain, _, share in rows:
+        figures[f"ledger_{name}_ga_{state}_db"] = 10 * math.log10(gain)
+        figures[f"ledger_{name}_noise_share_{state}"] = share
+    figures[f"ledger_output_mismatch_{state}_db"] = 10 * math.log10(mismatch)
+    figures[f"ledger_nf_{state}_db"] = 10 * math.log10(total)
+    return figures
+
+
 def noise_figure_db(network, frequency):
     index = np.flatnonzero(np.isclose(network.noise_freq.f, frequency, rtol=1e-9))
     if len(index) != 1:
@@ -431,7 +487,9 @@ def figures(design, data, temperature):
     values, models = {}, {}
     model_gain = {}
     for state, centre in CENTRE.items():
-        whole = models[state] = amplifier(design, data, state, temperature)
+        sectioned = sections(design, data, state, temperature)
+        whole = models[state] = cascade(*sectioned)
+        values.update(ledger_figures(sectioned, state, centre))
         freq, s = whole.f, whole.s
         f_peak, _ = peak(freq, s[:, 1, 0])
         values[f"model_f_peak_{state}_ghz"] = f_peak / 1e9

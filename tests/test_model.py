@@ -477,6 +477,66 @@ def test_figures_compare_model_and_transistors():
     assert values["gain_error_high_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
 
 
+# ledger
+
+def test_ledger_of_two_pads():
+    rows, mismatch, total = model.ledger([("first", t_pad(3.0, T0)), ("second", t_pad(4.0, T0))], 140e9)
+    gains = [10 * math.log10(gain) for _, gain, _, _ in rows]
+    assert gains == pytest.approx([-3.0, -4.0], abs=1e-9)
+    assert [factor for _, _, factor, _ in rows] == pytest.approx([10 ** 0.3, 10 ** 0.4], rel=1e-9)
+    assert rows[1][3] == pytest.approx((10 ** 0.4 - 1) * 10 ** 0.3, rel=1e-9)
+    assert mismatch == pytest.approx(1.0, abs=1e-12)
+    assert 10 * math.log10(total) == pytest.approx(7.0, abs=1e-9)
+
+
+def test_ledger_of_a_series_resistor_from_50_ohm():
+    rows, mismatch, total = model.ledger([("arm", series(resistor(30.0)))], 125e9)
+    _, gain, factor, share = rows[0]
+    assert gain == pytest.approx(50 / 80, rel=1e-9)
+    assert factor == pytest.approx(1 + 30 / 50, rel=1e-9)
+    assert share == factor == total
+    assert mismatch == pytest.approx(1 - (30 / 130) ** 2, rel=1e-9)
+
+
+def test_ledger_follows_the_order_of_its_parts():
+    fmin, rn, yopt = PARAMETERS
+    stage = noisy_stage([[0.3, 0.02], [5.0, 0.2]], fmin, rn, yopt)
+    pad = t_pad(3.0, T0)
+    pad_first, _, total_first = model.ledger([("pad", pad), ("stage", stage)], 140e9)
+    stage_first, _, total_last = model.ledger([("stage", stage), ("pad", pad)], 140e9)
+    assert total_first == pytest.approx(model.noise_factor(model.cascade(pad, stage), 50)[1], rel=1e-9)
+    assert total_last == pytest.approx(model.noise_factor(model.cascade(stage, pad), 50)[1], rel=1e-9)
+    assert total_first > 1.5 * total_last
+    assert pad_first[0][1] == pytest.approx(10 ** -0.3, rel=1e-9)
+    assert stage_first[1][1] != pytest.approx(10 ** -0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_ledger_adds_up_to_the_amplifier(state):
+    design, data = case_data()
+    centre = blocks.CENTRE[state]
+    sectioned = model.sections(design, data, state, 300.0)
+    whole = model.cascade(*sectioned)
+    figures = model.ledger_figures(sectioned, state, centre)
+    gains = sum(figures[f"ledger_{name}_ga_{state}_db"] for name, _ in model.LEDGER)
+    transducer = gains + figures[f"ledger_output_mismatch_{state}_db"]
+    index = int(np.flatnonzero(np.isclose(whole.f, centre))[0])
+    assert transducer == pytest.approx(20 * math.log10(abs(whole.s[index, 1, 0])), abs=1e-9)
+    assert figures[f"ledger_nf_{state}_db"] == pytest.approx(model.noise_figure_db(whole, centre),
+                                                             abs=1e-9)
+    shares = sum(figures[f"ledger_{name}_noise_share_{state}"] for name, _ in model.LEDGER)
+    assert 10 * math.log10(shares) == pytest.approx(figures[f"ledger_nf_{state}_db"], abs=1e-9)
+
+
+def test_ledger_off_its_points_fails():
+    with pytest.raises(ModelError, match="not on the sweep"):
+        model.ledger([("pad", t_pad(3.0, T0))], 130e9)
+    garbled = t_pad(3.0, T0)
+    garbled.s = np.full(garbled.s.shape, np.nan, dtype=complex)
+    with pytest.raises(ModelError, match="available gain"):
+        model.ledger([("pad", garbled)], 125e9)
+
+
 @pytest.mark.parametrize("points", [[125e9], [125e9, 140e9, 150e9], [125e9, 141e9]])
 def test_switch_noise_at_other_points_fails(points):
     design, data = case_data()
