@@ -357,8 +357,9 @@ def sections(design, data, state, temperature, limit_switch=False):
 
     imn = network("lna_imn")
     input_network = cascade(
-        series_element(imn.capacitor("xcin", ("rfin", "n1")), sweep),
-        imn.line("xl1", ("n1", "base", "gnd")),
+        shunt_element(series(imn.resistor("xrdc", ("rfin", "n3", "gnd")),
+                             imn.inductor("xldc", ("n3", "gnd"))), sweep),
+        series_element(imn.capacitor("xcin", ("rfin", "base")), sweep),
         shunt_element(series(imn.inductor("xl2", ("base", "n2")),
                              imn.capacitor("xcg", ("n2", "gnd"))), sweep))
     imn.finish()
@@ -386,7 +387,9 @@ def sections(design, data, state, temperature, limit_switch=False):
         shunt_element(stub, sweep),
         shunt_element(band, sweep),
         series_element(ismn.capacitor("xcis", ("a", "n1")), sweep),
-        ismn.line("xl5", ("n1", "in2", "gnd")))
+        ismn.line("xl5", ("n1", "in2", "gnd")),
+        shunt_element(series(ismn.inductor("xl9", ("in2", "n3")),
+                             ismn.capacitor("xc9", ("n3", "gnd"))), sweep))
     ismn.finish()
 
     omn = network("lna_omn")

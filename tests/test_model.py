@@ -271,7 +271,7 @@ def test_unused_element_fails(tmp_path):
     ismn = network(design, "lna_ismn")
     for name, nodes in [("xl6", ("a", "vstub")), ("xlsw", ("n2", "w")), ("xl11", ("w", "gnd"))]:
         ismn.inductor(name, nodes)
-    ismn.used.update(["xcstub", "xrstub", "xcis", "xl5", "xcsb"])
+    ismn.used.update(["xcstub", "xrstub", "xcis", "xl5", "xl9", "xc9", "xcsb"])
     with pytest.raises(NetlistError, match="xl12"):
         ismn.finish()
 
