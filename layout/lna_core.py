@@ -527,11 +527,11 @@ def stage(name, nx, rb_length, rbr_length):
 
 
 def lna_stage1():
-    return stage("lna_stage1", nx=4, rb_length=25.3, rbr_length=101.4)
+    return stage("lna_stage1", nx=3, rb_length=21.07, rbr_length=63.76)
 
 
 def lna_stage2():
-    return stage("lna_stage2", nx=6, rb_length=17.6, rbr_length=106.0)
+    return stage("lna_stage2", nx=5, rb_length=16.8, rbr_length=85.08)
 
 
 def lna_switch():
@@ -668,9 +668,9 @@ def lna_bias():
     mirror = {"D": ("MP2", "mirror_gate", "diode_source"),
               "A": ("MP4", "vb1", "output1_source"),
               "B": ("MP5", "vb2", "output2_source")}
-    # 27 A, 26 B and 2 D, mirrored about the middle unit so that all three share one centroid
-    half = "".join("D" if offset == 1 else "B" if offset % 2 == 0 else "A" for offset in range(27, 0, -1))
-    mirror_order = half + "A" + half[::-1]
+    # 32 A, 32 B and 2 D, mirrored about the middle so that all three share one centroid
+    half = "".join("D" if offset == 1 else "B" if offset % 2 == 0 else "A" for offset in range(33, 0, -1))
+    mirror_order = half + half[::-1]
     branch_switches = [
         ("MP6", "pmosHV", 2, 0.4, 1, "reference1_top", "enhb", "vcc", "right"),
         ("MP7", "pmosHV", 2, 0.4, 1, "reference2_top", "enhb", "vcc", "right"),
@@ -687,13 +687,13 @@ def lna_bias():
     # name, w, l, segments, first net, second net
     resistors = [
         ("RD", 2, 24.81, 2, "diode_source", "vcc"),
-        ("RS1", 6.5, 5.755, 1, "output1_source", "vcc"),
-        ("RS2", 6.5, 5.985, 1, "output2_source", "vcc"),
-        ("R1", 0.5, 42.15, 2, "core_top", "ptat_base"),
-        ("R9", 0.5, 52.08, 4, "ptat_base", "ptat_emitter"),
-        ("R2", 2, 4.84, 1, "ptat_emitter", "gnd"),
-        ("R3", 0.5, 67.26, 4, "reference1_top", "vb1"),
-        ("R4", 0.5, 69.88, 4, "reference2_top", "vb2"),
+        ("RS1", 6.5, 4.82, 1, "output1_source", "vcc"),
+        ("RS2", 6.5, 4.82, 1, "output2_source", "vcc"),
+        ("R1", 0.5, 28, 2, "core_top", "ptat_base"),
+        ("R9", 0.5, 120, 6, "ptat_base", "ptat_emitter"),
+        ("R2", 2, 7.075, 1, "ptat_emitter", "gnd"),
+        ("R3", 0.5, 99.48, 6, "reference1_top", "vb1"),
+        ("R4", 0.5, 99.48, 6, "reference2_top", "vb2"),
         ("R5", 1, 7.39, 1, "divider1_top", "vcas1"),
         ("R6", 1, 43.26, 2, "vcas1", "gnd"),
         ("R7", 1, 7.39, 1, "divider2_top", "vcas2"),
@@ -727,10 +727,10 @@ def lna_bias():
               "centre") for index, key in enumerate(mirror_order)]
     x = well_tie(cell, 2.0, p_edge, upper, "vcc")
     x = mos_row(cell, switches, x, p_edge, middle, upper)
-    # well ties split the mirror into five groups of 11, so that its pattern keeps the centre
-    for group in range(5):
+    # well ties split the mirror into six groups of 11, so that its pattern keeps the centre
+    for group in range(6):
         x = mos_row(cell, units[11 * group:11 * group + 11], x, p_edge, middle, upper, 0.2)
-        if group < 4:
+        if group < 5:
             x = well_tie(cell, x, p_edge, upper, "vcc")
     x = mos_row(cell, branch_switches, x, p_edge, middle, upper)
     x = well_tie(cell, x, p_edge, upper, "vcc")

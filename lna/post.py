@@ -84,11 +84,13 @@ def wakeup(folder):
     figures = {}
     for state in CENTRE:
         time, vectors = read(folder / f"wake_{state}.txt", "time", ["ic1", "ic2", "power"])
-        settle, _ = measure.wakeup(time, [vectors["ic1"], vectors["ic2"]],
-                                   ENABLE_EDGE, FINAL_WINDOW, SETTLE_TOLERANCE)
+        settle, finals = measure.wakeup(time, [vectors["ic1"], vectors["ic2"]],
+                                        ENABLE_EDGE, FINAL_WINDOW, SETTLE_TOLERANCE)
         power = measure.time_average(time, vectors["power"], time[-1] - FINAL_WINDOW, time[-1])
         figures[f"settle_{state}_ns"] = settle * 1e9
         figures[f"power_{state}_mw"] = power * 1e3
+        figures[f"ic1_{state}_ma"] = finals[0] * 1e3
+        figures[f"ic2_{state}_ma"] = finals[1] * 1e3
     return figures
 
 

@@ -70,7 +70,8 @@ def test_noise_of_matched_pads(run_folder):
 
 def test_wakeup_of_first_order_loads(run_folder):
     values = figures(post("wakeup", run_folder))
-    assert set(values) == {"settle_low_ns", "settle_high_ns", "power_low_mw", "power_high_mw"}
+    assert set(values) == {"settle_low_ns", "settle_high_ns", "power_low_mw", "power_high_mw",
+                           "ic1_low_ma", "ic2_low_ma", "ic1_high_ma", "ic2_high_ma"}
 
     # low: 20 ns then 30 ns from 1 V, high: 25 ns then 10 ns from 2 V
     assert values["settle_low_ns"] == pytest.approx(30 * LN_3_PERCENT, abs=0.05)
@@ -80,6 +81,11 @@ def test_wakeup_of_first_order_loads(run_folder):
     still_rising = 200 / 20 * (math.exp(-330 / 200) - math.exp(-350 / 200))
     assert values["power_low_mw"] == pytest.approx(4 - still_rising, rel=1e-4)
     assert values["power_high_mw"] == pytest.approx(4 * (4 - still_rising), rel=1e-4)
+
+    # settled currents: the supply over 1 kohm and 500 ohm, 1 V in the low state and 2 V in the high
+    currents = {name: values[name] for name in ("ic1_low_ma", "ic2_low_ma", "ic1_high_ma", "ic2_high_ma")}
+    assert currents == pytest.approx({"ic1_low_ma": 1.0, "ic2_low_ma": 2.0, "ic1_high_ma": 2.0,
+                                      "ic2_high_ma": 4.0}, rel=1e-4)
 
 
 def test_p1db_of_cubic_compressors(run_folder):
@@ -189,6 +195,19 @@ def test_negative_current_fails(run_folder, vector):
     result = post("wakeup", run_folder)
     assert result.returncode != 0
     assert "not positive" in result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: "".join(lines).replace("ic1", "ic"), "ic1"),
+    (lambda lines: "".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < 60e-9]),
+     "too soon"),
+], ids=["current missing", "record cut 10 ns after the edge"])
+def test_wakeup_currents_need_whole_record(run_folder, change, message):
+    break_file(run_folder, "wake_high.txt", change)
+    result = post("wakeup", run_folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 def test_p1db_without_compression_fails(run_folder):

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {ptat core} -100 -780 0 0 0.2 0.2 {}
-T {switches the 78 ua feed} 80 -620 0 0 0.2 0.2 {}
-T {21.8k, feed from vcc so no zero-current state} 160 -420 0 0 0.2 0.2 {}
+T {switches the 116 ua feed} 80 -620 0 0 0.2 0.2 {}
+T {14.4k, feed from vcc so no zero-current state} 160 -420 0 0 0.2 0.2 {}
 T {diode side, one of 4 nx 1} 260 10 0 0 0.2 0.2 {}
 T {diode side, one of 4 nx 1} 560 10 0 0 0.2 0.2 {}
 T {diode side, one of 4 nx 1} 860 10 0 0 0.2 0.2 {}
@@ -27,21 +27,21 @@ T {one of 16 nx 5, area ratio 20} 5560 18 0 0 0.2 0.2 {}
 T {one of 16 nx 5, area ratio 20} 5860 18 0 0 0.2 0.2 {}
 T {one of 16 nx 5, area ratio 20} 6160 18 0 0 0.2 0.2 {}
 T {one of 16 nx 5, area ratio 20} 6460 18 0 0 0.2 0.2 {}
-T {662, delta vbe sets 105 ua} 1560 120 0 0 0.2 0.2 {}
-T {26.9k, takes vbe/r9 out, so ic rises 19% to 85 c} 1560 -50 0 0 0.2 0.2 {}
+T {949, delta vbe sets 92 ua} 1560 120 0 0 0.2 0.2 {}
+T {61.1k, takes vbe/r9 out, so ic rises 16% to 85 c} 1560 -50 0 0 0.2 0.2 {}
 T {pmos mirror, 40 ua units of 4u} 1800 -780 0 0 0.2 0.2 {}
 T {two units, 80 ua} 2000 -520 0 0 0.2 0.2 {}
 T {3.25k, 0.26 v degeneration} 2060 -620 0 0 0.2 0.2 {}
 T {holds mirror off when disabled} 2380 -520 0 0 0.2 0.2 {}
-T {27 units, 1.08 ma ptat} 4920 -2170 0 0 0.2 0.2 {}
-T {241 ohm, 0.26 v degeneration} 4960 -2260 0 0 0.2 0.2 {}
-T {26 units, 1.04 ma ptat} 4920 -1650 0 0 0.2 0.2 {}
-T {250 ohm, 0.26 v degeneration} 4960 -1740 0 0 0.2 0.2 {}
+T {32 units, 1.28 ma ptat} 4920 -2170 0 0 0.2 0.2 {}
+T {203 ohm, 0.26 v degeneration} 4960 -2260 0 0 0.2 0.2 {}
+T {32 units, 1.28 ma ptat} 4920 -1650 0 0 0.2 0.2 {}
+T {203 ohm, 0.26 v degeneration} 4960 -1740 0 0 0.2 0.2 {}
 T {reference trims} 5300 -2380 0 0 0.2 0.2 {}
-T {switch for 42 ua trim} 5480 -2250 0 0 0.2 0.2 {}
-T {34.7k, sets stage 1 at 4.5 ma} 5560 -2130 0 0 0.2 0.2 {}
-T {switch for 40 ua trim} 5480 -1730 0 0 0.2 0.2 {}
-T {36.05k, sets stage 2 at 6.5 ma} 5560 -1610 0 0 0.2 0.2 {}
+T {switch for 29 ua trim} 5480 -2250 0 0 0.2 0.2 {}
+T {50.7k, sets stage 1 at 3.9 ma} 5560 -2130 0 0 0.2 0.2 {}
+T {switch for 29 ua trim} 5480 -1730 0 0 0.2 0.2 {}
+T {50.7k, sets stage 2 at 6.5 ma} 5560 -1610 0 0 0.2 0.2 {}
 T {cascode dividers} 4700 -1340 0 0 0.2 0.2 {}
 T {150 ohm on, part of the top leg} 4880 -1210 0 0 0.2 0.2 {}
 T {1.98k, 1.8k thevenin} 4960 -1090 0 0 0.2 0.2 {}
@@ -328,7 +328,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1
 w=5e-07
-l=4.215e-05
+l=2.8e-05
 model=rppd
 body=gnd
 spiceprefix=X
@@ -416,7 +416,7 @@ spiceprefix=X
 Nx=5}
 C {sg13g2_pr/rppd.sym} 1400 110 0 0 {name=R2
 w=2e-06
-l=4.84e-06
+l=7.075e-06
 model=rppd
 body=gnd
 spiceprefix=X
@@ -424,7 +424,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 1400 -30 0 0 {name=R9
 w=5e-07
-l=5.208e-05
+l=1.2e-04
 model=rppd
 body=gnd
 spiceprefix=X
@@ -456,15 +456,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 4780 -2160 0 0 {name=MP4
 l=0.5u
-w=108u
-ng=27
+w=128u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4800 -2250 0 0 {name=RS1
 w=6.5e-06
-l=5.755e-06
+l=4.82e-06
 model=rppd
 body=gnd
 spiceprefix=X
@@ -472,15 +472,15 @@ b=0
 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4780 -1640 0 0 {name=MP5
 l=0.5u
-w=104u
-ng=26
+w=128u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4800 -1730 0 0 {name=RS2
 w=6.5e-06
-l=5.985e-06
+l=4.82e-06
 model=rppd
 body=gnd
 spiceprefix=X
@@ -496,7 +496,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 5400 -2120 0 0 {name=R3
 w=5e-07
-l=6.726e-05
+l=9.948e-05
 model=rppd
 body=gnd
 spiceprefix=X
@@ -512,7 +512,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 5400 -1600 0 0 {name=R4
 w=5e-07
-l=6.988e-05
+l=9.948e-05
 model=rppd
 body=gnd
 spiceprefix=X

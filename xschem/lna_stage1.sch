@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {nx 4, 1.1 ma per unit at 4.5 ma for gain at slow_hot} 810 190 0 0 0.2 0.2 {}
+T {nx 3, 1.3 ma per unit at 3.9 ma for gain at slow_hot} 810 190 0 0 0.2 0.2 {}
 T {matches q1 so both run one density} 840 50 0 0 0.2 0.2 {}
-T {mirror reference 1:4 beside q1} 200 380 0 0 0.2 0.2 {}
-T {13.2k, four times beta vt/ic of q1, against the area spread} 330 250 0 0 0.2 0.2 {}
-T {52.8k, rb scaled by the 1:4 mirror ratio} -380 330 0 0 0.2 0.2 {}
+T {mirror reference 1:3 beside q1} 200 380 0 0 0.2 0.2 {}
+T {10.8k, three times beta vt/ic of q1, as c_in on this base slows the wake-up} 330 250 0 0 0.2 0.2 {}
+T {32.5k, rb scaled by the 1:3 mirror ratio} -380 330 0 0 0.2 0.2 {}
 N -400 60 700 60 {}
 N -400 200 300 200 {}
 N 300 200 700 200 {}
@@ -44,11 +44,11 @@ C {iopin.sym} 960 130 0 0 {name=p6 lab=mid}
 C {sg13g2_pr/npn13G2.sym} 720 200 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
-Nx=4}
+Nx=3}
 C {sg13g2_pr/npn13G2.sym} 720 60 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
-Nx=4}
+Nx=3}
 C {lab_pin.sym} 780 60 0 1 {name=l1 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 120 360 0 0 {name=QR
 model=npn13G2
@@ -56,7 +56,7 @@ spiceprefix=X
 Nx=1}
 C {sg13g2_pr/rppd.sym} 300 270 2 0 {name=RB
 w=0.5e-6
-l=25.3e-6
+l=21.07e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -64,7 +64,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} -100 330 0 0 {name=RBR
 w=0.5e-6
-l=101.4e-6
+l=63.76e-6
 model=rppd
 body=gnd
 spiceprefix=X

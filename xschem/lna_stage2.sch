@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {nx 6, 1.1 ma per unit at 6.5 ma for gain at slow_hot} 810 190 0 0 0.2 0.2 {}
+T {nx 5, 1.3 ma per unit at 6.5 ma for gain at slow_hot} 810 190 0 0 0.2 0.2 {}
 T {matches q1 so both run one density} 840 50 0 0 0.2 0.2 {}
-T {mirror reference 1:6 beside q1} 200 380 0 0 0.2 0.2 {}
-T {9.2k, four times beta vt/ic of q1, against the area spread} 330 250 0 0 0.2 0.2 {}
-T {55.2k, rb scaled by the 1:6 mirror ratio} -380 330 0 0 0.2 0.2 {}
+T {mirror reference 1:5 beside q1} 200 380 0 0 0.2 0.2 {}
+T {8.67k, four times beta vt/ic of q1, against the area spread} 330 250 0 0 0.2 0.2 {}
+T {43.3k, rb scaled by the 1:5 mirror ratio} -380 330 0 0 0.2 0.2 {}
 N -400 60 700 60 {}
 N -400 200 300 200 {}
 N 300 200 700 200 {}
@@ -44,11 +44,11 @@ C {iopin.sym} 960 130 0 0 {name=p6 lab=mid}
 C {sg13g2_pr/npn13G2.sym} 720 200 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
-Nx=6}
+Nx=5}
 C {sg13g2_pr/npn13G2.sym} 720 60 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
-Nx=6}
+Nx=5}
 C {lab_pin.sym} 780 60 0 1 {name=l1 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 120 360 0 0 {name=QR
 model=npn13G2
@@ -56,7 +56,7 @@ spiceprefix=X
 Nx=1}
 C {sg13g2_pr/rppd.sym} 300 270 2 0 {name=RB
 w=0.5e-6
-l=17.6e-6
+l=16.8e-6
 model=rppd
 body=gnd
 spiceprefix=X
@@ -64,7 +64,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} -100 330 0 0 {name=RBR
 w=0.5e-6
-l=106e-6
+l=85.08e-6
 model=rppd
 body=gnd
 spiceprefix=X
