@@ -359,7 +359,8 @@ def sections(design, data, state, temperature, limit_switch=False):
     input_network = cascade(
         shunt_element(series(imn.resistor("xrdc", ("rfin", "n3", "gnd")),
                              imn.inductor("xldc", ("n3", "gnd"))), sweep),
-        series_element(imn.capacitor("xcin", ("rfin", "base")), sweep),
+        series_element(imn.capacitor("xcin", ("rfin", "n1")), sweep),
+        imn.line("xl1", ("n1", "base", "gnd")),
         shunt_element(series(imn.inductor("xl2", ("base", "n2")),
                              imn.capacitor("xcg", ("n2", "gnd"))), sweep))
     imn.finish()

@@ -4,7 +4,8 @@
 .subckt lna_imn rfin base gnd
 xrdc rfin n3 gnd rppd w=0.5e-6 l=3e-6 m=1 b=0
 xldc n3 gnd ind_q l=1n
-xcin rfin base mim_q w=20u l=10u
+xcin rfin n1 mim_q w=20u l=10u
+xl1 n1 base gnd line l=40p
 xl2 base n2 ind_q l=50p
 xcg n2 gnd mim_q w=10u l=10u
 .ends lna_imn
