@@ -283,12 +283,13 @@ the EN edge at every corner, so EN can be cycled between chirps.
 Cascode base bypass
 -------------------
 
-Each common-base device's base is bypassed by a 1.35 pF MIM (30 x 30 um) in the level above, reached from the
-base through a 10 ohm rppd (20 x 0.5 um) at the core edge and the port cb1 or cb2. The inductance of the whole
-loop is an explicit element in ``netlist/lna.spice``, estimated from the drawn route as below (stage 2 in
-brackets, where it differs). The figures are partial inductances of each piece over its nearest return metal.
-An integrator who places the capacitors must keep the loop within twice these values, which is where the
-stability rows are held.
+Each common-base device's base is fed from its vcas route through a 1 kohm rppd beside the device, so the
+route's capacitance stays off the base, and is bypassed by an 80 fF MIM (7.25 x 7.25 um) in the level above.
+The bypass is reached from the base through 5 ohm of rppd (two 20 x 0.5 um halves on either side of the cb pad)
+and the port cb1 or cb2 at the core edge. The inductance of the whole loop is an explicit element in
+``netlist/lna.spice``, estimated from the drawn route as below (stage 2 in brackets, where it differs). The
+figures are partial inductances of each piece over its nearest return metal. An integrator who places the
+capacitors must keep the loop within twice these values, which is where the stability rows are held.
 
 .. list-table::
    :header-rows: 1
@@ -299,24 +300,29 @@ stability rows are held.
    * - base strip
      - Metal1, 1.45 um wide under the mid node's Metal2 plate, 7.5 um (11.2 um) long, contacts along its length
      - 0.7 pH (1.0 pH)
-   * - base to resistor
+   * - base to the straps
      - Metal1 to Metal3 in parallel, 3.5 um wide, 2.6 um long
      - 1.0 pH
-   * - damping resistor and via stack
-     - rppd 20 x 0.5 um, then a 2 x 20 um stack of 5.3 um to TopMetal1, 0.6 um beside the Metal5 ground plane
+   * - straps, cb pad and damping resistors
+     - two rppd 20 x 0.5 um on either side of a 1.6 um cb pad, base straps 0.975 um wide and 20.4 um long joined
+       by two Metal4 rungs, runs of 6.8 and 13.1 um from the base pad (ladder model at 145 GHz)
+     - 0.7 pH
+   * - via stack
+     - Metal3 to TopMetal1 on 2 x 8 um, 5.1 um tall, ground plane cleared 0.6 um around it
      - 1.0 pH
    * - edge tongue
-     - TopMetal1 and TopMetal2, 20 um wide, 3 um to the core edge over the ground plane
+     - TopMetal1 and TopMetal2, 8 um wide, 3.6 um to the core edge, 0.85 um over the plane
      - 0.4 pH
    * - capacitor and its ground return
-     - MIM against the core edge, its Metal5 plate joined to the core's ground plane
-     - 3.0 pH
+     - MIM of 7.25 x 7.25 um against the core edge under TopMetal1, its Metal5 plate continuous with the core's
+       ground plane
+     - 0.3 pH
    * - common-emitter device's ground
      - Metal2 to Metal5 stack beside the emitter
      - 1.0 pH
    * - whole loop
      -
-     - 7 pH (7.5 pH)
+     - 5.1 pH (5.4 pH)
 
 The sparam testbench runs each state with these values and with twice them, and the stability rows hold the
 worse of the two. ``make bypass-sweep`` records the stability from 0 to 30 pH at fast_cold

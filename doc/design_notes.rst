@@ -159,6 +159,29 @@ model block testbenches, stage 1 Nx 4). The loop was shortened in the layout (a 
 Metal1 to Metal3, the damping resistor and its via stack at the core edge), which brings the estimate to 7 pH
 and 7.5 pH, and the networks were sized again with both the estimate and twice it in the set of cases.
 
+Cascode bases held stable by the extracted route capacitance
+------------------------------------------------------------
+
+In the first drawn core each cascode base sat on its vcas route, and the extraction put 66 to 72 fF of that
+route's capacitance on the base with no inductance, most of it hundreds of um away along the route. That
+capacitance acted as an ideal local bypass and carried the stability rows. Each base is now fed from its route
+through an rppd of about 1 kohm (RF, 0.5 x 1.67 um) drawn beside the common-base device, so the route sits
+behind it. The base keeps 14.2 and 14.5 fF to ground within about 20 um of the device, and 9.1 fF to its cb
+port across the damping resistor. With the feed drawn and the old bypass (1.35 pF, loop of 7 and 7.5 pH, 5 ohm
+of damping), ``signoff sim signoff/lna.toml sparam`` at commit 8cc55fe gave a least mu of 0.675 (low state)
+and -0.119 (high state) at fast_cold with the loop at its estimate, and -0.171 and -0.220 with the loop doubled.
+At tt the doubled loop gave 0.175 and -0.402.
+
+The large bypass is inductive in band, and with the route's capacitance gone nothing else damped it. The
+bypass is now an 80 fF cap_cmim (7.25 x 7.25 um) whose series resonance with the loop lies near 170 GHz with
+the loop doubled, and 5 ohm of rppd (two 20 x 0.5 um halves on either side of the cb pad) damps that
+resonance. The smaller capacitor stands against the core edge, which shortens the loop to 5.1 pH (stage 1)
+and 5.4 pH (stage 2) by the piecewise estimate in the datasheet. L5, L_sw and L8 were moved to 104, 112 and
+58 pH to put the peaks back on the band centres. At commit 27ea7c4 the five corners then hold a least mu of
+1.052 and a least mu-prime of 1.010 (fast_cold, loop doubled), and the peaks at tt are at 125.5 and 140 GHz.
+In the schematic probe recorded in the design review (case 32), bypasses of 100 fF or more failed with 5 to
+30 ohm of damping, and damping alone needed about 60 ohm, which cost most of the gain at slow_hot.
+
 RF nodes and bias lines in the first core layout
 ------------------------------------------------
 
@@ -216,11 +239,143 @@ b 11.8 fF, W 19.1 fF) and a loop estimate of 6 pH. The third is the committed de
 Each attempt trades the two states against each other at slow_hot and keeps the high state's gain at fast_cold
 low enough to stay stable with twice the loop. The stage blocks show why. At 140 GHz stage 1 has a MAG of about
 12 dB at slow_hot but a K of -1.0 and an MSG of 22 dB at fast_cold with twice the loop, so networks matched
-for slow_hot make the amplifier unstable at fast_cold, and every sizing that holds mu at fast_cold leaves 6 to 7
-dB in the high state at slow_hot. Stage 1's NFmin at 140 GHz is 7.1 to 7.2 dB at slow_hot with 2.5 ohm of
+for slow_hot made the amplifier unstable at fast_cold, and each of these three sizings that held mu at
+fast_cold left 6 to 7 dB in the high state at slow_hot. That held only for the networks tried here: the next
+note changes the topology and the stages and reaches 11.3 dB. Stage 1's NFmin at 140 GHz is 7.1 to 7.2 dB at slow_hot with 2.5 ohm of
 damping and 7.5 dB with 10 ohm, so with the input network's loss and stage 2's share the noise figure cannot
 reach 9 dB there. Emitter degeneration of 5 to 20 pH was tried on the stage blocks and cost 0.8 to 2.4 dB of
 slow_hot MAG while leaving K negative at fast_cold, so it was not taken.
+
+Gain and noise figure at slow_hot after the cascode base feed
+-------------------------------------------------------------
+
+With the bases fed through 1 kohm and bypassed by 80 fF, the networks of attempt A3 gave 10.7 dB (low state)
+and 8.8 dB (high state) at slow_hot, and a noise figure of 10.4 dB in both states (commit 27ea7c4). Four more
+attempts changed the network topology, the stages and the bias cell, each sized by a bounded search of the
+cascade model over the five corners, the four MIM crossings and both bypass loops, with the four peak rows,
+S11 of at most -8.5 dB at every case and mu and mu-prime above 1.02 held as constraints. The figures below
+are from the transistor testbenches on the extracted core, ``signoff sim signoff/lna.toml sparam noise`` at
+each corner, and the tt power from ``wakeup``. Stability is the least over both states with the loop at its
+estimate and doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - slow_hot S21, low and high
+     - slow_hot NF, low and high
+     - tt S21, NF
+     - S11, worst corner
+     - fast_cold mu, mu-prime
+     - tt power, high state
+   * - A4
+     - stages of A3 (Nx 4 and Nx 6). A DC path at RFIN (1.68 kohm rppd and 1 nH), the input line L1 left
+       out, a shunt stub at the stage 2 base (72.5 pH to a 500 fF RF ground), networks sized again
+       (commit 2b65828)
+     - 12.5 dB, 11.5 dB
+     - 9.7 dB, 9.7 dB
+     - 20.5 and 20.5 dB, 7.2 and 6.8 dB
+     - -9.6 dB (fast_cold)
+     - 1.065, 1.073
+     - 35.1 mW
+   * - A5
+     - stages of Nx 3 and Nx 5 at 1.3 mA per Nx unit with their Nx 1 references, a bias cell of the two
+       references plus 0.6 mA whose slow_hot currents sit 1.1 to 1.3% over tt, networks of A4's topology
+       sized again for gain (the search put a 16 pH line back at the input)
+     - 12.8 dB, 11.7 dB
+     - 9.7 dB, 9.9 dB
+     - 20.6 and 20.6 dB, 7.0 and 6.9 dB
+     - -9.4 dB (fast_cold)
+     - 1.031, 1.065
+     - 35.4 mW
+   * - A6
+     - as A5, with the output's series line L7 left out (shunt stub and series capacitor alone)
+     - 12.1 dB, 10.3 dB
+     - 9.4 dB, 9.7 dB
+     - 19.6 and 18.7 dB, 6.8 and 6.8 dB
+     - -8.8 dB (fast_cold)
+     - 1.033, 1.061
+     - 35.4 mW
+   * - A7
+     - as A5, sized with the noise figure at slow_hot weighted four times against the gain above 10.8 dB
+       (committed, commit e3df48b)
+     - 12.8 dB, 11.3 dB
+     - 9.2 dB, 9.7 dB
+     - 20.3 and 19.9 dB, 6.6 and 6.7 dB
+     - -8.8 dB (fast_cold)
+     - 1.041, 1.057
+     - 35.4 mW
+
+The high state's gain at slow_hot now holds with 1.3 dB in hand. In the model's ledger at slow_hot in the
+high state (``signoff sim signoff/lna.toml model --corner slow_hot``), A4 gained 1.0 dB in the interstage
+(-4.7 to -3.7 dB) and 1.4 dB of stage 2's available gain (7.4 to 8.8 dB), whose source the stub at its base
+brings closer to the stage's optimum. The figures for commit 27ea7c4 come from the same cascade of its block
+testbenches, computed outside the project before the ledger was added to the model. Stage 1 and the output network
+stayed where they were. The noise figure did not follow. The denser stages raised stage 1's available gain at
+slow_hot but left its minimum noise figure where it was (6.9 dB at 125 GHz and 7.7 dB at 140 GHz for Nx 3 and
+for Nx 4), and leaving out L7 lost more gain than it saved in noise. The bound is worked out in the next
+note.
+
+Gain and noise ledger at slow_hot
+---------------------------------
+
+The model prints, at every corner, the available gain of each section from the chain before it and each
+section's share of the noise factor (Friis, each section's noise factor taken from the source that the chain
+before it presents). Its sum is the model's noise figure. The table is slow_hot from ``signoff run
+signoff/lna.toml`` at commit e3df48b, where the testbench gave 9.23 dB and 9.69 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Available gain, 125 GHz
+     - Noise factor share, 125 GHz
+     - Available gain, 140 GHz
+     - Noise factor share, 140 GHz
+   * - input network
+     - -0.72 dB
+     - 1.22
+     - -0.66 dB
+     - 1.20
+   * - stage 1
+     - 12.23 dB
+     - 5.78
+     - 10.09 dB
+     - 6.40
+   * - interstage
+     - -5.45 dB
+     - 0.23
+     - -4.17 dB
+     - 0.24
+   * - stage 2
+     - 11.65 dB
+     - 1.20
+     - 9.39 dB
+     - 1.53
+   * - output network
+     - -2.45 dB
+     - 0.02
+     - -1.98 dB
+     - 0.02
+   * - output mismatch to 50 ohm
+     - -2.54 dB
+     -
+     - -1.39 dB
+     -
+   * - whole amplifier
+     - 12.72 dB
+     - 8.44 (9.27 dB)
+     - 11.27 dB
+     - 9.40 (9.73 dB)
+
+The low state gives up 2.5 dB at its output on purpose: the load reflection balances the two states' gain
+(1.46 dB apart at slow_hot, 0.18 to 1.46 dB over the corners). Stage 1 sees a source that puts its noise
+figure at 7.70 dB (125 GHz) and 8.13 dB (140 GHz) against its NFmin of 6.91 dB and 7.72 dB. At 140 GHz a
+lossless input network with stage 1 at its NFmin, and the interstage and stage 2 as they are, would give
+8.9 dB. The input network's 0.66 dB brings that bound to 9.4 dB, so nf_high cannot reach 9 dB with these
+stages. At 125 GHz the same bound is about 8.6 dB, and the noise match that it needs is held back by the S11
+constraint at fast_cold and at its MIM crossing.
 
 Operating point lost with every HBT off
 ---------------------------------------

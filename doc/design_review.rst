@@ -85,7 +85,10 @@ in ``signoff/lna.limits.toml`` and ``signoff/lna.toml``.
      - A noise testbench with only the source resistor noiseless counts the 50 ohm load's noise, up to 0.2 dB at
        10 dB of gain.
      - minor
-    * - 11
+     - Source and load resistors of the noise testbench are both noiseless.
+     - the noise measurement's known-answer test in ``tests/test_post.py`` (a matched pad at 290 K has a noise
+       figure equal to its loss)
+   * - 11
      - 10 pH in series with the 1.35 pF cascode base bypass of both stages gave mu of -0.63 and mu-prime of
        -0.83 at fast_cold in the high state (S21 of 39 dB, S11 of -1.3 dB), and 5 pH gave mu of 0.64. Extraction
        gives capacitance only, so no extracted run would show it.
@@ -170,61 +173,160 @@ Found in the first cut
      - ``signoff run signoff/lna_core.toml`` (drc, lvs, pex), and every bench of ``signoff/lna.toml`` simulates
        its extraction
 
-equired before the extracted rows count.
-     - the stage schematics (reference devices QR inside); the core layout is not built yet and is listed in
-       ``signoff/pending``
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed as netlists, testbenches, layout and results, and parts of it were simulated in
+scratch copies: a designer's reading (cases 20 to 25), a study of each stage's stability against its slow_hot
+gain, a loss and noise ledger with the cascade model, and an attempt at the slow_hot rows by the networks alone
+(cases 26 and 27). A reading of the plan revised after it gave cases 28 to 32. Cases 20, 21, 23, 24 and 25 are
+not mended yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The compression testbench applies the full tone at t = 0 and reads gain and VCE within 600 ps, while the
+       cascode bases settle under drive in about 9 ns and stage 1's base in about 50 ns.
+     - serious
+     - Open (``overload_vce_fast``, ``stretch_ip1db_corners`` in ``signoff/pending``).
+     - ``p1db``
+   * - 21
+     - Under -20 dBm the common-base VCE of stage 2 passes 1.6 V at the fast corners, and the datasheet rates
+       no RF input.
+     - serious
+     - Open (``overload_vce_fast``).
+     - ``p1db`` prints ``vcb1_peak_*_v`` and ``vcb2_peak_*_v`` at every corner
+   * - 22
+     - The pending reasons of the slow_hot rows said every sizing that holds mu at fast_cold leaves 6 to 7 dB,
+       but the three recorded attempts had changed only the networks and the damping.
+     - serious
+     - Four more attempts changed the network topology, the stages and the bias cell (design notes, "Gain and
+       noise figure at slow_hot after the cascode base feed"). Each pending reason now gives the best figure,
+       what each attempt changed and the bound from the model's ledger.
+     - ``sparam`` and ``noise`` at slow_hot (rows gain_high, nf_low, nf_high)
+   * - 23
+     - The standby figures are a signed sum of the VCC and VDDL currents.
+     - minor
+     - Open (``review_standby_sum``).
+     - ``standby``
+   * - 24
+     - A VCC ramp with EN low is not simulated, and the level shifters pass through a state that turns the
+       stages on for a few ns.
+     - minor
+     - Open (``review_power_up``).
+     - ``standby``
+   * - 25
+     - The layout script assigns Metal3 tracks in a class of its own, and ``make sim`` does not build the GDS.
+     - minor
+     - Open (``review_layout_channels``).
+     - ``signoff run signoff/lna_core.toml``
+   * - 26
+     - A stage made unconditionally stable on its own needs resistive loss at its collector and keeps only 5.6
+       to 7.3 dB of available gain at 140 GHz and slow_hot.
+     - serious
+     - Stability comes from the networks and from the cascode base bypass drawn next to each base. The stages
+       keep no stabilising loss.
+     - ``sparam`` (rows mu_low, mup_low, mu_high, mup_high, loop at its estimate and doubled)
+   * - 27
+     - The slow_hot ledger of the drawn core put 4.6 dB of the high state's available gain in the interstage,
+       2.0 dB in the output network and 2.0 dB in stage 2's source mismatch, and the networks alone reached
+       12.1 and 8.2 dB at slow_hot with the peaks outside their windows.
+     - serious
+     - Networks sized for slow_hot first with the four peak rows held, a shunt stub at the stage 2 base, a DC
+       path at RFIN, denser stages and a bias cell whose slow_hot currents hold at tt. The model prints the
+       ledger at every corner (``ledger_*`` figures of the ``model`` bench).
+     - ``sparam`` and ``noise`` at slow_hot and tt, ``model`` at every corner
+   * - 28
+     - A bias cell of 1.2 mA cannot feed Nx 1 references at the stage density; with them the high state comes
+       to 42.3 mW.
+     - serious
+     - Stage density from smaller devices (Nx 3 and Nx 5 at 1.3 mA per Nx unit), the bias cell at its two
+       references plus about 0.6 mA.
+     - rows power_high and power_high_mc
+   * - 29
+     - Listing a tt peak window as missed would ease a met row, and the planted PTAT fault needs the switch-limit
+       row to hold on the clean design.
+     - serious
+     - The four peak rows are constraints of every sizing.
+     - rows peak_low, peak_high, peak_low_switch_limit, peak_high_switch_limit; fault
+       ``ptat_resistor_tenfold_model``
+   * - 30
+     - S11 moves by about 0.2 in magnitude between tt, fast_cold, the MIM crossings and the seeds, so a full noise
+       match at the input would break the S11 rows.
+     - serious
+     - S11 of at most -8.5 dB at fast_cold and at the MIM crossings is a constraint of the sizing.
+     - rows s11_low, s11_high, s11_low_mc, s11_high_mc; ``make crossing``
+   * - 31
+     - The noise floor left out the interstage: the full cascade gives about 9.45 dB at 140 GHz at best.
+     - serious
+     - The noise figure is budgeted as the whole cascade, and the model prints each section's share of the
+       noise factor. nf_high stays in ``signoff/pending`` with that bound.
+     - ``noise`` at slow_hot, ``ledger_*_noise_share_*`` of the ``model`` bench
+   * - 32
+     - The extraction put 70 to 80 fF of vcas route capacitance on each cascode base with no inductance, and that
+       capacitance held the stability rows. On the schematic the doubled loop gave mu of -0.79 and -1.64 at
+       fast_cold.
+     - critical
+     - Each cascode base is fed through a 1 kohm rppd beside its device, the bypass is 80 fF against the core
+       edge with 5 ohm of damping, and the loop is estimated again from the drawn geometry (5.1 and 5.4 pH).
+     - ``sparam`` at every corner with the loop at its estimate and doubled
 
 Results of the covering runs
 ----------------------------
 
-The rows were run with ``signoff run signoff/lna.toml`` at commit b92cbb9 on the extracted core, and the
-layout rows with ``signoff run signoff/lna_core.toml``. The make targets are recorded in ``doc/verification_runs.rst``.
+The rows were run with ``signoff run signoff/lna.toml`` at commit e3df48b on the extracted core, and the
+layout rows with ``signoff run signoff/lna_core.toml``. The make targets are recorded in
+``doc/verification_runs.rst``.
 
 .. list-table::
    :header-rows: 1
 
    * - #
      - Result
-   * - 1
-     - With the switch at Ron of 12 ohm and C_off of 20 fF, the model's S21 peaks at 125 GHz and 142 GHz at tt
+   * - 1, 29
+     - With the switch at Ron of 12 ohm and C_off of 20 fF, the model's S21 peaks at 123 GHz and 138 GHz at tt
        (rows peak_low_switch_limit and peak_high_switch_limit). With the switch as simulated, the peaks are at
-       127.5 GHz and 142.5 GHz.
+       127.5 GHz and 138 GHz. The planted PTAT fault moves the switch-limit row out of its window.
    * - 2, 3
-     - With EN low the supply current is at most 0.040 uA over the five corners (0.016 uA at fast_hot), and vb1,
-       vb2, vcas1, vcas2 and drv sit within 1.2 mV of GND in both states at every corner. The planted fault
-       that joins stage 1's reference resistor to VCC past its enable switch draws 78 uA at fast_hot and fails
-       both power-down rows.
-   * - 4, 17
-     - 33.9 mW in the low state and 35.1 mW in the high state at tt. lna_core alone draws 14.2 mA from VCC with
-       EN and BAND high at tt (row idd_high of ``signoff/lna_core.toml``).
+     - With EN low the supply current is at most 0.18 uA over the five corners (0.021 uA at fast_hot). The
+       planted fault that joins stage 1's reference resistor to VCC past its enable switch fails both
+       power-down rows.
+   * - 4, 17, 28
+     - 34.2 mW in the low state and 35.4 mW in the high state at tt.
    * - 5, 18
-     - 32.1 to 38.2 mW over 20 seeds in the high state, and at least 18.0 dB (low state) and 14.6 dB (high
+     - 32.7 to 38.9 mW over 20 seeds in the high state, and at least 19.1 dB (low state) and 19.2 dB (high
        state) of gain.
-   * - 6, 7, 15
-     - Open. At slow_hot the gain is 10.8 dB (low state) and 6.9 dB (high state), and the noise figure 10.6 dB
-       and 10.9 dB. Three attempts are recorded in the design notes, and the rows are listed in
-       ``signoff/pending``.
+   * - 6, 15, 22, 26, 27
+     - 12.8 dB (low state) and 11.3 dB (high state) at slow_hot. The attempts are in the design notes.
+   * - 7, 31
+     - Open. 9.23 dB and 9.69 dB at slow_hot, 6.63 dB and 6.74 dB at tt. The rows are listed in
+       ``signoff/pending`` with the bound from the model's ledger.
    * - 8
-     - 77 ns at slow_cold, 52 ns at tt.
+     - 61.7 ns at slow_cold, 44.2 ns at tt.
    * - 9, 19
-     - Every cascode VCE lies between 1.04 V (fast_hot) and 1.35 V over the five corners.
+     - Every cascode VCE lies between 1.03 V (stage 2, slow_hot) and 1.34 V over the five corners.
    * - 10
      - A matched 3 dB pad and a 6 dB pad at 290 K give noise figures of 3.0 and 6.0 dB through the project's
        noise measurement (``tests/test_post.py``).
-   * - 11, 16
-     - With the loops at 7 pH and 7.5 pH and at twice them, the least mu is 1.079 and the least mu-prime 1.010
-       (fast_cold) over both states and the five corners. ``make bypass-sweep`` holds mu above 1.07 and
-       mu-prime above 1.01 from 0 to 30 pH at fast_cold.
+   * - 11, 16, 32
+     - With the loops at 5.1 pH and 5.4 pH and at twice them, the least mu is 1.041 (fast_hot) and the least
+       mu-prime 1.057 (slow_cold) over both states and the five corners.
    * - 12
      - With VDDL, EN and BAND at 0 V after a run, at most 0.024 uA, and with EN and BAND open, at most 0.006 uA,
        over the five corners.
-   * - 13
-     - S11 is at most -9.6 dB over the corners (fast_cold, low state) and -10.1 dB over 20 seeds at tt.
+   * - 13, 30
+     - S11 is at most -8.8 dB over the corners (fast_cold) and -12.0 dB over 20 seeds at tt.
    * - 14
-     - Open. Input P1dB is -21.5 dBm (low state) and -15.2 dBm (high state) at tt. The largest common-base VCE
-       at -20 dBm input is 1.34 V in stage 1 and 1.52 V in stage 2 (low state) at tt, but stage 2 reaches
-       1.75 V at fast_hot and 1.99 V at fast_cold, where -20 dBm is 3 to 7 dB past compression. Listed in
-       ``signoff/pending`` and stated in the datasheet.
+     - Input P1dB is -18.4 dBm (low state) and -16.6 dBm (high state) at tt, and -24.1 and -23.9 dBm at
+       fast_cold. The testbench still reads a start-up transient (case 20).
    * - first cut
      - lna_core is clean in DRC, matches in LVS, and its planted missing via fails LVS
        (``signoff run signoff/lna_core.toml``: SIGNOFF PASS).
