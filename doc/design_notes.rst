@@ -299,31 +299,44 @@ estimate and doubled.
      - 35.4 mW
    * - A7
      - as A5, sized with the noise figure at slow_hot weighted four times against the gain above 10.8 dB
-       (committed, commit e3df48b)
+       (commit e3df48b)
      - 12.8 dB, 11.3 dB
      - 9.2 dB, 9.7 dB
      - 20.3 and 19.9 dB, 6.6 and 6.7 dB
      - -8.8 dB (fast_cold)
      - 1.041, 1.057
      - 35.4 mW
+   * - A8
+     - as A7, with the noise figure at 125 GHz held under 8.75 dB and S11 allowed up to -7.5 dB at the five
+       corners and -7 dB at the MIM crossings in place of -8.5 dB (committed, commit d0ec380)
+     - 11.7 dB, 10.5 dB
+     - 8.8 dB, 9.6 dB
+     - 19.2 and 19.0 dB, 6.2 and 6.5 dB
+     - -7.5 dB (fast_cold)
+     - 1.032, 1.057
+     - 35.4 mW
 
-The high state's gain at slow_hot now holds with 1.3 dB in hand. In the model's ledger at slow_hot in the
+From A4 on, the high state's gain at slow_hot holds, with 1.3 dB in hand in A7 and 0.5 dB in A8. In the model's ledger at slow_hot in the
 high state (``signoff sim signoff/lna.toml model --corner slow_hot``), A4 gained 1.0 dB in the interstage
 (-4.7 to -3.7 dB) and 1.4 dB of stage 2's available gain (7.4 to 8.8 dB), whose source the stub at its base
 brings closer to the stage's optimum. The figures for commit 27ea7c4 come from the same cascade of its block
 testbenches, computed outside the project before the ledger was added to the model. Stage 1 and the output network
 stayed where they were. The noise figure did not follow. The denser stages raised stage 1's available gain at
 slow_hot but left its minimum noise figure where it was (6.9 dB at 125 GHz and 7.7 dB at 140 GHz for Nx 3 and
-for Nx 4), and leaving out L7 lost more gain than it saved in noise. The bound is worked out in the next
-note.
+for Nx 4), and leaving out L7 lost more gain than it saved in noise. A7 held the plan's S11 of -8.5 dB at
+fast_cold and at the MIM crossings, and that margin kept stage 1 away from its noise optimum. A search with
+S11 allowed up to its row limit put the noise figure at 125 GHz under 9 dB, and the binding noise row
+outranks the plan's S11 margin, so A8 trades that margin for it: nf_low is met at 8.8 dB, and S11 at fast_cold
+is -7.5 dB. The S11 margin is listed in ``signoff/pending`` with its figure. The bound of nf_high is worked
+out in the next note.
 
 Gain and noise ledger at slow_hot
 ---------------------------------
 
 The model prints, at every corner, the available gain of each section from the chain before it and each
 section's share of the noise factor (Friis, each section's noise factor taken from the source that the chain
-before it presents). Its sum is the model's noise figure. The table is slow_hot from ``signoff run
-signoff/lna.toml`` at commit e3df48b, where the testbench gave 9.23 dB and 9.69 dB.
+before it presents). The shares add up to the model's noise factor. The table is slow_hot from ``signoff run
+signoff/lna.toml`` at commit d0ec380, where the testbench gave 8.82 dB and 9.58 dB.
 
 .. list-table::
    :header-rows: 1
@@ -334,48 +347,48 @@ signoff/lna.toml`` at commit e3df48b, where the testbench gave 9.23 dB and 9.69 
      - Available gain, 140 GHz
      - Noise factor share, 140 GHz
    * - input network
-     - -0.72 dB
+     - -0.71 dB
      - 1.22
-     - -0.66 dB
-     - 1.20
+     - -0.69 dB
+     - 1.21
    * - stage 1
-     - 12.23 dB
-     - 5.78
-     - 10.09 dB
-     - 6.40
+     - 11.95 dB
+     - 5.07
+     - 9.80 dB
+     - 5.90
    * - interstage
-     - -5.45 dB
-     - 0.23
-     - -4.17 dB
-     - 0.24
+     - -5.19 dB
+     - 0.22
+     - -4.45 dB
+     - 0.29
    * - stage 2
-     - 11.65 dB
-     - 1.20
-     - 9.39 dB
-     - 1.53
+     - 11.57 dB
+     - 1.14
+     - 9.03 dB
+     - 1.71
    * - output network
-     - -2.45 dB
+     - -2.97 dB
      - 0.02
-     - -1.98 dB
-     - 0.02
+     - -2.39 dB
+     - 0.04
    * - output mismatch to 50 ohm
-     - -2.54 dB
+     - -2.93 dB
      -
-     - -1.39 dB
+     - -0.85 dB
      -
    * - whole amplifier
-     - 12.72 dB
-     - 8.44 (9.27 dB)
-     - 11.27 dB
-     - 9.40 (9.73 dB)
+     - 11.72 dB
+     - 7.67 (8.85 dB)
+     - 10.45 dB
+     - 9.15 (9.62 dB)
 
-The low state gives up 2.5 dB at its output on purpose: the load reflection balances the two states' gain
-(1.46 dB apart at slow_hot, 0.18 to 1.46 dB over the corners). Stage 1 sees a source that puts its noise
-figure at 7.70 dB (125 GHz) and 8.13 dB (140 GHz) against its NFmin of 6.91 dB and 7.72 dB. At 140 GHz a
-lossless input network with stage 1 at its NFmin, and the interstage and stage 2 as they are, would give
-8.9 dB. The input network's 0.66 dB brings that bound to 9.4 dB, so nf_high cannot reach 9 dB with these
-stages. At 125 GHz the same bound is about 8.6 dB, and the noise match that it needs is held back by the S11
-constraint at fast_cold and at its MIM crossing.
+The low state gives up 2.9 dB at its output on purpose: the load reflection balances the two states' gain
+(0.2 to 1.3 dB apart over the corners). Stage 1 sees a source that puts its noise figure at 7.24 dB (125 GHz)
+and 7.81 dB (140 GHz) against its NFmin of 6.91 dB and 7.72 dB, so at 140 GHz it is within 0.1 dB of its noise
+match. With the interstage and stage 2 as they are, a lossless input network with stage 1 at its NFmin would
+give 9.0 dB at 140 GHz, and the input network's 0.69 dB (a DC block and a shunt stub of Q 15, and the DC path
+at RFIN) brings that bound to 9.5 dB. So nf_high cannot reach 9 dB with these stages unless stage 1's own
+gain rises enough to hide stage 2, whose share is 1.71.
 
 Operating point lost with every HBT off
 ---------------------------------------

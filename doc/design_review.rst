@@ -262,7 +262,9 @@ not mended yet and stand in ``signoff/pending``.
      - S11 moves by about 0.2 in magnitude between tt, fast_cold, the MIM crossings and the seeds, so a full noise
        match at the input would break the S11 rows.
      - serious
-     - S11 of at most -8.5 dB at fast_cold and at the MIM crossings is a constraint of the sizing.
+     - S11 of at most -8.5 dB at fast_cold and at the MIM crossings was a constraint of the sizing until attempt
+       A7. The binding nf_low row outranks it, so A8 holds S11 at -7.5 dB there and lists the margin in
+       ``signoff/pending``.
      - rows s11_low, s11_high, s11_low_mc, s11_high_mc; ``make crossing``
    * - 31
      - The noise floor left out the interstage: the full cascade gives about 9.45 dB at 140 GHz at best.
@@ -282,7 +284,7 @@ not mended yet and stand in ``signoff/pending``.
 Results of the covering runs
 ----------------------------
 
-The rows were run with ``signoff run signoff/lna.toml`` at commit e3df48b on the extracted core, and the
+The rows were run with ``signoff run signoff/lna.toml`` at commit d0ec380 on the extracted core, and the
 layout rows with ``signoff run signoff/lna_core.toml``. The make targets are recorded in
 ``doc/verification_runs.rst``.
 
@@ -292,40 +294,44 @@ layout rows with ``signoff run signoff/lna_core.toml``. The make targets are rec
    * - #
      - Result
    * - 1, 29
-     - With the switch at Ron of 12 ohm and C_off of 20 fF, the model's S21 peaks at 123 GHz and 138 GHz at tt
+     - With the switch at Ron of 12 ohm and C_off of 20 fF, the model's S21 peaks at 124 GHz and 138 GHz at tt
        (rows peak_low_switch_limit and peak_high_switch_limit). With the switch as simulated, the peaks are at
-       127.5 GHz and 138 GHz. The planted PTAT fault moves the switch-limit row out of its window.
+       127 GHz and 138 GHz. The planted PTAT fault moves the model's low-state peak to 130 GHz, out of its
+       window.
    * - 2, 3
-     - With EN low the supply current is at most 0.18 uA over the five corners (0.021 uA at fast_hot). The
+     - With EN low the supply current is at most 0.25 uA over the five corners (0.027 uA at fast_hot). The
        planted fault that joins stage 1's reference resistor to VCC past its enable switch fails both
        power-down rows.
    * - 4, 17, 28
      - 34.2 mW in the low state and 35.4 mW in the high state at tt.
    * - 5, 18
-     - 32.7 to 38.9 mW over 20 seeds in the high state, and at least 19.1 dB (low state) and 19.2 dB (high
+     - 32.7 to 38.9 mW over 20 seeds in the high state, and at least 18.2 dB (low state) and 17.8 dB (high
        state) of gain.
    * - 6, 15, 22, 26, 27
-     - 12.8 dB (low state) and 11.3 dB (high state) at slow_hot. The attempts are in the design notes.
+     - 11.7 dB (low state) and 10.5 dB (high state) at slow_hot. The attempts are in the design notes.
    * - 7, 31
-     - Open. 9.23 dB and 9.69 dB at slow_hot, 6.63 dB and 6.74 dB at tt. The rows are listed in
-       ``signoff/pending`` with the bound from the model's ledger.
+     - nf_low is met at 8.82 dB at slow_hot. nf_high is open at 9.58 dB there and stands in ``signoff/pending``
+       with the bound from the model's ledger. At tt the noise figure is 6.19 dB and 6.49 dB.
    * - 8
-     - 61.7 ns at slow_cold, 44.2 ns at tt.
+     - 55.9 ns at slow_cold, 40.7 ns at tt.
    * - 9, 19
-     - Every cascode VCE lies between 1.03 V (stage 2, slow_hot) and 1.34 V over the five corners.
+     - Every cascode VCE lies between 1.01 V (stage 1's common-base device, fast_hot) and 1.34 V over the five
+       corners.
    * - 10
      - A matched 3 dB pad and a 6 dB pad at 290 K give noise figures of 3.0 and 6.0 dB through the project's
        noise measurement (``tests/test_post.py``).
    * - 11, 16, 32
-     - With the loops at 5.1 pH and 5.4 pH and at twice them, the least mu is 1.041 (fast_hot) and the least
-       mu-prime 1.057 (slow_cold) over both states and the five corners.
+     - With the loops at 5.1 pH and 5.4 pH and at twice them, the least mu is 1.032 (fast_hot) and the least
+       mu-prime 1.057 (slow_cold) over both states and the five corners. ``make bypass-sweep`` holds both above
+       1 up to 20 pH at fast_cold.
    * - 12
      - With VDDL, EN and BAND at 0 V after a run, at most 0.024 uA, and with EN and BAND open, at most 0.006 uA,
        over the five corners.
    * - 13, 30
-     - S11 is at most -8.8 dB over the corners (fast_cold) and -12.0 dB over 20 seeds at tt.
+     - S11 is at most -7.5 dB over the corners (fast_cold) and -9.6 dB over 20 seeds at tt. The plan's margin
+       of -8.5 dB is given up for the binding nf_low row and is listed in ``signoff/pending``.
    * - 14
-     - Input P1dB is -18.4 dBm (low state) and -16.6 dBm (high state) at tt, and -24.1 and -23.9 dBm at
+     - Input P1dB is -18.6 dBm (low state) and -15.9 dBm (high state) at tt, and -24.5 and -23.3 dBm at
        fast_cold. The testbench still reads a start-up transient (case 20).
    * - first cut
      - lna_core is clean in DRC, matches in LVS, and its planted missing via fails LVS
