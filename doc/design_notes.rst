@@ -454,3 +454,13 @@ preprocessed modules to fixed names in the temp folder and removes them after lo
 builds the faults' copies at the same time, so one KLayout removed the file that another was loading. The
 Makefile now gives every KLayout run a temp folder inside its own tree (``build/tmp``). Three pairs of
 ``make -B layout`` run at once in two clones then all built.
+
+Planted PTAT fault missed by its model row
+------------------------------------------
+
+After the networks were sized for the denser stages, the planted fault that enters R2 of the PTAT core at ten
+times its value was no longer caught by its model row (``signoff run signoff/lna.toml`` at commit d0ec380,
+faults 3 of 4). With the stage currents collapsed, the model's high-state peak with the switch at its limits
+moved from 138 GHz to 143 GHz, the edge of its window, while the low-state peak moved from 124 GHz to 130 GHz.
+The fault's model check is now aimed at peak_low_switch_limit, which it fails, and the same fault still fails
+gain_high_typ on the transistors (``signoff run signoff/lna.toml --only faults``: 4 of 4).
