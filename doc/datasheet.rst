@@ -7,11 +7,13 @@ band state (BAND high), and the output network's load reflection is chosen to ba
 states. EN powers the amplifier up for a chirp and down between chirps, and every bias path is switched off
 while EN is low.
 
-The drawn core (lna_core) holds both stages, the switch, the bias cell and the EN and BAND driver. The input,
-interstage and output networks, the cascode base bypass capacitors and the supply decoupling are placed outside
-it and are modelled in SPICE as lumped elements (lines and inductors with a Q of 15 at 140 GHz, MIM capacitors
-with a Q of 30). Every figure below is simulated on the extraction of the drawn core (capacitance only) with
-those networks around it, unless its source says otherwise.
+The drawn core (lna_core) holds both stages, the switch, the bias cell and the EN and BAND driver. Stage 1 is an
+Nx 3 and stage 2 an Nx 5 cascode, each mirrored from an Nx 1 reference beside it at about 1.3 mA per Nx unit
+(3.96 mA and 6.51 mA at tt, ``make plots``). The input, interstage and output networks, the cascode base bypass
+capacitors and the supply decoupling are placed outside it and are modelled in SPICE as lumped elements (lines and
+inductors with a Q of 15 at 140 GHz, MIM capacitors with a Q of 30). In front of its DC block, RFIN has a DC path
+to ground of 1.68 kohm in series with 1 nH. Every figure below is simulated on the extraction of the drawn core
+(capacitance only) with those networks around it, unless its source says otherwise.
 
 Operating conditions
 --------------------
@@ -76,9 +78,9 @@ Performance
 -----------
 
 The run column names the command that made each figure. "sign-off" is ``signoff run signoff/lna.toml`` at
-commit b92cbb9 (its ``spec/values.csv``), "plots" is ``make plots`` at commit 59f3d8e, and "p1db" is ``signoff
-sim signoff/lna.toml p1db`` at each corner at commit 634582f, whose testbench runs at fast_cold too. Typical is tt. Worst is over the five corners, or over 20 fixed
-mismatch seeds at tt where it says so.
+commit d0ec380 (its ``spec/values.csv``, and the ``post.log`` of each testbench run where a figure is not a row),
+and "plots" is ``make plots`` at commit 0eaad2f, whose circuit is that of d0ec380. Typical is tt. Worst is over
+the five corners, or over 20 fixed mismatch seeds at tt where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -92,106 +94,106 @@ mismatch seeds at tt where it says so.
      - Run
    * - Gain (S21)
      - 125 GHz, low state
-     - 19.4 dB
-     - 10.8 dB (slow_hot), 18.0 dB (20 seeds)
+     - 19.2 dB
+     - 11.7 dB (slow_hot), 18.2 dB (20 seeds)
      - 12 dB at tt, 10 dB at every corner
      - extracted
      - sign-off
    * - Gain (S21)
      - 140 GHz, high state
-     - 15.6 dB
-     - 6.9 dB (slow_hot), missed; 14.6 dB (20 seeds)
+     - 19.0 dB
+     - 10.5 dB (slow_hot), 17.8 dB (20 seeds)
      - 12 dB at tt, 10 dB at every corner
      - extracted
      - sign-off
    * - Gain peak
      - low state, high state
-     - 127.5 GHz, 142.5 GHz
-     - 123.0 GHz, 135.5 GHz (slow_hot)
+     - 127.0 GHz, 138.0 GHz
+     - 122.5 to 131.0 GHz, 133.5 to 141.5 GHz (slow_hot to fast_cold)
      - 122 to 128 GHz, 137 to 143 GHz at tt
      - extracted
      - sign-off, plots
    * - Gain peak, switch at its limits
      - C_off 20 fF (low), Ron 12 ohm (high)
-     - 125 GHz, 142 GHz
+     - 124 GHz, 138 GHz
      -
      - 122 to 128 GHz, 137 to 143 GHz at tt
      - model on the extracted core
      - sign-off
    * - 3 dB bandwidth
      - low state, high state
-     - 119.1 to 135.2 GHz, 125.1 to 154.5 GHz
-     -
+     - 113.4 to 137.7 GHz, 124.0 to 149.0 GHz
+     - 101.7 to 135.0 GHz, 113.0 to 146.5 GHz at slow_hot
      -
      - extracted
      - plots
    * - Noise figure
      - 125 GHz, low state, 290 K source
-     - 8.3 dB
-     - 10.6 dB (slow_hot), missed
+     - 6.2 dB
+     - 8.8 dB (slow_hot)
      - 9 dB
      - extracted, .noise
      - sign-off
    * - Noise figure
      - 140 GHz, high state, 290 K source
-     - 7.6 dB
-     - 10.9 dB (slow_hot), missed
+     - 6.5 dB
+     - 9.6 dB (slow_hot), missed
      - 9 dB
      - extracted, .noise
      - sign-off
    * - Input match (S11)
      - 125 GHz, low state
-     - -18.0 dB
-     - -9.6 dB (fast_cold), -10.1 dB (20 seeds)
+     - -12.9 dB
+     - -7.5 dB (fast_cold), -10.8 dB (20 seeds)
      - -7 dB
      - extracted
      - sign-off
    * - Input match (S11)
      - 140 GHz, high state
-     - -16.8 dB
-     - -11.3 dB (fast_cold), -12.3 dB (20 seeds)
+     - -12.4 dB
+     - -7.6 dB (fast_cold), -9.6 dB (20 seeds)
      - -7 dB
      - extracted
      - sign-off
    * - Output match (S22)
      - 125 GHz low state, 140 GHz high state
-     - -2.8 dB, -8.4 dB
-     - -4.8 dB, -12.1 dB at slow_hot
+     - -2.2 dB, -5.4 dB
+     - -3.1 dB, -7.5 dB at slow_hot
      -
      - extracted
      - plots
    * - Reverse isolation (S12)
      - 125 GHz low state, 140 GHz high state
-     - -53.0 dB, -51.9 dB
-     - -53.0 dB, -52.1 dB at slow_hot
+     - -58.9 dB, -55.7 dB
+     - -57.7 dB, -55.0 dB at slow_hot
      -
      - extracted
      - plots
    * - Least mu and mu-prime
      - 1 to 220 GHz, both states, bypass loop at its estimate and at twice it
-     - 1.080, 1.018
-     - 1.079 (fast_hot), 1.010 (fast_cold)
+     - 1.041, 1.062
+     - 1.032 (fast_hot), 1.057 (slow_cold)
      - 1
      - extracted
      - sign-off
    * - Wake-up
      - EN edge to both collector currents within 3% of final
-     - 52 ns
-     - 77 ns (slow_cold)
+     - 41 ns
+     - 56 ns (slow_cold)
      - 100 ns
      - extracted
      - sign-off
    * - Supply power
      - low state, high state
-     - 33.9 mW, 35.1 mW
-     - 38.2 mW (high state, worst of 20 seeds)
+     - 34.2 mW, 35.4 mW
+     - 38.9 mW (high state, worst of 20 seeds)
      - 40 mW at tt
      - extracted
      - sign-off
    * - Power-down current
      - EN low, BAND low or high
-     - 0.010 uA, 0.013 uA
-     - 0.040 uA (slow_hot)
+     - 0.040 uA, 0.054 uA
+     - 0.25 uA (slow_hot)
      - 10 uA
      - extracted
      - sign-off
@@ -211,45 +213,50 @@ mismatch seeds at tt where it says so.
      - sign-off
    * - Input 1 dB compression
      - 125 GHz, 140 GHz
-     - -21.5 dBm, -15.2 dBm
-     - -26.9 dBm, -22.7 dBm (fast_cold)
+     - -18.6 dBm, -15.9 dBm
+     - -24.5 dBm, -23.3 dBm (fast_cold)
      - -20 dBm (stretch)
      - extracted
-     - sign-off, p1db
+     - sign-off
    * - Gain difference of the states
      - at their centres
-     - 3.7 dB
-     - 3.9 dB (slow_hot)
+     - 0.2 dB
+     - 1.3 dB (slow_hot)
      - 1.5 dB (stretch)
      - model on the extracted core
      - sign-off
    * - Model against transistors
-     - S21 at both centres
-     - 0.06 dB
-     - 0.11 dB (fast_cold)
+     - S21 at 125 GHz (low state) and 140 GHz (high state)
+     - 0.022 dB, 0.033 dB
+     - 0.034 dB (high state, fast_hot)
      - 1 dB
      - model on the extracted core
      - sign-off
    * - Core area
      - lna_core, from its layout
-     - 276.6 um x 144.9 um, 40,086 um2
+     - 300.9 um x 139.7 um, 42,026 um2
      -
      -
      - layout
-     - ``signoff run signoff/lna_core.toml``
+     - ``signoff run signoff/lna_core.toml`` on the core of commit d0ec380
 
-The VCE of every stage device stays between 1.04 V and 1.35 V at every corner in both states (window 0.9 to
-1.6 V). Under a -20 dBm input, which is past compression at every corner but slow_hot, the peak VCE of stage
-2's common-base device in the low state is 1.52 V at tt, 1.75 V at fast_hot and 1.99 V at fast_cold (1.87 V
-in the high state there, p1db runs), above the 1.6 V for which the PDK's model flags the device. The largest input
-that keeps it under 1.6 V at the fast corners was not measured.
+The VCE of every stage device stays between 1.01 V and 1.34 V at every corner in both states (window 0.9 to
+1.6 V). Under a -20 dBm input, which is past compression only at fast_cold, the peak VCE of stage 2's
+common-base device is 1.57 V (low state) and 1.60 V (high state) at tt, 1.74 V and 1.83 V at fast_hot, and
+2.06 V and 2.21 V at fast_cold, where stage 1's common-base device also reaches 1.65 V in the high state
+(``post.log`` of the p1db testbench in the sign-off run). At the fast corners this is above the 1.6 V for
+which the PDK's model flags the device, and at tt in the high state it reaches that value. The testbench
+applies the full tone at t = 0 and reads the peaks within 600 ps, while the cascode bases take about 9 ns to
+settle under drive, so these peaks still include a start-up transient. No RF input level is rated, and the
+largest input that keeps the device under 1.6 V at the fast corners was not measured.
 
 Noise parameters
 ~~~~~~~~~~~~~~~~
 
 The noise figure above is for a 50 ohm source, where the input network is matched for S11. The amplifier's
-noise parameters at tt are below, from the cascade model on the extracted core (the Touchstone files of its
-run in the sign-off run, see the model section).
+noise parameters at tt are below, from the cascade model on the extracted core (``lna_low.s2p`` and
+``lna_high.s2p`` of the model's tt run in the sign-off, see the model section). The model's 50 ohm noise
+figure lies 0.3 dB (low state) and 0.1 dB (high state) over NFmin.
 
 .. list-table::
    :header-rows: 1
@@ -261,14 +268,14 @@ run in the sign-off run, see the model section).
      - Rn / 50 ohm
    * - low
      - 125 GHz
-     - 6.88 dB
-     - 0.52 at -107 deg
-     - 1.60
+     - 5.93 dB
+     - 0.25 at 38 deg
+     - 1.50
    * - high
      - 140 GHz
-     - 7.14 dB
-     - 0.35 at -93 deg
-     - 1.60
+     - 6.43 dB
+     - 0.15 at 50 deg
+     - 1.36
 
 Band selection and power-down
 -----------------------------
@@ -325,8 +332,10 @@ capacitors must keep the loop within twice these values, which is where the stab
      - 5.1 pH (5.4 pH)
 
 The sparam testbench runs each state with these values and with twice them, and the stability rows hold the
-worse of the two. ``make bypass-sweep`` records the stability from 0 to 30 pH at fast_cold
-(``doc/verification_runs.rst``).
+worse of the two. ``make bypass-sweep`` at commit d0ec380 steps both loops together at fast_cold and keeps mu
+and mu-prime above 1 up to 20 pH, with both below 1 from 25 pH (Verification runs, "Bypass loop sweep"). At
+fast_cold an integrator therefore has about four times the estimate before the amplifier becomes unstable,
+but only twice the estimate is held at every corner.
 
 Model and Touchstone files
 --------------------------
@@ -334,10 +343,10 @@ Model and Touchstone files
 The cascade model (``lna/model.py``) simulates the stages, the switch, the PDK's passive devices and the stage
 noise on the same extraction at the same corner, and cascades them with the networks and their noise
 correlation in scikit-rf. At each corner it also reruns the noise and wake-up testbench decks on the whole
-amplifier. Its S21 agrees with the transistors within 0.11 dB at every corner (rows model_error_low and
+amplifier. Its S21 agrees with the transistors within 0.035 dB at every corner (rows model_error_low and
 model_error_high). Its noise figure and its first-order wake-up estimate (the enable delay, 6.3 time constants
 of the slowest bias node and the thermal pole) compare with the testbenches as below, printed by ``make check``
-after sign-off (model printout of the sign-off run).
+after sign-off (each corner's ``command.log`` of the model in the sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -348,33 +357,91 @@ after sign-off (model printout of the sign-off run).
      - Wake-up estimate
      - Wake-up testbench, slower state
    * - tt
-     - 8.25 / 8.25 dB
-     - 7.61 / 7.61 dB
-     - 67.3 ns
-     - 52.3 ns
+     - 6.22 / 6.19 dB
+     - 6.53 / 6.49 dB
+     - 62.5 ns
+     - 40.7 ns
    * - slow_cold
-     - 8.20 / 8.20 dB
-     - 7.86 / 7.87 dB
-     - 86.5 ns
-     - 77.0 ns
+     - 6.33 / 6.31 dB
+     - 6.66 / 6.63 dB
+     - 75.8 ns
+     - 55.9 ns
    * - slow_hot
-     - 10.58 / 10.58 dB
-     - 10.88 / 10.88 dB
-     - 90.6 ns
-     - 49.1 ns
+     - 8.85 / 8.82 dB
+     - 9.62 / 9.58 dB
+     - 86.4 ns
+     - 45.6 ns
    * - fast_cold
-     - 6.46 / 6.46 dB
-     - 5.27 / 5.27 dB
-     - 58.2 ns
-     - 61.0 ns
+     - 4.09 / 4.06 dB
+     - 4.15 / 4.12 dB
+     - 54.6 ns
+     - 44.3 ns
    * - fast_hot
-     - 8.28 / 8.28 dB
-     - 7.27 / 7.27 dB
-     - 53.9 ns
-     - 39.7 ns
+     - 5.91 / 5.88 dB
+     - 6.19 / 6.15 dB
+     - 53.6 ns
+     - 32.3 ns
 
-The wake-up estimate is not a bound. It is 2.8 ns under the testbench at fast_cold and up to 41 ns over it at
-slow_hot, so the testbench figure is the one to design against.
+The model's noise figure lies 0.03 to 0.04 dB over the testbench at every corner. The wake-up estimate lies
+10.3 ns (fast_cold) to 40.7 ns (slow_hot) over the testbench here, but it is not a bound. On an earlier sizing
+it fell 2.8 ns short at fast_cold (Design notes, "Wake-up estimate under the testbench at fast_cold"), so the
+testbench figure is the one to design against.
+
+The model also prints a gain and noise ledger at every corner (the ``ledger_*`` figures of its
+``command.log``). Each section's available gain is taken with the source that the chain before it presents,
+and the last line is the loss of the output's mismatch to 50 ohm, so each column adds up to the model's S21.
+The sign-off run gives the figures below. The low state gives up 3 to 4 dB at the output on purpose, because
+the load reflection balances the gain of the two states. Each section's share of the noise factor is printed
+too, and its slow_hot figures are worked through in the design notes ("Gain and noise ledger at slow_hot").
+
+.. list-table:: Available gain per section, model on the extracted core
+   :header-rows: 1
+
+   * - Section
+     - tt, 125 GHz, low
+     - tt, 140 GHz, high
+     - slow_hot, 125 GHz, low
+     - slow_hot, 140 GHz, high
+   * - input network
+     - -0.72 dB
+     - -0.69 dB
+     - -0.71 dB
+     - -0.69 dB
+   * - stage 1
+     - 17.06 dB
+     - 15.00 dB
+     - 11.95 dB
+     - 9.80 dB
+   * - interstage
+     - -5.95 dB
+     - -5.24 dB
+     - -5.19 dB
+     - -4.45 dB
+   * - stage 2
+     - 17.00 dB
+     - 14.44 dB
+     - 11.57 dB
+     - 9.03 dB
+   * - output network
+     - -4.22 dB
+     - -3.05 dB
+     - -2.97 dB
+     - -2.39 dB
+   * - output mismatch to 50 ohm
+     - -3.96 dB
+     - -1.46 dB
+     - -2.93 dB
+     - -0.85 dB
+   * - S21 of the model
+     - 19.20 dB
+     - 19.00 dB
+     - 11.71 dB
+     - 10.45 dB
+   * - noise figure of the model
+     - 6.22 dB
+     - 6.53 dB
+     - 8.85 dB
+     - 9.62 dB
 
 ``make touchstone`` runs the model at every corner and writes ``build/touchstone/CORNER/lna_low.s2p`` and
 ``lna_high.s2p``. Each holds the S-parameters of one band state from 105 to 175 GHz (71 points) and Touchstone
@@ -395,43 +462,53 @@ text labels in the top cell. The core passes the PDK's DRC deck with no error an
 
 .. figure:: lna_core_layout.png
 
-   lna_core, 276.6 um x 144.9 um, from ``make layout-image``.
+   lna_core, 300.9 um x 139.7 um, from ``make layout-image`` at commit 0eaad2f.
 
 Curves
 ------
 
 .. figure:: sparam_tt.png
 
-   S21, S11, S22 and S12 of both band states at tt on the extracted core, from ``make plots`` at commit 59f3d8e.
+   S21, S11, S22 and S12 of both band states at tt on the extracted core, from ``make plots`` at commit 0eaad2f.
 
 .. figure:: sparam_slow_hot.png
 
-   The same at slow_hot, the corner of least gain, from ``make plots`` at commit 59f3d8e.
+   The same at slow_hot, the corner of least gain, from ``make plots`` at commit 0eaad2f.
 
 .. figure:: nf.png
 
-   Noise figure from 110 to 160 GHz, both band states, at tt and slow_hot, from ``make plots`` at commit 59f3d8e.
-   At tt the low state is 8.8, 8.3 and 7.9 dB at 120, 125 and 130 GHz, and the high state 7.8, 7.6 and 7.5 dB at
-   135, 140 and 145 GHz.
+   Noise figure from 110 to 160 GHz, both band states, at tt and slow_hot, from ``make plots`` at commit 0eaad2f.
+   At tt the low state is 6.1, 6.2 and 6.3 dB at 120, 125 and 130 GHz, and the high state 6.4, 6.5 and 6.7 dB at
+   135, 140 and 145 GHz. At slow_hot the same points are 8.6, 8.8 and 9.1 dB, and 9.3, 9.6 and 10.0 dB.
 
 .. figure:: wakeup.png
 
    Stage collector currents after the EN edge, both band states, at tt and slow_cold (the slowest corner), from
-   ``make plots`` at commit 59f3d8e. At tt the stages settle at 4.45 mA and 6.38 mA.
+   ``make plots`` at commit 0eaad2f. At tt the stages settle at 3.96 mA and 6.51 mA.
 
 What is not met
 ---------------
 
-The gain in the high state and the noise figure in both states miss at slow_hot (6.9 dB against 10 dB, 10.6 dB
-and 10.9 dB against 9 dB). Three recorded attempts with the present stages (``doc/design_notes.rst``, "Gain and
-noise figure at slow_hot with the denser stages") reached at best 11.1 dB of high-state gain, in a sizing that
-was unstable at fast_cold with twice the bypass loop, and 9.8 dB and 9.5 dB of noise figure. At slow_hot and
-140 GHz stage 1's NFmin is 7.1 to 7.5 dB, and the networks that keep mu above 1 at fast_cold with twice the
-bypass loop leave 6 to 7 dB of gain in the high state there. At the corner crossing of wcs HBTs with MIM
-capacitors 10% down at -40 C the low state's noise figure is 9.05 dB (``doc/verification_runs.rst``).
+The noise figure in the high state misses at slow_hot, 9.58 dB against 9 dB (6.49 dB at tt), and by the same
+amount at the two hot slow corner crossings (9.61 dB and 9.62 dB). Eight recorded attempts changed the
+networks, the damping, the network topology, the stages and the bias cell, and gave 9.5 to 10.9 dB there
+(Design notes, "Gain and noise figure at slow_hot with the denser stages" and "Gain and noise figure at
+slow_hot after the cascode base feed"). In the model's ledger at slow_hot stage 1 is within 0.1 dB of its NFmin
+of 7.7 dB at 140 GHz, and the interstage and stage 2 add 0.29 and 1.71 to the noise factor, so with the input
+network's 0.69 dB of loss the noise figure cannot fall below about 9.5 dB with these stages.
 
-Three stretch rows are not met. Compression in the low state is -21.5 dBm at tt against -20 dBm, and falls to
--26.9 dBm (low state) and -22.7 dBm (high state) at fast_cold, where the gain is 6 to 8 dB higher. The gain
-difference of the states is 3.7 dB at tt and 3.9 dB at slow_hot against 1.5 dB. Both would need less gain in
-the low state, which already has only 0.75 dB in hand at slow_hot, or more stage 2 current, which the worst
-mismatch seed's 38.2 mW leaves no room for. Each open item is listed in ``signoff/pending``.
+The input match has given up its sizing margin. Until the last sizing it was held to S11 of at most -8.5 dB
+at fast_cold, at the MIM crossings and at the extreme seeds, but with that margin the noise figure at 125 GHz
+and slow_hot was 9.23 dB. The committed sizing meets nf_low at 8.82 dB and holds S11 at -7.5 dB at
+fast_cold, -7.1 dB at the MIM crossing at fast_cold and -9.6 dB over 20 seeds, against the row limit of
+-7 dB.
+
+Two stretch rows are not met at fast_cold, where the gain is 7 to 8 dB above tt. Compression there is
+-24.5 dBm (low state) and -23.3 dBm (high state) against -20 dBm, and the other four corners meet it. The
+compression testbench still reads a start-up transient (Design review, case 20), and the overload VCE of the
+Performance section is not held by any row, so no input level is rated.
+
+Three cases of the design review are not mended: the standby figures are the signed sum of the VCC and VDDL
+currents (case 23), a VCC ramp with EN low is not simulated (case 24), and the layout script assigns its
+Metal3 tracks in a class of its own while ``make sim`` does not build the GDS it needs (case 25). Each open
+item is listed with its reason in ``signoff/pending``.

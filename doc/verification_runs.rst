@@ -7,9 +7,8 @@ crossings of those ranges, and the other sweeps the inductance of the cascode ba
 ``signoff sim`` with a configuration of their own, so the PDK's corner libraries, the temperature and the supply
 parameters are written into each deck as in sign-off, and both can be rerun on any later state of the design.
 
-The figures of the crossings and the bypass sweep below were measured at commit d063e5b on the extracted core,
-except the second table of the bypass-loop sweep, which records the earlier schematic state at commit 2e6473c.
-The circuit has not changed since d063e5b.
+The crossings and the bypass sweep below were measured at commit d0ec380 on the extracted core. The bypass
+sweep section also keeps two older tables of earlier bypasses, each marked with its commit.
 
 Planted faults
 --------------
@@ -33,18 +32,26 @@ reruns its row at every corner that the row names.
    * - ``ptat_resistor_tenfold.patch``
      - R2, the PTAT core's emitter resistor that sets every stage current, at ten times its value in the
        schematic and the layout
-     - gain_high_typ, peak_high_switch_limit (model)
-     - -20.7 dB at 140 GHz, and the model's high-state peak with the switch at its limits at 150 GHz
+     - gain_high_typ, peak_low_switch_limit (model)
+     - -5.8 dB at 140 GHz, and the model's low-state peak with the switch at its limits at 130 GHz
    * - ``reference_past_enable.patch``
      - the top of stage 1's reference resistor R3 joined to VCC in place of its enable switch MP6, in the layout
      - idd_off_low, idd_off_high
-     - 78 uA at fast_hot in both band states
+     - 54 uA at fast_hot in both band states
 
-The results are from ``signoff run signoff/lna.toml`` at commit b92cbb9 (faults: 4 of 4 passed, 136 s) and
-``signoff run signoff/lna_core.toml``. Run by hand on a copy with the tenfold resistor (``signoff sim signoff/lna.toml sparam`` and ``model`` at tt),
-S21 is -19.7 dB and -20.7 dB in the two states and S11 -5.0 dB and -7.6 dB. The model still agrees with those
-transistors within 0.01 dB, so the model row that catches the fault is its band-centre check with the switch at
-its limits.
+``signoff run signoff/lna.toml`` at commit d0ec380 caught 3 of the 4 circuit faults. Its model check of the PTAT
+fault was then aimed at peak_high_switch_limit, and with R2 at ten times its value the model's high-state peak with
+the switch at its limits moved from 138 GHz to 143 GHz, still inside its window of 137 to 143 GHz, so the copy met
+that row and the fault was not caught. The same fault moves the low-state peak from 124 GHz to 130 GHz, outside its
+window of 122 to 128 GHz, and the check is now aimed at peak_low_switch_limit (commit 0eaad2f). The faults check of
+``signoff run signoff/lna.toml`` was then run again with that change and caught 4 of 4 (1246 s), with the figures
+in the table. The layout fault is caught by ``signoff run signoff/lna_core.toml`` on the core of commit d0ec380
+(faults 1 of 1, SIGNOFF PASS).
+
+On the copy with the tenfold resistor the model's printout at tt gives S21 of -7.1 dB (low state) and -5.8 dB
+(high state) against -7.1 dB and -5.8 dB from the transistors, and S11 of -8.9 dB and -11.8 dB. The model
+still agrees with those transistors within 0.03 dB, so the model row that catches the fault is its band-centre
+check with the switch at its limits.
 
 Corner crossings
 ----------------
@@ -154,9 +161,9 @@ while an open one rises towards a diode drop.
 Crossing results
 ~~~~~~~~~~~~~~~~
 
-Made by ``make crossing`` at commit d063e5b on the extracted core (with the ``bases`` testbench started from
-zero, as committed after it). The rows held at typical only (power, the 12 dB gain rows and the band centres)
-are left out.
+Made by ``make crossing`` at commit d0ec380 on the extracted core. The 12 dB gain rows and the band centres,
+which are held at typical only, are left out. The supply power, also held at typical only, is kept for
+reference.
 
 .. list-table:: Rows at the crossings
    :header-rows: 1
@@ -173,274 +180,294 @@ are left out.
      - mim_bcs_slow_hot
    * - gain_low
      - at least 10 dB
-     - 14.54
-     - 23.32
-     - 25.23
-     - 11.44
-     - 26.96
-     - 24.73
-     - 13.73
-     - 10.08
+     - 15.67
+     - 22.58
+     - 25.39
+     - 12.02
+     - 26.43
+     - 23.42
+     - 15.14
+     - 11.26
    * - gain_high
      - at least 10 dB
-     - 10.94
-     - 19.87
-     - 22.38
-     - 7.62
-     - 23.97
-     - 20.72
-     - 10.62
-     - 6.565
+     - 15.09
+     - 22.85
+     - 26.97
+     - 10.81
+     - 27.85
+     - 23.89
+     - 14.59
+     - 10.08
    * - s11_low
      - at most -7 dB
-     - -15
-     - -16.77
-     - -10.81
-     - -9.578
-     - -10.55
-     - -22.65
-     - -10.63
-     - -9.289
+     - -15.65
+     - -10.33
+     - -7.39
+     - -21.27
+     - -7.317
+     - -9.818
+     - -16.09
+     - -22.73
    * - s11_high
      - at most -7 dB
-     - -19.69
-     - -14.91
-     - -10.1
-     - -12.85
-     - -8.942
-     - -11.25
-     - -19.43
-     - -13.33
+     - -15.82
+     - -9.825
+     - -7.364
+     - -16.92
+     - -7.118
+     - -9.159
+     - -16.8
+     - -18.29
    * - nf_low
      - 0 to 9 dB
-     - 8.202
-     - 8.306
-     - 5.761
-     - 11.27
-     - 5.677
-     - 7.471
-     - 9.049
-     - 11.4
+     - 6.305
+     - 5.883
+     - 4.048
+     - 8.856
+     - 4.025
+     - 5.839
+     - 6.36
+     - 8.874
    * - nf_high
      - 0 to 9 dB
-     - 7.866
-     - 7.304
-     - 4.979
-     - 11.09
-     - 4.909
-     - 6.914
-     - 8.245
-     - 11.23
+     - 6.625
+     - 6.151
+     - 4.094
+     - 9.607
+     - 4.086
+     - 6.118
+     - 6.67
+     - 9.619
    * - mu_low
      - at least 1
-     - 1.08
-     - 1.079
-     - 1.08
-     - 1.083
-     - 1.064
-     - 1.079
-     - 1.08
-     - 1.082
+     - 1.052
+     - 1.032
+     - 1.051
+     - 1.033
+     - 1.048
+     - 1.048
+     - 1.035
+     - 1.035
    * - mup_low
      - at least 1
-     - 1.013
-     - 1.019
-     - 1.009
-     - 1.036
-     - 1.011
-     - 1.021
-     - 1.012
-     - 1.031
+     - 1.057
+     - 1.068
+     - 1.057
+     - 1.07
+     - 1.068
+     - 1.069
+     - 1.057
+     - 1.058
    * - mu_high
      - at least 1
-     - 1.08
-     - 1.079
-     - 1.08
-     - 1.083
-     - 1.082
-     - 1.08
-     - 1.08
-     - 1.082
+     - 1.052
+     - 1.032
+     - 1.051
+     - 1.033
+     - 1.048
+     - 1.048
+     - 1.035
+     - 1.035
    * - mup_high
      - at least 1
-     - 1.013
-     - 1.019
-     - 1.009
-     - 1.036
-     - 1.011
-     - 1.021
-     - 1.012
-     - 1.031
+     - 1.057
+     - 1.068
+     - 1.057
+     - 1.07
+     - 1.068
+     - 1.069
+     - 1.057
+     - 1.058
    * - wakeup_low
      - 0 to 100 ns
-     - 76.97
-     - 43.44
-     - 87.81
-     - 40.78
-     - 72.02
-     - 45.36
-     - 67.8
-     - 46.48
+     - 55.7
+     - 34.82
+     - 58.57
+     - 40.28
+     - 49.22
+     - 34.49
+     - 52.62
+     - 45.51
    * - wakeup_high
      - 0 to 100 ns
-     - 76.95
-     - 43.47
-     - 87.73
-     - 40.95
-     - 72
-     - 45.32
-     - 67.92
-     - 46.64
+     - 55.93
+     - 34.94
+     - 58.64
+     - 40.46
+     - 49.3
+     - 34.57
+     - 52.86
+     - 45.69
+   * - power_low
+     - 0 to 40 mW
+     - 22.84
+     - 41.26
+     - 28.36
+     - 39.39
+     - 34.06
+     - 48.04
+     - 22.84
+     - 32.9
+   * - power_high
+     - 0 to 40 mW
+     - 23.79
+     - 42.46
+     - 29.59
+     - 40.58
+     - 35.55
+     - 49.59
+     - 23.79
+     - 33.89
    * - vce_stage1_ce_low
      - 0.9 to 1.6 V
-     - 1.066
-     - 1.145
-     - 1.308
-     - 1.074
-     - 1.296
-     - 1.352
-     - 1.066
-     - 1.097
+     - 1.049
+     - 1.129
+     - 1.299
+     - 1.041
+     - 1.285
+     - 1.337
+     - 1.049
+     - 1.068
    * - vce_stage1_ce_high
      - 0.9 to 1.6 V
-     - 1.066
-     - 1.145
-     - 1.308
-     - 1.073
-     - 1.296
-     - 1.352
-     - 1.066
-     - 1.097
+     - 1.049
+     - 1.129
+     - 1.299
+     - 1.041
+     - 1.285
+     - 1.337
+     - 1.049
+     - 1.068
    * - vce_stage1_cb_low
      - 0.9 to 1.6 V
-     - 1.199
-     - 1.017
-     - 1.185
-     - 1.102
      - 1.177
-     - 1.044
-     - 1.199
-     - 1.105
+     - 0.9804
+     - 1.157
+     - 1.083
+     - 1.142
+     - 1.008
+     - 1.177
+     - 1.092
    * - vce_stage1_cb_high
      - 0.9 to 1.6 V
-     - 1.199
-     - 1.017
-     - 1.185
-     - 1.102
      - 1.177
-     - 1.044
-     - 1.199
-     - 1.105
+     - 0.9804
+     - 1.157
+     - 1.083
+     - 1.142
+     - 1.008
+     - 1.177
+     - 1.092
    * - vce_stage2_ce_low
      - 0.9 to 1.6 V
-     - 1.065
-     - 1.144
-     - 1.309
-     - 1.062
-     - 1.297
-     - 1.351
-     - 1.065
-     - 1.085
+     - 1.043
+     - 1.121
+     - 1.298
+     - 1.004
+     - 1.285
+     - 1.328
+     - 1.043
+     - 1.034
    * - vce_stage2_ce_high
      - 0.9 to 1.6 V
-     - 1.065
-     - 1.144
-     - 1.309
-     - 1.062
-     - 1.297
-     - 1.351
-     - 1.065
-     - 1.085
+     - 1.042
+     - 1.12
+     - 1.298
+     - 1.004
+     - 1.285
+     - 1.328
+     - 1.042
+     - 1.034
    * - vce_stage2_cb_low
      - 0.9 to 1.6 V
-     - 1.249
-     - 1.121
-     - 1.242
-     - 1.212
-     - 1.248
-     - 1.157
-     - 1.249
-     - 1.196
+     - 1.265
+     - 1.144
+     - 1.25
+     - 1.267
+     - 1.256
+     - 1.181
+     - 1.265
+     - 1.245
    * - vce_stage2_cb_high
      - 0.9 to 1.6 V
-     - 1.249
-     - 1.121
-     - 1.242
-     - 1.212
-     - 1.248
-     - 1.157
-     - 1.249
-     - 1.196
+     - 1.265
+     - 1.144
+     - 1.25
+     - 1.267
+     - 1.256
+     - 1.181
+     - 1.265
+     - 1.245
    * - idd_off_low_corners
      - 0 to 10 uA
-     - 0.01103
-     - 0.01616
-     - 0.004733
-     - 0.02237
-     - 0.004344
-     - 0.01645
-     - 0.008506
-     - 0.02372
+     - 0.08884
+     - 0.02752
+     - 0.04594
+     - 0.04765
+     - 0.02086
+     - 0.05007
+     - 0.03407
+     - 0.081
    * - idd_off_high_corners
      - 0 to 10 uA
-     - 0.01605
-     - 0.01981
-     - 0.006423
-     - 0.0324
-     - 0.005984
-     - 0.02041
-     - 0.01265
-     - 0.03286
+     - 0.1297
+     - 0.03602
+     - 0.05747
+     - 0.07413
+     - 0.02706
+     - 0.06394
+     - 0.05315
+     - 0.119
    * - idd_vddl_off_low
      - 0 to 10 uA
-     - 0.00608
-     - 0.02064
-     - 0.005415
-     - 0.02413
-     - 0.005415
-     - 0.0176
+     - 0.006078
+     - 0.02106
+     - 0.005416
+     - 0.02425
+     - 0.005416
+     - 0.01799
      - 0.006079
-     - 0.02411
+     - 0.02423
    * - idd_vddl_off_high
      - 0 to 10 uA
+     - 0.005441
+     - 0.01885
+     - 0.004493
+     - 0.01903
+     - 0.004494
+     - 0.0165
      - 0.00544
-     - 0.01843
-     - 0.004491
-     - 0.01892
-     - 0.004492
-     - 0.0161
-     - 0.00544
-     - 0.0189
+     - 0.01902
    * - idd_open
      - 0 to 10 uA
      - 0.0001287
-     - 0.005464
-     - 0.0001643
-     - 0.0006801
-     - 0.0001642
-     - 0.005784
-     - 0.0001285
-     - 0.000682
+     - 0.005873
+     - 0.0001663
+     - 0.0007774
+     - 0.0001663
+     - 0.006184
+     - 0.0001287
+     - 0.0007781
    * - base_off_low
      - 0 to 0.05 V
-     - 0.0002387
-     - 2.242e-05
-     - 0.0001093
-     - 6.948e-05
-     - 2.823e-05
-     - 7.991e-05
-     - 5.672e-05
-     - 0.0001679
+     - 4.01e-07
+     - 3.848e-06
+     - 1.554e-07
+     - 2.187e-06
+     - 1.017e-07
+     - 3.718e-06
+     - 1.114e-07
+     - 2.572e-06
    * - base_off_high
      - 0 to 0.05 V
-     - 0.0003522
-     - 8.127e-05
-     - 0.0001583
-     - 0.0001234
-     - 0.0001504
-     - 0.0001072
-     - 8.483e-05
-     - 0.0002576
+     - 4.078e-05
+     - 3.063e-05
+     - 6.608e-05
+     - 4.653e-05
+     - 0.000157
+     - 0.0001481
+     - 2.682e-05
+     - 5.219e-05
 
 Misses
 ~~~~~~
@@ -451,29 +478,33 @@ Misses
    * - Case
      - Missed
    * - cross_passives_bcs
-     - gain_high (7.6 dB), nf_low (11.3 dB) and nf_high (11.1 dB)
+     - nf_high (9.61 dB)
    * - cross_mim_bcs_slow_hot
-     - gain_high (6.6 dB), nf_low (11.4 dB) and nf_high (11.2 dB)
-   * - cross_mim_bcs_slow_cold
-     - nf_low (9.05 dB)
+     - nf_high (9.62 dB)
 
-The misses at the hot slow cases are those of the slow_hot corner, whose rows are open in ``signoff/pending``.
-The noise figure at cross_mim_bcs_slow_cold is listed there too. Every other row holds at every case: the least
-mu is 1.064 and the least mu-prime 1.009, S11 is at most -8.9 dB, wake-up at most 88 ns
-(cross_passives_wcs), every cascode VCE between 1.02 and 1.35 V, every standby current at most 0.033 uA, and
-every HBT base with EN low within 0.4 mV of GND.
+Both misses are the slow_hot miss of nf_high again, at the two hot slow cases, and are listed in
+``signoff/pending``. Every other row that applies holds at every case. The least gain is 10.08 dB
+(cross_mim_bcs_slow_hot, high state), the noise figure at 125 GHz is at most 8.87 dB, the least mu is 1.032
+and the least mu-prime 1.057, and S11 is at most -7.12 dB (cross_mim_wcs_fast_cold, high state), which leaves
+0.12 dB to the row limit. Wake-up takes at most 58.6 ns (cross_passives_wcs), every cascode VCE lies between
+0.98 V (stage 1's common-base device at cross_fast_hot_low_supply) and 1.34 V, every standby current is at most
+0.13 uA, and every HBT base with EN low is within 0.16 mV of GND.
 
-The eight cases were run in parallel, one job each, and took about 5 minutes of wall time on eight cores.
+The rows held at typical only print their verdicts at each case as well. The band-centre rows miss at all eight
+cases (the low-state peak at 129 to 131.5 GHz on the four fast cases, the high-state peak at 133.5 to
+136.5 GHz on the four slow ones), the 12 dB gain rows at the two hot slow cases, and the power rows at the
+three hot cases with bcs resistors, up to 49.6 mW at cross_mim_wcs_fast_hot. None of these is a limit at a
+crossing.
 
 Bypass loop sweep
 -----------------
 
-The base of each common-base device is bypassed by a 1.35 pF MIM capacitor in the level above the core, and the
+The base of each common-base device is fed from its vcas route through a 1 kohm rppd and bypassed by an 80 fF
+MIM capacitor in the level above the core, which it reaches through 5 ohm of damping in the core. The
 inductance of the whole loop (base route, capacitor and ground return) is the explicit element lloop1 or lloop2
-of ``netlist/lna.spice``, estimated from the drawn route at 7 pH for stage 1 and 7.5 pH for stage 2 (see the
-datasheet). An inductive common-base base is a
-negative resistance, so stability depends on this inductance. On the first cut, 10 pH gave mu of -0.63 at
-fast_cold.
+of ``netlist/lna.spice``, estimated from the drawn route at 5.1 pH for stage 1 and 5.4 pH for stage 2
+(Datasheet, "Cascode base bypass"). An inductive common-base base is a negative resistance, so stability
+depends on this inductance. On the first cut, 10 pH gave mu of -0.63 at fast_cold.
 
 ``make bypass-sweep`` runs ``benches/sweeps/bypass.sp``, the circuit of the sparam testbench, at fast_cold with
 both loop inductances stepped together from 0 to 30 pH in 5 pH steps, in both band states. The measurement in
@@ -490,10 +521,86 @@ against matched pads with a series or shunt reactance, whose stability factors h
 Sweep results
 ~~~~~~~~~~~~~
 
-Made by ``make bypass-sweep`` at commit d063e5b on the extracted core, fast_cold. Both loops are stepped
-together, so the 7 pH and 7.5 pH estimates lie between the 5 and 10 pH rows.
+Made by ``make bypass-sweep`` at commit d0ec380 on the extracted core, fast_cold. Both loops are stepped
+together, so the 5 pH row lies next to the estimates and the 10 pH row next to twice them.
 
-.. list-table:: Stability and gain against the bypass loop inductance, extracted core
+.. list-table:: Stability and gain against the bypass loop inductance, extracted core, commit d0ec380
+   :header-rows: 1
+
+   * - Loop (pH)
+     - mu, low
+     - mu-prime, low
+     - S21 at 125 GHz, low (dB)
+     - mu, high
+     - mu-prime, high
+     - S21 at 140 GHz, high (dB)
+   * - 0
+     - 1.032
+     - 1.068
+     - 25.64
+     - 1.032
+     - 1.068
+     - 26.44
+   * - 5
+     - 1.032
+     - 1.068
+     - 25.96
+     - 1.032
+     - 1.068
+     - 27.15
+   * - 10
+     - 1.032
+     - 1.068
+     - 26.34
+     - 1.032
+     - 1.068
+     - 28.08
+   * - 15
+     - 1.032
+     - 1.068
+     - 26.80
+     - 1.032
+     - 1.068
+     - 29.36
+   * - 20
+     - 1.032
+     - 1.068
+     - 27.35
+     - 1.032
+     - 1.068
+     - 31.21
+   * - 25
+     - 0.922
+     - 0.272
+     - 28.02
+     - 0.432
+     - -1.122
+     - 34.16
+   * - 30
+     - 0.443
+     - -1.751
+     - 28.86
+     - -0.383
+     - -1.229
+     - 39.26
+
+From 0 to 20 pH both factors stay at 1.032 and 1.068 in both states, the figures of the sparam testbench at
+fast_cold, whose least values lie at 1 GHz where the DC path and the supply network set them. From 25 pH both
+fall below 1 (mu-prime of -1.12 in the high state), and at 30 pH mu is -0.38 in the high state. S21 rises with
+the loop well before that, from 27.2 dB at 5 pH to 28.1 dB at 10 pH and 31.2 dB at 20 pH in the high state,
+because the inductive base regenerates. At fast_cold the loop can therefore reach about four times its
+estimate before the amplifier becomes unstable, while the sign-off rows hold it at twice the estimate at every
+corner.
+
+At commit d063e5b each cascode base sat directly on its vcas route, with a 1.35 pF bypass and a loop estimate
+of 7 pH and 7.5 pH, and the sweep on that extracted core held both factors above 1 at every step (table
+below). That record missed the hazard. The extraction put 66 to 72 fF of route capacitance on each base with no
+inductance, and that capacitance acted as an ideal local bypass (Design notes, "Cascode bases held stable by
+the extracted route capacitance"). Once the base was fed through 1 kohm, the same bypass gave a least mu of
+-0.119 at fast_cold with the loop at its estimate (``signoff sim signoff/lna.toml sparam`` at commit 8cc55fe),
+which led to the present 80 fF bypass.
+
+.. list-table:: Stability and gain against the bypass loop inductance, extracted core, commit d063e5b
    :header-rows: 1
 
    * - Loop (pH)
@@ -556,7 +663,7 @@ together, so the 7 pH and 7.5 pH estimates lie between the 5 and 10 pH rows.
 At commit 2e6473c (schematic, the re-sized stages with the first cut's networks) the sweep gave the table
 below: mu held at 5 pH and failed from 10 pH.
 
-.. list-table:: Stability and gain against the bypass loop inductance
+.. list-table:: Stability and gain against the bypass loop inductance, schematic, commit 2e6473c
    :header-rows: 1
 
    * - Loop (pH)

@@ -7,15 +7,16 @@ gain of the two band states is balanced. The amplifier is power-cycled between c
 settles within 100 ns of the enable edge.
 
 ```
-             VCC (2.5 V)                                VCC
-              |  L6                                      |  L8
-RFIN -[C_in]-[L1]-+-> STAGE1 --A--[C_is]-[L5]--> STAGE2 --B--[L7]-[C_out]- RFOUT
-                  |    ^  ^    |                 ^  ^
-                 L2    |  |  [C_sb]-[L_sw]-W     |  |
-                  |    |  |          L11 || SWITCH <-- drv --+
-               [C_g]   |  |                 |    |  |        |
-                 GND  vb1 vcas1            GND  vb2 vcas2  DRIVER <-- EN, BAND, VDDL
-                       +--+------ BIAS <-- enh, enhb -------+
+                                VCC (2.5 V)                              VCC
+                                 |  L6                                    |  L8
+RFIN -+-[C_in]-[L1]-+-> STAGE1 --A--[C_is]-[L5]---------+-> STAGE2 -------B--[L7]-[C_out]- RFOUT
+      |             |    ^  ^    |                      |    ^  ^
+   [R_dc]          L2    |  |  [C_sb]-[L_sw]-W          L9   |  |
+      |             |    |  |          L11 || SWITCH <------------- drv -+
+    L_dc          [C_g]  |  |           |               |    |  |        |
+      |             |    |  |          GND            [C9]   |  |        |
+     GND           GND  vb1 vcas1                      GND  vb2 vcas2  DRIVER <-- EN, BAND, VDDL
+                         +--+------------ BIAS <-- enh, enhb ------------+
 ```
 
 ## Results
@@ -25,56 +26,56 @@ Figures of `signoff run signoff/lna.toml`, read from its `spec/values.csv`. Typi
 
 | Row | Figure | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| gain_low_typ | S21 at 125 GHz, low state, typical | at least 12 dB | 19.42 | 19.42 | tt | extracted | met |
-| gain_high_typ | S21 at 140 GHz, high state, typical | at least 12 dB | 15.63 | 15.63 | tt | extracted | met |
-| gain_low | S21 at 125 GHz, low state, extracted core | at least 10 dB | 19.42 | 10.75 | slow_hot | extracted | met |
-| gain_high | S21 at 140 GHz, high state, extracted core | at least 10 dB | 15.63 | 6.868 | slow_hot | extracted | missed |
-| gain_low_mc | S21 at 125 GHz, low state, under mismatch | at least 10 dB |  | 17.95 | tt sample 10 | extracted | met |
-| gain_high_mc | S21 at 140 GHz, high state, under mismatch | at least 10 dB |  | 14.58 | tt sample 10 | extracted | met |
-| power_high_mc | supply power, high state, under mismatch | 0 to 40 mW |  | 38.23 | tt sample 4 | extracted | met |
-| nf_low | noise figure from .noise at 125 GHz, low state, 290 K source, extracted core | 0 to 9 dB | 8.251 | 10.58 | slow_hot | extracted | missed |
-| nf_high | noise figure from .noise at 140 GHz, high state, 290 K source, extracted core | 0 to 9 dB | 7.609 | 10.88 | slow_hot | extracted | missed |
-| s11_low | S11 at 125 GHz, low state, extracted core | at most -7 dB | -17.96 | -9.627 | fast_cold | extracted | met |
-| s11_high | S11 at 140 GHz, high state, extracted core | at most -7 dB | -16.76 | -11.26 | fast_cold | extracted | met |
-| mu_low | least mu from 1 to 220 GHz, low state | at least 1 | 1.08 | 1.079 | fast_hot | extracted | met |
-| mup_low | least mu-prime from 1 to 220 GHz, low state | at least 1 | 1.018 | 1.01 | fast_cold | extracted | met |
-| mu_high | least mu from 1 to 220 GHz, high state | at least 1 | 1.08 | 1.08 | tt | extracted | met |
-| mup_high | least mu-prime from 1 to 220 GHz, high state | at least 1 | 1.018 | 1.01 | fast_cold | extracted | met |
-| wakeup_low | EN edge until both collector currents stay within 3% of final, low state | 0 to 100 ns | 52.31 | 76.97 | slow_cold | extracted | met |
-| wakeup_high | EN edge until both collector currents stay within 3% of final, high state | 0 to 100 ns | 52.32 | 76.95 | slow_cold | extracted | met |
-| idd_off_low | supply current with EN low, BAND low | 0 to 10 uA |  | 0.01328 | fast_hot | extracted | met |
-| idd_off_high | supply current with EN low, BAND high | 0 to 10 uA |  | 0.01628 | fast_hot | extracted | met |
-| power_low | supply power, low state | 0 to 40 mW | 33.91 | 33.91 | tt | extracted | met |
-| power_high | supply power, high state | 0 to 40 mW | 35.13 | 35.13 | tt | extracted | met |
-| model_error_low | model S21 less transistor S21, magnitude, 125 GHz, low state | 0 to 1 dB | 0.05731 | 0.09389 | fast_hot | model on the extracted core | met |
-| model_error_high | model S21 less transistor S21, magnitude, 140 GHz, high state | 0 to 1 dB | 0.01877 | 0.1067 | fast_cold | model on the extracted core | met |
-| ip1db_low | input-referred 1 dB compression at 125 GHz, low state, extracted core | at least -20 dBm | -21.54 | -21.54 | tt | extracted | missed (stretch) |
-| ip1db_high | input-referred 1 dB compression at 140 GHz, high state, extracted core | at least -20 dBm | -15.24 | -15.24 | tt | extracted | met (stretch) |
-| gain_balance | model S21 difference between the band states at their centres | 0 to 1.5 dB | 3.745 | 3.871 | slow_hot | model on the extracted core | missed (stretch) |
-| idd_off_low_corners | supply current with EN low, BAND low, every corner | 0 to 10 uA | 0.009827 | 0.02891 | slow_hot | extracted | met |
-| idd_off_high_corners | supply current with EN low, BAND high, every corner | 0 to 10 uA | 0.01348 | 0.03977 | slow_hot | extracted | met |
-| ip1db_low_corners | input 1 dB compression at 125 GHz, low state, every corner | at least -20 dBm | -21.54 | -26.91 | fast_cold | extracted | missed (stretch) |
-| ip1db_high_corners | input 1 dB compression at 140 GHz, high state, every corner | at least -20 dBm | -15.24 | -22.69 | fast_cold | extracted | missed (stretch) |
-| vce_stage1_ce_low | VCE of the stage 1 common-emitter device, low state, settled | 0.9 to 1.6 V | 1.208 | 1.066 | slow_cold | extracted | met |
-| vce_stage1_ce_high | VCE of the stage 1 common-emitter device, high state, settled | 0.9 to 1.6 V | 1.208 | 1.066 | slow_cold | extracted | met |
-| vce_stage1_cb_low | VCE of the stage 1 common-base device, low state, settled | 0.9 to 1.6 V | 1.126 | 1.044 | fast_hot | extracted | met |
-| vce_stage1_cb_high | VCE of the stage 1 common-base device, high state, settled | 0.9 to 1.6 V | 1.126 | 1.044 | fast_hot | extracted | met |
-| vce_stage2_ce_low | VCE of the stage 2 common-emitter device, low state, settled | 0.9 to 1.6 V | 1.206 | 1.065 | slow_cold | extracted | met |
-| vce_stage2_ce_high | VCE of the stage 2 common-emitter device, high state, settled | 0.9 to 1.6 V | 1.206 | 1.065 | slow_cold | extracted | met |
-| vce_stage2_cb_low | VCE of the stage 2 common-base device, low state, settled | 0.9 to 1.6 V | 1.205 | 1.157 | fast_hot | extracted | met |
-| vce_stage2_cb_high | VCE of the stage 2 common-base device, high state, settled | 0.9 to 1.6 V | 1.205 | 1.157 | fast_hot | extracted | met |
-| peak_low | frequency of the S21 peak, low state, typical | 122 to 128 GHz | 127.5 | 127.5 | tt | extracted | met |
-| peak_high | frequency of the S21 peak, high state, typical | 137 to 143 GHz | 142.5 | 142.5 | tt | extracted | met |
-| peak_low_switch_limit | S21 peak, low state, model with the switch off capacitance at 20 fF, typical | 122 to 128 GHz | 125 | 125 | tt | model on the extracted core | met |
-| peak_high_switch_limit | S21 peak, high state, model with the switch on resistance at 12 ohm, typical | 137 to 143 GHz | 142 | 142 | tt | model on the extracted core | met |
-| idd_vddl_off_low | supply current after VDDL, EN and BAND fall to 0 V from a run, BAND low, every corner | 0 to 10 uA | 0.00961 | 0.02412 | slow_hot | extracted | met |
-| idd_vddl_off_high | supply current after VDDL, EN and BAND fall to 0 V from a run, BAND high, every corner | 0 to 10 uA | 0.007853 | 0.01891 | slow_hot | extracted | met |
-| idd_open | supply current with EN and BAND open, VCC and VDDL present, every corner | 0 to 10 uA | 0.0001601 | 0.005785 | fast_hot | extracted | met |
-| s11_low_mc | S11 at 125 GHz, low state, under mismatch | at most -7 dB |  | -10.1 | tt sample 9 | extracted | met |
-| s11_high_mc | S11 at 140 GHz, high state, under mismatch | at most -7 dB |  | -12.34 | tt sample 13 | extracted | met |
+| gain_low_typ | S21 at 125 GHz, low state, typical | at least 12 dB | 19.22 | 19.22 | tt | extracted | met |
+| gain_high_typ | S21 at 140 GHz, high state, typical | at least 12 dB | 19.03 | 19.03 | tt | extracted | met |
+| gain_low | S21 at 125 GHz, low state, extracted core | at least 10 dB | 19.22 | 11.74 | slow_hot | extracted | met |
+| gain_high | S21 at 140 GHz, high state, extracted core | at least 10 dB | 19.03 | 10.48 | slow_hot | extracted | met |
+| gain_low_mc | S21 at 125 GHz, low state, under mismatch | at least 10 dB |  | 18.19 | tt sample 12 | extracted | met |
+| gain_high_mc | S21 at 140 GHz, high state, under mismatch | at least 10 dB |  | 17.79 | tt sample 5 | extracted | met |
+| power_high_mc | supply power, high state, under mismatch | 0 to 40 mW |  | 38.94 | tt sample 4 | extracted | met |
+| nf_low | noise figure from .noise at 125 GHz, low state, 290 K source, extracted core | 0 to 9 dB | 6.185 | 8.82 | slow_hot | extracted | met |
+| nf_high | noise figure from .noise at 140 GHz, high state, 290 K source, extracted core | 0 to 9 dB | 6.493 | 9.582 | slow_hot | extracted | missed |
+| s11_low | S11 at 125 GHz, low state, extracted core | at most -7 dB | -12.87 | -7.535 | fast_cold | extracted | met |
+| s11_high | S11 at 140 GHz, high state, extracted core | at most -7 dB | -12.44 | -7.557 | fast_cold | extracted | met |
+| mu_low | least mu from 1 to 220 GHz, low state | at least 1 | 1.041 | 1.032 | fast_hot | extracted | met |
+| mup_low | least mu-prime from 1 to 220 GHz, low state | at least 1 | 1.062 | 1.057 | slow_cold | extracted | met |
+| mu_high | least mu from 1 to 220 GHz, high state | at least 1 | 1.041 | 1.032 | fast_hot | extracted | met |
+| mup_high | least mu-prime from 1 to 220 GHz, high state | at least 1 | 1.062 | 1.057 | slow_cold | extracted | met |
+| wakeup_low | EN edge until both collector currents stay within 3% of final, low state | 0 to 100 ns | 40.55 | 55.7 | slow_cold | extracted | met |
+| wakeup_high | EN edge until both collector currents stay within 3% of final, high state | 0 to 100 ns | 40.67 | 55.93 | slow_cold | extracted | met |
+| idd_off_low | supply current with EN low, BAND low | 0 to 10 uA |  | 0.02078 | fast_hot | extracted | met |
+| idd_off_high | supply current with EN low, BAND high | 0 to 10 uA |  | 0.02661 | fast_hot | extracted | met |
+| power_low | supply power, low state | 0 to 40 mW | 34.16 | 34.16 | tt | extracted | met |
+| power_high | supply power, high state | 0 to 40 mW | 35.37 | 35.37 | tt | extracted | met |
+| model_error_low | model S21 less transistor S21, magnitude, 125 GHz, low state | 0 to 1 dB | 0.02242 | 0.02445 | slow_hot | model on the extracted core | met |
+| model_error_high | model S21 less transistor S21, magnitude, 140 GHz, high state | 0 to 1 dB | 0.03255 | 0.03433 | fast_hot | model on the extracted core | met |
+| ip1db_low | input-referred 1 dB compression at 125 GHz, low state, extracted core | at least -20 dBm | -18.58 | -18.58 | tt | extracted | met (stretch) |
+| ip1db_high | input-referred 1 dB compression at 140 GHz, high state, extracted core | at least -20 dBm | -15.89 | -15.89 | tt | extracted | met (stretch) |
+| gain_balance | model S21 difference between the band states at their centres | 0 to 1.5 dB | 0.2018 | 1.266 | slow_hot | model on the extracted core | met (stretch) |
+| idd_off_low_corners | supply current with EN low, BAND low, every corner | 0 to 10 uA | 0.03965 | 0.1798 | slow_hot | extracted | met |
+| idd_off_high_corners | supply current with EN low, BAND high, every corner | 0 to 10 uA | 0.05407 | 0.2483 | slow_hot | extracted | met |
+| ip1db_low_corners | input 1 dB compression at 125 GHz, low state, every corner | at least -20 dBm | -18.58 | -24.55 | fast_cold | extracted | missed (stretch) |
+| ip1db_high_corners | input 1 dB compression at 140 GHz, high state, every corner | at least -20 dBm | -15.89 | -23.3 | fast_cold | extracted | missed (stretch) |
+| vce_stage1_ce_low | VCE of the stage 1 common-emitter device, low state, settled | 0.9 to 1.6 V | 1.191 | 1.049 | slow_cold | extracted | met |
+| vce_stage1_ce_high | VCE of the stage 1 common-emitter device, high state, settled | 0.9 to 1.6 V | 1.191 | 1.049 | slow_cold | extracted | met |
+| vce_stage1_cb_low | VCE of the stage 1 common-base device, low state, settled | 0.9 to 1.6 V | 1.099 | 1.008 | fast_hot | extracted | met |
+| vce_stage1_cb_high | VCE of the stage 1 common-base device, high state, settled | 0.9 to 1.6 V | 1.099 | 1.008 | fast_hot | extracted | met |
+| vce_stage2_ce_low | VCE of the stage 2 common-emitter device, low state, settled | 0.9 to 1.6 V | 1.181 | 1.034 | slow_hot | extracted | met |
+| vce_stage2_ce_high | VCE of the stage 2 common-emitter device, high state, settled | 0.9 to 1.6 V | 1.181 | 1.034 | slow_hot | extracted | met |
+| vce_stage2_cb_low | VCE of the stage 2 common-base device, low state, settled | 0.9 to 1.6 V | 1.228 | 1.181 | fast_hot | extracted | met |
+| vce_stage2_cb_high | VCE of the stage 2 common-base device, high state, settled | 0.9 to 1.6 V | 1.228 | 1.181 | fast_hot | extracted | met |
+| peak_low | frequency of the S21 peak, low state, typical | 122 to 128 GHz | 127 | 127 | tt | extracted | met |
+| peak_high | frequency of the S21 peak, high state, typical | 137 to 143 GHz | 138 | 138 | tt | extracted | met |
+| peak_low_switch_limit | S21 peak, low state, model with the switch off capacitance at 20 fF, typical | 122 to 128 GHz | 124 | 124 | tt | model on the extracted core | met |
+| peak_high_switch_limit | S21 peak, high state, model with the switch on resistance at 12 ohm, typical | 137 to 143 GHz | 138 | 138 | tt | model on the extracted core | met |
+| idd_vddl_off_low | supply current after VDDL, EN and BAND fall to 0 V from a run, BAND low, every corner | 0 to 10 uA | 0.009607 | 0.02423 | slow_hot | extracted | met |
+| idd_vddl_off_high | supply current after VDDL, EN and BAND fall to 0 V from a run, BAND high, every corner | 0 to 10 uA | 0.007853 | 0.01902 | slow_hot | extracted | met |
+| idd_open | supply current with EN and BAND open, VCC and VDDL present, every corner | 0 to 10 uA | 0.000164 | 0.006183 | fast_hot | extracted | met |
+| s11_low_mc | S11 at 125 GHz, low state, under mismatch | at most -7 dB |  | -10.79 | tt sample 8 | extracted | met |
+| s11_high_mc | S11 at 140 GHz, high state, under mismatch | at most -7 dB |  | -9.571 | tt sample 14 | extracted | met |
 <!-- end of results -->
 
-The table was written from the run at commit 35c0aad. The rows named for the extracted core, and every other
+The table was written from the run at commit d0ec380. The rows named for the extracted core, and every other
 row of the testbenches, are simulated on the extraction
 of the drawn core (lna_core, capacitance only) with the networks, bypasses and supply in SPICE around it. The
 cascode base bypass loops are explicit inductors whose values are estimated from the drawn route, and the
