@@ -66,8 +66,8 @@ sparam: netlists venv layout
 	python3 -m lna.plots sparam doc/sparam_tt.png build/signoff/lna.sim.sparam/spec/sparam/tt
 
 # datasheet curves on the extracted core, one run folder each under build/plots. signoff sim
-# exits 1 on a missed row as well as on a failed run (slow_hot misses gain_high and the noise
-# figure), so only 2 stops the loop here, and lna.plots fails on a missing or garbled file
+# exits 1 on a missed row as well as on a failed run (slow_hot misses the noise figure at
+# 140 ghz), so only 2 stops the loop here, and lna.plots fails on a missing or garbled file
 PLOT_RUNS := sparam:tt sparam:slow_hot noise:tt noise:slow_hot wakeup:tt wakeup:slow_cold
 
 plots: netlists venv layout

@@ -162,8 +162,8 @@ and 7.5 pH, and the networks were sized again with both the estimate and twice i
 Cascode bases held stable by the extracted route capacitance
 ------------------------------------------------------------
 
-In the first drawn core each cascode base sat on its vcas route, and the extraction put 66 to 72 fF of that
-route's capacitance on the base with no inductance, most of it hundreds of um away along the route. That
+In the first drawn core each cascode base sat on its vcas route, and the extraction put 68 to 72 fF to ground
+of that route's capacitance (95 to 113 fF in all) on the base with no inductance, most of it hundreds of um away along the route. That
 capacitance acted as an ideal local bypass and carried the stability rows. Each base is now fed from its route
 through an rppd of about 1 kohm (RF, 0.5 x 1.67 um) drawn beside the common-base device, so the route sits
 behind it. The base keeps 14.2 and 14.5 fF to ground within about 20 um of the device, and 9.1 fF to its cb
@@ -287,7 +287,7 @@ estimate and doubled.
      - 9.7 dB, 9.9 dB
      - 20.6 and 20.6 dB, 7.0 and 6.9 dB
      - -9.4 dB (fast_cold)
-     - 1.031, 1.065
+     - 1.031, 1.075
      - 35.4 mW
    * - A6
      - as A5, with the output's series line L7 left out (shunt stub and series capacitor alone)
@@ -295,7 +295,7 @@ estimate and doubled.
      - 9.4 dB, 9.7 dB
      - 19.6 and 18.7 dB, 6.8 and 6.8 dB
      - -8.8 dB (fast_cold)
-     - 1.033, 1.061
+     - 1.033, 1.071
      - 35.4 mW
    * - A7
      - as A5, sized with the noise figure at slow_hot weighted four times against the gain above 10.8 dB
@@ -304,7 +304,7 @@ estimate and doubled.
      - 9.2 dB, 9.7 dB
      - 20.3 and 19.9 dB, 6.6 and 6.7 dB
      - -8.8 dB (fast_cold)
-     - 1.041, 1.057
+     - 1.041, 1.068
      - 35.4 mW
    * - A8
      - as A7, with the noise figure at 125 GHz held under 8.75 dB and S11 allowed up to -7.5 dB at the five
@@ -313,7 +313,7 @@ estimate and doubled.
      - 8.8 dB, 9.6 dB
      - 19.2 and 19.0 dB, 6.2 and 6.5 dB
      - -7.5 dB (fast_cold)
-     - 1.032, 1.057
+     - 1.032, 1.068
      - 35.4 mW
 
 From A4 on, the high state's gain at slow_hot holds, with 1.3 dB in hand in A7 and 0.5 dB in A8. In the model's ledger at slow_hot in the
@@ -385,10 +385,11 @@ signoff/lna.toml`` at commit d0ec380, where the testbench gave 8.82 dB and 9.58 
 The low state gives up 2.9 dB at its output on purpose: the load reflection balances the two states' gain
 (0.2 to 1.3 dB apart over the corners). Stage 1 sees a source that puts its noise figure at 7.24 dB (125 GHz)
 and 7.81 dB (140 GHz) against its NFmin of 6.91 dB and 7.72 dB, so at 140 GHz it is within 0.1 dB of its noise
-match. With the interstage and stage 2 as they are, a lossless input network with stage 1 at its NFmin would
-give 9.0 dB at 140 GHz, and the input network's 0.69 dB (a DC block and a shunt stub of Q 15, and the DC path
-at RFIN) brings that bound to 9.5 dB. So nf_high cannot reach 9 dB with these stages unless stage 1's own
-gain rises enough to hide stage 2, whose share is 1.71.
+match. With stage 1 at its NFmin and the interstage and stage 2 as they are, a lossless input network would
+give 8.8 dB at 140 GHz, and 9 dB allows the input network about 0.15 dB of loss. Its 0.69 dB today (a DC
+block, a line and a shunt stub of the specification's Q, and the DC path at RFIN) brings the bound to 9.5 dB.
+So nf_high cannot reach 9 dB with these stages and passives unless stage 1's own gain rises enough to hide
+stage 2, whose share is 1.71.
 
 Operating point lost with every HBT off
 ---------------------------------------

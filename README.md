@@ -118,7 +118,7 @@ alone.
 
 | Pin | Kind | Level | Function |
 |---|---|---|---|
-| RFIN | RF input | 50 ohm, DC-blocked | |
+| RFIN | RF input | 50 ohm, DC-blocked | 1.7 kohm to GND at DC, which discharges the input |
 | RFOUT | RF output | 50 ohm, DC-blocked | drives the following mixer |
 | VCC | supply | 2.5 V +-5% | stages, bias, driver output |
 | VDDL | supply | 1.2 V +-10% | input inverters of EN and BAND |
