@@ -440,16 +440,10 @@ def ledger(parts, frequency):
     source, gain, total = 0j, 1.0, 0.0
     rows = []
     for name, network in parts:
-        index = np.flatnonzero(np.isclose(network.f, frequency, rtol=1e-9))
-        if len(index) != 1:
-            raise ModelError(f"{name}: {frequency:g} Hz is not on the sweep")
-        part_gain, out = available_gain(network.s[index[0]], source)
-        impedance = Z0 * (1 + source) / (1 - source)
-        factors = noise_factor(network, impedance)
-        points = np.flatnonzero(np.isclose(network.noise_freq.f, frequency, rtol=1e-9))
-        if len(points) != 1:
-            raise ModelError(f"{name}: no noise at {frequency:g} Hz")
-        factor = float(np.real(factors[points[0]]))
+        index, = on_grid(network.f, [frequency])
+        point, = on_grid(network.noise_freq.f, [frequency])
+        part_gain, out = available_gain(network.s[index], source)
+        factor = float(np.real(noise_factor(network, Z0 * (1 + source) / (1 - source))[point]))
         share = factor if not rows else (factor - 1) / gain
         if not (np.isfinite(part_gain) and np.isfinite(factor)) or part_gain <= 0 or factor < 1:
             raise ModelError(f"{name}: available gain {part_gain:g}, noise factor {factor:g}")
