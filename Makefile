@@ -58,7 +58,7 @@ doc/lna_core_layout.png: build/layout/lna_core.gds layout/snapshot.py
 	@mkdir -p build/tmp
 	$(KLAYOUT) -r layout/snapshot.py
 
-sim: netlists venv
+sim: netlists venv layout
 	signoff sim signoff/lna.toml $(BENCH) --corner $(CORNER)
 
 sparam: netlists venv layout
@@ -109,7 +109,7 @@ CROSSING := benches/crossing/lna_crossing.toml
 CROSSINGS := cross_slow_cold cross_fast_hot_low_supply cross_passives_wcs cross_passives_bcs \
 	cross_mim_wcs_fast_cold cross_mim_wcs_fast_hot cross_mim_bcs_slow_cold cross_mim_bcs_slow_hot
 
-crossing: netlists venv
+crossing: netlists venv layout
 	@rm -rf build/crossing
 	@for case in $(CROSSINGS); do \
 	  echo "== crossing $$case"; \
@@ -121,7 +121,7 @@ crossing: netlists venv
 	python3 -m lna.sweeps crossing-table $(CROSSING) build/crossing $(CROSSINGS)
 
 # cascode base bypass loop from 0 to 30 ph at fast_cold, outside ci
-bypass-sweep: netlists venv
+bypass-sweep: netlists venv layout
 	signoff sim benches/sweeps/lna_sweeps.toml bypass --corner fast_cold --samples 0 -j 1 \
 	  --out build/sweeps
 	python3 -m lna.sweeps bypass-table build/sweeps/spec/bypass/fast_cold
