@@ -35,7 +35,6 @@ CUTS = {
     "TopVia1": ("Metal5", "TopMetal1", 0.42, 0.42, 0.42),
     "TopVia2": ("TopMetal1", "TopMetal2", 0.9, 1.06, 0.5),
 }
-TRACK_SPACE = 0.4
 
 
 # drawing
@@ -182,99 +181,37 @@ def ground_plane(cell, area):
     layout.clear_layer(RF_MARK)
 
 
-# channels
+# tracks
 
-class Channel:
-    """Metal3 tracks, one per net, stacked from y0 up (direction 1) or down (-1).
-
-    Stubs drop onto their track from devices on either side, on Metal2 or Metal4; a track
-    reaches from its stubs to the Metal4 riser of its net, if it has one.
-    """
-
-    def __init__(self, y0, direction, nets, widths=None):
-        self.tracks = {}
-        y = y0
-        for net in nets:
-            far = y + direction * (widths or {}).get(net, 0.3)
-            self.tracks[net] = box(-1, y, 1, far)
-            y = far + direction * TRACK_SPACE
-        self.end = y
-        self.stubs = []
-        self.drawn = set()
-
-    def stub(self, net, x, y, layer="Metal2", width=0.26):
-        self.stubs.append((net, x, y, layer, width))
-
-    def draw(self, cell, risers):
-        reach = {net: [] for net in self.tracks}
-        landed = {}
-        for net, x, y, layer, width in self.stubs:
-            track = self.tracks[net]
-            far = track.top if y < track.bottom else track.bottom
-            rect(cell, layer, box(x - width / 2, y, x + width / 2, far))
-            reach[net].append(x)
-
-            # stubs of one net closer than a via pitch share one via
-            near = [other for other in landed.get((net, layer), []) if abs(other - x) < 0.5]
-            if near:
-                rect(cell, layer, box(near[0], track.bottom, x, track.top))
-                continue
-            landed.setdefault((net, layer), []).append(x)
-            cut = "Via2" if layer == "Metal2" else "Via3"
-            cut_array(cell, cut, box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055))
-        for net, xs in reach.items():
-            if not xs:
-                continue
-            if net in risers:
-                xs.append(risers[net])
-            track = self.tracks[net]
-            self.tracks[net] = rect(cell, "Metal3", box(min(xs) - 0.2, track.bottom, max(xs) + 0.2, track.top))
-            self.drawn.add(net)
-            if net in risers:
-                x = risers[net]
-                cut_array(cell, "Via3", box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055))
+def tracks(cell, spans):
+    """Metal3 tracks where given, net: (left, bottom, right, top)."""
+    return {net: rect(cell, "Metal3", box(*span)) for net, span in spans.items()}
 
 
-def draw_risers(cell, risers, channels, width=0.3):
-    drawn = {}
-    for net, x in risers.items():
-        spans = [channel.tracks[net] for channel in channels if net in channel.drawn]
-        if not spans:
-            continue
-        bottom = min(span.bottom for span in spans)
-        top = max([span.top for span in spans] + [bottom + 1.0])
-        drawn[net] = rect(cell, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
+def stub(cell, track, x, y, layer="Metal2", width=0.26):
+    """From (x, y) across a track to its far edge, with a column of cuts on the track."""
+    far = track.top if y < track.bottom else track.bottom
+    rect(cell, layer, box(x - width / 2, y, x + width / 2, far))
+    cut = "Via2" if layer == "Metal2" else "Via3"
+    cut_array(cell, cut, box(x - 0.095, track.bottom + 0.055, x + 0.095, track.top - 0.055))
+
+
+def riser(cell, x, bottom, top, width=0.3):
+    return rect(cell, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
+
+
+def tie(cell, riser, track):
+    cut_array(cell, "Via3", box(riser.left + 0.055, track.bottom + 0.055, riser.right - 0.055, track.top - 0.055))
+
+
+def draw_risers(cell, lines, channels, draw=riser):
+    """Metal4 risers where given, net: (x, bottom, top), each tied to its own net's tracks."""
+    drawn = {net: draw(cell, *line) for net, line in lines.items()}
+    for channel in channels:
+        for net, track in channel.items():
+            if net in drawn:
+                tie(cell, drawn[net], track)
     return drawn
-
-
-def ground_track(cell, channel, every=8.0, net="gnd", risers=()):
-    """Ground stacks along a ground track, clear of every Metal4 stub and riser that crosses it."""
-    if net not in channel.drawn:
-        return None
-    track = channel.tracks[net]
-    crossings = [(x, width) for _, x, _, layer, width in channel.stubs if layer == "Metal4"]
-    crossings += [(x, 0.3) for x in risers]
-    placed = []
-    left = track.left + 0.2
-    while not placed or left + 1.5 <= track.right - 0.2:
-        if left + 1.5 > track.right - 0.2:
-            track = rect(cell, "Metal3", box(track.left, track.bottom, left + 1.7, track.top))
-        clear = all(abs(left + 0.75 - x) > 0.75 + width / 2 + 0.3 for x, width in crossings)
-        if clear and (not placed or left - placed[-1] >= every):
-            placed.append(left)
-            ground_stack(cell, box(left, track.bottom, left + 1.5, track.top), "Metal3")
-        left += 0.25
-    return box(placed[0], track.bottom, placed[0] + 1.5, track.top)
-
-
-def shield(cell, channel, net, left, right, risers=(), every=4.0):
-    """A grounded Metal3 track between two bias lines, tied to the plane along its length."""
-    track = channel.tracks[net]
-    channel.tracks[net] = rect(cell, "Metal3", box(left, track.bottom, right, track.top))
-    channel.drawn.add(net)
-    if every is None:
-        return channel.tracks[net]
-    return ground_track(cell, channel, every, net, risers)
 
 
 def ground_riser(cell, x, bottom, top, width=0.3):
@@ -284,13 +221,17 @@ def ground_riser(cell, x, bottom, top, width=0.3):
     return area
 
 
-def tie(cell, riser, track):
-    cut_array(cell, "Via3", box(riser.left + 0.055, track.bottom + 0.055, riser.right - 0.055, track.top - 0.055))
+def stitch(cell, track, lefts):
+    """Ground stacks 1.5 um long on a grounded track, one from each left edge."""
+    stacks = [box(left, track.bottom, left + 1.5, track.top) for left in lefts]
+    for area in stacks:
+        ground_stack(cell, area, "Metal3")
+    return stacks
 
 
 # rows
 
-def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
+def mos_row(cell, specs, x, edge, gate_tracks, strip_tracks, gap=1.2):
     """HV MOS side by side, PMOS up from edge and NMOS down from it, gates toward edge.
 
     specs: (name, kind, w, l, ng, drain, gate, source, gate contact side) each.
@@ -320,11 +261,11 @@ def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
         contacts(cell, box(centre - 0.15, middle - 0.15, centre + 0.15, middle + 0.15))
         if up:
             cut_array(cell, "Via1", box(centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095))
-            gate_channel.stub(gate, centre, middle + 0.15)
+            stub(cell, gate_tracks[gate], centre, middle + 0.15)
         else:
             # nmos gates rise on Metal4, so that they never meet a pmos gate on Metal2
             stack(cell, box(centre - 0.25, middle - 0.15, centre + 0.25, middle + 0.15), "Metal1", "Metal4")
-            gate_channel.stub(gate, centre, middle - 0.15, "Metal4", 0.3)
+            stub(cell, gate_tracks[gate], centre, middle - 0.15, "Metal4", 0.3)
 
         # sources and drains
         for index, strip in enumerate(strips):
@@ -334,33 +275,33 @@ def mos_row(cell, specs, x, edge, gate_channel, strip_channel, gap=1.2):
             rect(cell, "Metal1", box(centre - 0.15, inner, centre + 0.15, end))
             cut_array(cell, "Via1", box(centre - 0.095, min(inner, end) + 0.055, centre + 0.095, max(inner, end) - 0.055))
             rect(cell, "Metal2", box(centre - 0.13, inner, centre + 0.13, end))
-            strip_channel.stub(source if index % 2 == 0 else drain, centre, inner)
+            stub(cell, strip_tracks[source if index % 2 == 0 else drain], centre, inner)
         x = instance.dbbox().right + gap
     return x
 
 
-def well_tie(cell, x, edge, channel, net):
+def well_tie(cell, x, edge, track):
     tie = place(cell, device("ntap1", w="1u", l="1u"), x, edge)
     metal = tie.dbbox_per_layer(LAYER["Metal1"])
     centre = metal.center().x
     cut_array(cell, "Via1", box(centre - 0.095, metal.top - 0.3, centre + 0.095, metal.top - 0.11))
     rect(cell, "Metal2", box(centre - 0.13, metal.top - 0.36, centre + 0.13, metal.top))
-    channel.stub(net, centre, metal.top - 0.36)
+    stub(cell, track, centre, metal.top - 0.36)
     return tie.dbbox().right + 1.0
 
 
-def substrate_row_tie(cell, x, edge, channel):
+def substrate_row_tie(cell, x, edge, track):
     tie = place(cell, device("ptap1", w="1u", l="1u"), x, edge - 1.0)
     metal = tie.dbbox_per_layer(LAYER["Metal1"])
     centre = metal.center().x
     cut_array(cell, "Via1", box(centre - 0.095, metal.bottom + 0.11, centre + 0.095, metal.bottom + 0.3))
     rect(cell, "Metal2", box(centre - 0.13, metal.bottom, centre + 0.13, metal.bottom + 0.36))
-    channel.stub("gnd", centre, metal.bottom + 0.36)
+    stub(cell, track, centre, metal.bottom + 0.36)
     return tie.dbbox().right + 1.0
 
 
 def resistor_row(cell, specs, x, edge, below, above, gap=1.6):
-    """Upright rppd above edge, each end on Metal4 to the channel below or above.
+    """Upright rppd above edge, each end on Metal4 to the tracks below or above.
 
     specs: (name, w, l, segments, first net, second net) each. Both ends of an even number of
     segments are at the bottom.
@@ -377,20 +318,19 @@ def resistor_row(cell, specs, x, edge, below, above, gap=1.6):
         else:
             last = max((end for end in ends if end.bottom > low + 0.01), key=lambda end: end.left)
             terminals = [(bottoms[0], first, below), (last, second, above)]
-        for end, net, channel in terminals:
-            outward = -0.25 if channel is below else 0.25
+        for end, net, side in terminals:
+            outward = -0.25 if side is below else 0.25
             pad = box(end.left, end.bottom + min(outward, 0), end.right, end.top + max(outward, 0))
             stack(cell, pad, "Metal1", "Metal4")
-            start = pad.top if channel is below else pad.bottom
-            channel.stub(net, end.center().x, start, layer="Metal4", width=min(end.width() - 0.1, 2.0))
+            start = pad.top if side is below else pad.bottom
+            stub(cell, side[net], end.center().x, start, layer="Metal4", width=min(end.width() - 0.1, 2.0))
         x = instance.dbbox().right + gap
     return x
 
 
-def ptat_grid(cell, pattern, slot, row_pitch, diode_nx, output_nx):
-    """Diodes (1) and output devices (2) of the PTAT core on a grid; one channel under each row and one over the last."""
-    nets = ["mirror_gate", "ptat_base", "ptat_emitter"]
-    channels = [Channel(row * row_pitch - row_pitch / 2 - 0.85, 1, nets) for row in range(len(pattern) + 1)]
+def ptat_grid(cell, pattern, slot, row_pitch, diode_nx, output_nx, channels):
+    """Diodes (1) and output devices (2) of the PTAT core on a grid. channels: the tracks under each row and over
+    the last."""
     for row, kinds in enumerate(pattern):
         for column, kind in enumerate(kinds):
             nx = diode_nx if kind == 1 else output_nx
@@ -402,10 +342,11 @@ def ptat_grid(cell, pattern, slot, row_pitch, diode_nx, output_nx):
             # collector up, base down, both at the ends of their strips
             drop = rect(cell, "Metal2", box(collector.left, collector.bottom + 0.02, collector.left + 0.6, collector.top))
             cut_array(cell, "Via1", drop.enlarged(-0.05, -0.005))
-            above.stub("ptat_base" if kind == 1 else "mirror_gate", collector.left + 0.3, collector.bottom + 0.02)
+            net = "ptat_base" if kind == 1 else "mirror_gate"
+            stub(cell, above[net], collector.left + 0.3, collector.bottom + 0.02)
             drop = rect(cell, "Metal2", box(base.right - 0.6, base.bottom, base.right, base.top - 0.005))
             cut_array(cell, "Via1", drop.enlarged(-0.05, -0.02))
-            below.stub("ptat_base", base.right - 0.3, base.top - 0.005)
+            stub(cell, below["ptat_base"], base.right - 0.3, base.top - 0.005)
 
             # emitter
             if kind == 1:
@@ -415,8 +356,7 @@ def ptat_grid(cell, pattern, slot, row_pitch, diode_nx, output_nx):
             else:
                 tap = box(emitter.center().x - 1.0, emitter.bottom, emitter.center().x + 1.0, emitter.top)
                 stack(cell, tap, "Metal2", "Metal4")
-                below.stub("ptat_emitter", tap.center().x, tap.top, layer="Metal4", width=tap.width())
-    return channels
+                stub(cell, below["ptat_emitter"], tap.center().x, tap.top, layer="Metal4", width=tap.width())
 
 
 # leaf cells
@@ -614,53 +554,101 @@ def lna_driver():
         ("MN14", "nmosHV", 0.3, 10, 1, "en", "vddl", "gnd", "left"),
         ("MN15", "nmosHV", 0.3, 10, 1, "band", "vddl", "gnd", "left"),
     ]
-    gates = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "shift_drv_n",
-             "shift_drv_p", "drv_stage", "drv_gate", "vddl"]
-    outputs = ["en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n", "shift_drv_p",
-               "drv_stage", "drv_gate", "drv"]
-    riser_nets = ["en", "band", "en_bar", "band_bar", "shift_en_n", "shift_en_p", "enh", "enhb", "shift_drv_n",
-                  "shift_drv_p", "drv_stage", "drv_gate", "drv", "vddl", "vcc"]
-    supplies = {"vcc": 1.0, "vddl": 1.0, "gnd": 1.0}
     tallest_p = max(spec[2] / spec[4] for spec in low_side + high_side)
-    tallest_n = max(spec[2] / spec[4] for spec in pull_downs)
+    p_edge = 10.4
 
-    middle = Channel(1.0, 1, gates)
-    p_edge = middle.end + 1.0
-    top = Channel(p_edge + tallest_p + 0.8, 1, outputs + ["vddl", "vcc"], supplies)
-    bottom = Channel(-tallest_n - 0.8, -1, outputs + ["shift_drv_mid", "en", "band", "gnd"], supplies)
+    # tracks, net: (left, bottom, right, top)
+    middle = tracks(cell, {
+        "en": (1.72, 1.0, 103.94, 1.3),
+        "band": (4.32, 1.7, 104.74, 2.0),
+        "en_bar": (9.52, 2.4, 105.54, 2.7),
+        "band_bar": (28.81, 3.1, 106.34, 3.4),
+        "shift_en_n": (12.12, 3.8, 107.14, 4.1),
+        "shift_en_p": (14.47, 4.5, 107.94, 4.8),
+        "enh": (14.72, 5.2, 108.74, 5.5),
+        "shift_drv_n": (31.41, 5.9, 110.34, 6.2),
+        "shift_drv_p": (28.05, 6.6, 111.14, 6.9),
+        "drv_stage": (34.01, 7.3, 111.94, 7.6),
+        "drv_gate": (36.61, 8.0, 112.74, 8.3),
+        "vddl": (39.21, 8.7, 114.34, 9.0),
+    })
+    top = tracks(cell, {
+        "en_bar": (2.97, 21.2, 105.54, 21.5),
+        "band_bar": (5.87, 21.9, 106.34, 22.2),
+        "shift_en_n": (14.21, 22.6, 107.14, 22.9),
+        "shift_en_p": (17.71, 23.3, 107.94, 23.6),
+        "enh": (20.61, 24.0, 108.74, 24.3),
+        "enhb": (23.51, 24.7, 109.54, 25.0),
+        "shift_drv_n": (27.79, 25.4, 110.34, 25.7),
+        "shift_drv_p": (31.29, 26.1, 111.14, 26.4),
+        "drv_stage": (34.19, 26.8, 111.94, 27.1),
+        "drv_gate": (37.09, 27.5, 112.74, 27.8),
+        "drv": (40.77, 28.2, 113.54, 28.5),
+        "vddl": (0.3, 28.9, 114.34, 29.9),
+        "vcc": (10.94, 30.3, 115.14, 31.3),
+    })
+    bottom = tracks(cell, {
+        "en_bar": (2.81, -7.1, 105.54, -6.8),
+        "band_bar": (5.41, -7.8, 106.34, -7.5),
+        "shift_en_n": (8.01, -8.5, 107.14, -8.2),
+        "shift_en_p": (10.61, -9.2, 107.94, -8.9),
+        "enh": (13.21, -9.9, 108.74, -9.6),
+        "enhb": (15.81, -10.6, 109.54, -10.3),
+        "shift_drv_n": (20.44, -11.3, 110.34, -11.0),
+        "shift_drv_p": (27.3, -12.0, 111.14, -11.7),
+        "drv_stage": (32.5, -12.7, 111.94, -12.4),
+        "drv_gate": (35.1, -13.4, 112.74, -13.1),
+        "drv": (37.7, -14.1, 113.54, -13.8),
+        "shift_drv_mid": (19.61, -14.8, 24.27, -14.5),
+        "en": (49.85, -15.5, 103.94, -15.2),
+        "band": (62.0, -16.2, 104.74, -15.9),
+        "gnd": (0.3, -17.6, 64.52, -16.6),
+    })
+
+    # risers at the right edge, net: (x, bottom, top)
+    risers = draw_risers(cell, {
+        "en": (103.74, -15.5, 1.3),
+        "band": (104.54, -16.2, 2.0),
+        "en_bar": (105.34, -7.1, 21.5),
+        "band_bar": (106.14, -7.8, 22.2),
+        "shift_en_n": (106.94, -8.5, 22.9),
+        "shift_en_p": (107.74, -9.2, 23.6),
+        "enh": (108.54, -9.9, 24.3),
+        "enhb": (109.34, -10.6, 25.0),
+        "shift_drv_n": (110.14, -11.3, 25.7),
+        "shift_drv_p": (110.94, -12.0, 26.4),
+        "drv_stage": (111.74, -12.7, 27.1),
+        "drv_gate": (112.54, -13.4, 27.8),
+        "drv": (113.34, -14.1, 28.5),
+        "vddl": (114.14, 8.7, 29.9),
+        "vcc": (114.94, 30.3, 31.3),
+    }, (middle, top, bottom))
 
     # pmos, one well for each supply
-    x = well_tie(cell, 0.0, p_edge, top, "vddl")
+    x = well_tie(cell, 0.0, p_edge, top["vddl"])
     x = mos_row(cell, low_side, x, p_edge, middle, top)
     rect(cell, "NWell", box(-0.62, p_edge - 0.9, x - 0.58, p_edge + tallest_p + 0.62))
     start = x = x + 2.6
-    x = well_tie(cell, x, p_edge, top, "vcc")
+    x = well_tie(cell, x, p_edge, top["vcc"])
     x = mos_row(cell, high_side[:-2], x, p_edge, middle, top)
-    x = well_tie(cell, x, p_edge, top, "vcc")
+    x = well_tie(cell, x, p_edge, top["vcc"])
     # the long vcc defaults each get a tie on both sides, for the latch-up rule
     for default in high_side[-2:]:
         x = mos_row(cell, [default], x, p_edge, middle, top)
-        x = well_tie(cell, x, p_edge, top, "vcc")
+        x = well_tie(cell, x, p_edge, top["vcc"])
     rect(cell, "NWell", box(start - 0.62, p_edge - 0.9, x - 0.38, p_edge + tallest_p + 0.62))
-    p_right = x
 
     # nmos
-    x = substrate_row_tie(cell, 0.0, 0.0, bottom)
+    x = substrate_row_tie(cell, 0.0, 0.0, bottom["gnd"])
     x = mos_row(cell, pull_downs[:6], x, 0.0, middle, bottom)
-    x = substrate_row_tie(cell, x, 0.0, bottom)
+    x = substrate_row_tie(cell, x, 0.0, bottom["gnd"])
     x = mos_row(cell, pull_downs[6:], x, 0.0, middle, bottom)
-    x = substrate_row_tie(cell, x, 0.0, bottom)
-
-    right = max(x, p_right) + 0.5
-    risers = {net: right + 0.8 * index for index, net in enumerate(riser_nets)}
-    for channel in (middle, top, bottom):
-        channel.draw(cell, risers)
-    drawn = draw_risers(cell, risers, (middle, top, bottom))
+    substrate_row_tie(cell, x, 0.0, bottom["gnd"])
     rect(cell, "ThickGateOx", cell.dbbox_per_layer(LAYER["Activ"]).enlarged(0.5))
-    ground = ground_track(cell, bottom, 6.0)
 
-    ports = {net: (drawn[net], "Metal4") for net in ("band", "en", "vddl", "vcc", "drv", "enh", "enhb")}
-    ports["gnd"] = (ground, "Metal5")
+    ground = stitch(cell, bottom["gnd"], [0.5 + 6.0 * step for step in range(11)])
+    ports = {net: (risers[net], "Metal4") for net in ("band", "en", "vddl", "vcc", "drv", "enh", "enhb")}
+    ports["gnd"] = (ground[0], "Metal5")
     label_ports(cell, ports)
     return cell, ports
 
@@ -710,83 +698,129 @@ def lna_bias():
     # Q1a to Q1d (1) about the centre of Q2a to Q2p (2)
     ptat_pattern = [[2, 2, 2, 2, 2], [2, 1, 2, 1, 2], [2, 1, 2, 1, 2], [2, 2, 2, 2, 2]]
     ptat_slot, ptat_row_pitch = 15.0, 9.6
-    # grounded shields run between the bias lines of the two stages, on their own riser and channel tracks
-    riser_nets = ["ptat_base", "mirror_gate", "ptat_emitter", "enh", "enhb", "vb1", "shield1", "vb2", "shield2",
-                  "vcas1", "shield3", "vcas2", "vcc"]
-    upper_nets = ["vcc", "core_top", "ptat_base", "mirror_gate", "diode_source", "output1_source", "output2_source",
-                  "vb1", "shield1", "vb2", "shield2", "reference1_top", "reference2_top", "divider1_top",
-                  "divider2_top", "ptat_emitter", "vcas1", "shield3", "vcas2", "gnd"]
-    clamp_nets = ["vb1", "shield1", "vb2", "shield2", "vcas1", "shield3", "vcas2", "ptat_base", "gnd"]
-    shields = ["shield1", "shield2", "shield3"]
-    supplies = {"vcc": 1.0, "gnd": 1.0}
-
-    tallest_n = max(spec[2] / spec[4] for spec in clamps)
-
-    channels = ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 5)
-    n_edge = channels[-1].end - Channel(0.0, -1, clamp_nets, supplies).end + tallest_n + 0.8
-    lower = Channel(n_edge - tallest_n - 0.8, -1, clamp_nets, supplies)
-    middle = Channel(n_edge + 1.0, 1, ["enhb", "enh", "mirror_gate"])
-    p_edge = middle.end + 1.0
     tallest = max(mirror_unit[0], max(spec[2] / spec[4] for spec in switches + branch_switches))
-    upper = Channel(p_edge + tallest + 0.8, 1, upper_nets, supplies)
+    n_edge, p_edge, r_edge = 43.65, 47.75, 74.55
+
+    # tracks, net: (left, bottom, right, top), one channel under each ptat row and one over the last
+    grid = [tracks(cell, spans) for spans in (
+        {"ptat_base": (11.675, -4.95, 172.96, -4.65), "ptat_emitter": (7.3, -4.25, 174.56, -3.95)},
+        {"mirror_gate": (2.975, 3.95, 173.76, 4.25), "ptat_base": (11.675, 4.65, 172.96, 4.95),
+         "ptat_emitter": (7.3, 5.35, 174.56, 5.65)},
+        {"mirror_gate": (2.975, 13.55, 173.76, 13.85), "ptat_base": (11.675, 14.25, 172.96, 14.55),
+         "ptat_emitter": (7.3, 14.95, 174.56, 15.25)},
+        {"mirror_gate": (2.975, 23.15, 173.76, 23.45), "ptat_base": (11.675, 23.85, 172.96, 24.15),
+         "ptat_emitter": (7.3, 24.55, 174.56, 24.85)},
+        {"mirror_gate": (2.975, 32.75, 173.76, 33.05)},
+    )]
+    # grounded shields run between the bias lines of the two stages
+    lower = tracks(cell, {
+        "gnd": (146.06, 35.25, 161.49, 36.25),
+        "ptat_base": (158.97, 36.65, 172.96, 36.95),
+        "vcas2": (156.37, 37.35, 181.76, 37.65),
+        "shield3": (153.57, 38.05, 180.91, 38.35),
+        "vcas1": (153.77, 38.75, 180.16, 39.05),
+        "shield2": (150.97, 39.45, 179.31, 39.75),
+        "vb2": (151.17, 40.15, 178.56, 40.45),
+        "shield1": (148.37, 40.85, 177.71, 41.15),
+        "vb1": (148.57, 41.55, 176.96, 41.85),
+    })
+    middle = tracks(cell, {
+        "enhb": (5.23, 44.65, 176.16, 44.95),
+        "enh": (8.13, 45.35, 175.36, 45.65),
+        "mirror_gate": (10.43, 46.05, 173.76, 46.35),
+    })
+    upper = tracks(cell, {
+        "vcc": (2.3, 58.55, 182.56, 59.55),
+        "core_top": (4.97, 59.95, 28.35, 60.25),
+        "ptat_base": (29.95, 60.65, 172.96, 60.95),
+        "mirror_gate": (7.87, 61.35, 173.76, 61.65),
+        "diode_source": (4.8, 62.05, 83.11, 62.35),
+        "output1_source": (9.99, 62.75, 151.59, 63.05),
+        "output2_source": (11.99, 63.45, 149.59, 63.75),
+        "vb1": (10.87, 64.15, 176.96, 64.45),
+        "shield1": (10.67, 64.85, 177.71, 65.15),
+        "vb2": (12.87, 65.55, 178.56, 65.85),
+        "shield2": (12.67, 66.25, 179.31, 66.55),
+        "reference1_top": (48.35, 66.95, 154.37, 67.25),
+        "reference2_top": (60.65, 67.65, 157.27, 67.95),
+        "divider1_top": (73.2, 68.35, 161.73, 68.65),
+        "divider2_top": (81.3, 69.05, 166.97, 69.35),
+        "ptat_emitter": (42.25, 69.75, 174.56, 70.05),
+        "vcas1": (76.0, 70.45, 180.16, 70.75),
+        "shield3": (75.8, 71.15, 180.91, 71.45),
+        "vcas2": (84.1, 71.85, 181.76, 72.15),
+        "gnd": (78.5, 72.55, 89.4, 73.55),
+    })
+    roof = tracks(cell, {
+        "vcc": (14.35, 98.03, 182.56, 99.03),
+        "vcas1": (73.2, 99.43, 180.16, 99.73),
+        "shield3": (73.0, 100.13, 180.91, 100.43),
+        "vcas2": (81.3, 100.83, 181.76, 101.13),
+        "gnd": (45.3, 101.53, 48.45, 102.53),
+    })
+    channels = grid + [lower, middle, upper, roof]
+
+    # risers at the right edge, net: (x, bottom, top)
+    risers = draw_risers(cell, {
+        "ptat_base": (172.76, -4.95, 60.95),
+        "mirror_gate": (173.56, 3.95, 61.65),
+        "ptat_emitter": (174.36, -4.25, 70.05),
+        "enh": (175.16, 45.35, 46.35),
+        "enhb": (175.96, 44.65, 45.65),
+        "vb1": (176.76, 41.55, 64.45),
+        "vb2": (178.36, 40.15, 65.85),
+        "vcas1": (179.96, 38.75, 99.73),
+        "vcas2": (181.56, 37.35, 101.13),
+        "vcc": (182.36, 58.55, 99.03),
+    }, channels)
+    grounds = draw_risers(cell, {
+        "shield1": (177.56, 40.85, 65.15),
+        "shield2": (179.16, 39.45, 66.55),
+        "shield3": (180.76, 38.05, 100.43),
+    }, channels, ground_riser)
+
+    # ground stacks on the grounded tracks, each clear of the metal4 stubs and risers that cross its track
+    ground = stitch(cell, lower["gnd"], [146.26, 154.26])
+    stitch(cell, upper["gnd"], [87.7])
+    stitch(cell, roof["gnd"], [46.75])
+    stitch(cell, lower["shield1"], [148.57 + 4.0 * step for step in range(6)])
+    stitch(cell, lower["shield2"], [151.17 + 4.0 * step for step in range(5)])
+    stitch(cell, lower["shield3"], [153.77 + 4.0 * step for step in range(5)])
+    between = [15.87, 24.37, 33.12, 37.12, 49.12, 53.12, 61.37, 65.37]
+    stitch(cell, upper["shield1"], [10.87] + between + [87.62 + 4.0 * step for step in range(21)])
+    stitch(cell, upper["shield2"], between + [87.62 + 4.0 * step for step in range(21)])
+    stitch(cell, upper["shield3"], [87.75 + 4.0 * step for step in range(21)])
+    stitch(cell, roof["shield3"], [74.2, 78.2] + [82.45 + 4.0 * step for step in range(12)]
+           + [130.7 + 4.0 * step for step in range(11)])
+
+    # ptat core
+    ptat_grid(cell, ptat_pattern, ptat_slot, ptat_row_pitch, 1, 5, grid)
 
     # pmos, all in the vcc well
     units = [(f"{mirror[key][0]}_{index}", "pmosHV", *mirror_unit, 1, mirror[key][1], "mirror_gate", mirror[key][2],
               "centre") for index, key in enumerate(mirror_order)]
-    x = well_tie(cell, 2.0, p_edge, upper, "vcc")
+    x = well_tie(cell, 2.0, p_edge, upper["vcc"])
     x = mos_row(cell, switches, x, p_edge, middle, upper)
     # well ties split the mirror into six groups of 11, so that its pattern keeps the centre
     for group in range(6):
         x = mos_row(cell, units[11 * group:11 * group + 11], x, p_edge, middle, upper, 0.2)
         if group < 5:
-            x = well_tie(cell, x, p_edge, upper, "vcc")
+            x = well_tie(cell, x, p_edge, upper["vcc"])
     x = mos_row(cell, branch_switches, x, p_edge, middle, upper)
-    x = well_tie(cell, x, p_edge, upper, "vcc")
+    x = well_tie(cell, x, p_edge, upper["vcc"])
     well = rect(cell, "NWell", box(1.38, p_edge - 0.9, x - 0.38, p_edge + tallest + 0.62))
-    p_right = x
 
     # nmos clamps under the branch switches
-    x = substrate_row_tie(cell, p_right - 26.0, n_edge, lower)
+    x = substrate_row_tie(cell, x - 26.0, n_edge, lower["gnd"])
     x = mos_row(cell, clamps, x, n_edge, middle, lower)
-    substrate_row_tie(cell, x, n_edge, lower)
+    substrate_row_tie(cell, x, n_edge, lower["gnd"])
     rect(cell, "ThickGateOx", (cell.dbbox_per_layer(LAYER["ThickGateOx"]) + well).enlarged(0.6))
 
     # resistors over the pmos
-    r_edge = upper.end + 0.6
-    roof = Channel(r_edge + 1.85 + max(spec[2] / spec[3] for spec in resistors), 1,
-                   ["vcc", "vcas1", "shield3", "vcas2", "gnd"], supplies)
-    x = resistor_row(cell, resistors, 4.0, r_edge, upper, roof)
+    resistor_row(cell, resistors, 4.0, r_edge, upper, roof)
 
-    right = max(x, p_right, len(ptat_pattern[0]) * ptat_slot) + 1.0
-    risers = {net: right + 0.8 * index for index, net in enumerate(riser_nets)}
-    every = channels + [lower, middle, upper, roof]
-    for channel in every:
-        channel.draw(cell, risers)
-    drawn = draw_risers(cell, risers, every)
-
-    # shields
-    for channel in (lower, upper, roof):
-        names = list(channel.tracks)
-        for net in shields:
-            if net not in channel.tracks:
-                continue
-            index = names.index(net)
-            beside = [channel.tracks[other] for other in names[index - 1:index + 2:2] if other in channel.drawn]
-            shield(cell, channel, net, min(area.left for area in beside) - 0.2, risers[net] + 0.15, risers.values())
-    grounds = {}
-    for net in shields:
-        spans = [channel.tracks[net] for channel in (lower, upper, roof) if net in channel.drawn]
-        grounds[net] = ground_riser(cell, risers[net], min(span.bottom for span in spans),
-                                    max(span.top for span in spans))
-        for span in spans:
-            tie(cell, grounds[net], span)
-
-    ground = ground_track(cell, lower)
-    ground_track(cell, upper)
-    ground_track(cell, roof)
-
-    ports = {net: (drawn[net], "Metal4") for net in ("enh", "enhb", "vcc", "vb1", "vb2", "vcas1", "vcas2")}
-    ports["gnd"] = (ground, "Metal5")
+    ports = {net: (risers[net], "Metal4") for net in ("enh", "enhb", "vcc", "vb1", "vb2", "vcas1", "vcas2")}
+    ports["gnd"] = (ground[0], "Metal5")
     label_ports(cell, ports)
     return cell, ports, grounds
 
@@ -837,10 +871,6 @@ def extent(cell):
     return area
 
 
-def riser(cell, x, bottom, top, width=0.3):
-    return rect(cell, "Metal4", box(x - width / 2, bottom, x + width / 2, top))
-
-
 def jumper(cell, left, right, y, width=0.3):
     for x in (left, right):
         cut_array(cell, "Via3", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
@@ -860,8 +890,7 @@ def lna_core():
     x5 = place(core, bias, -bias.dbbox().left, -bias.dbbox().bottom)
     x4 = place(core, driver, x5.dbbox().right + 3.0 + driver.dbbox().right, -driver.dbbox().bottom, 2, True)
     width = x4.dbbox().right
-    channel = Channel(x5.dbbox().top + 1.0, 1, ["vcas2", "vb2", "shield_stages", "vcas1", "vb1", "shield_drv", "drv"])
-    band = channel.end + 3.0
+    band = 116.38
     height = band + max(extent(cell).height() for cell in (stage1, stage2, switch))
     # the bypass stacks stand 2.6 um in from the side edges, with the outer base straps between, so that the
     # ground plane reaches the edge beside them
@@ -911,36 +940,39 @@ def lna_core():
         line = riser(core, area.center().x, 0.0, area.top)
         ports[net] = (box(line.left, 0.0, line.right, 1.0), "Metal4")
 
-    # bias lines and drv under the rf cells
-    risers = {net: bias_ports[net][0].center().x for net in ("vb1", "vb2", "vcas1", "vcas2")}
-    risers["drv"] = driver_ports["drv"][0].center().x
-    for net in risers:
+    # bias lines and drv under the rf cells, net: (left, bottom, right, top)
+    # the bias shields go on up to a ground track between the two stages' lines, and another keeps drv apart
+    channel = tracks(core, {
+        "vcas2": (180.91, 108.48, 291.975, 108.78),
+        "vb2": (177.71, 109.18, 288.23, 109.48),
+        "shield_stages": (176.96, 109.88, 180.46, 110.18),
+        "vcas1": (8.895, 110.58, 179.71, 110.88),
+        "vb1": (33.62, 111.28, 176.51, 111.58),
+        "shield_drv": (154.31, 111.98, 187.61, 112.28),
+        "drv": (154.81, 112.68, 187.11, 112.98),
+    })
+    for net in ("vb1", "vb2", "vcas1", "vcas2", "drv"):
         area, _ = driver_ports[net] if net == "drv" else bias_ports[net]
-        probes[net] = (riser(core, area.center().x, area.top - 0.5, channel.tracks[net].top), "Metal4")
+        line = riser(core, area.center().x, area.top - 0.5, channel[net].top)
+        tie(core, line, channel[net])
+        probes[net] = (line, "Metal4")
     for suffix, stage_ports in (("1", stage1_ports), ("2", stage2_ports)):
         bus, _ = stage_ports["vb"]
         drop = box(bus.right - 0.6, bus.bottom, bus.right, bus.top)
         stack(core, drop, "Metal2", "Metal4")
-        channel.stub("vb" + suffix, drop.center().x, drop.bottom, "Metal4", 0.6)
+        stub(core, channel["vb" + suffix], drop.center().x, drop.bottom, "Metal4", 0.6)
         pad, _ = stage_ports["vcas"]
         stack(core, pad, "Metal3", "Metal4")
-        channel.stub("vcas" + suffix, pad.center().x, pad.bottom, "Metal4", 0.6)
+        stub(core, channel["vcas" + suffix], pad.center().x, pad.bottom, "Metal4", 0.6)
     drive, _ = switch_ports["drv"]
     stack(core, drive, "Metal2", "Metal4")
-    channel.stub("drv", drive.center().x, drive.bottom, "Metal4", 0.6)
-    channel.draw(core, risers)
-
-    # the bias shields go on up to a ground track between the two stages' lines, and another keeps drv apart
-    lines = list(risers.values())
-    upright = [area.center().x for area in bias_shields.values()]
-    shield(core, channel, "shield_stages", min(upright) - 0.15, max(upright) + 0.15, every=None)
+    stub(core, channel["drv"], drive.center().x, drive.bottom, "Metal4", 0.6)
     for area in bias_shields.values():
         # cuts keep clear of the riser's own below, so that the two arrays never merge
-        top = channel.tracks["shield_stages"]
+        top = channel["shield_stages"]
         tie(core, riser(core, area.center().x, area.top - 0.5, top.top), top)
         ground_riser(core, area.center().x, area.top + 0.4, top.bottom - 0.4)
-    drive_line = channel.tracks["drv"]
-    shield(core, channel, "shield_drv", drive_line.left - 0.5, drive_line.right + 0.5, lines + upright)
+    stitch(core, channel["shield_drv"], [155.76, 159.76, 163.76, 167.76, 171.76, 181.76])
 
     # rf ports at the top edge, bypass ports along the side edges
     for net, (area, _) in (("in1", stage1_ports["in"]), ("a", stage1_ports["out"]), ("w", switch_ports["rf"]),
