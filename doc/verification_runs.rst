@@ -25,7 +25,7 @@ reruns its row at every corner that the row names.
      - Slip
      - Rows that must fail
      - Result
-   * - ``missing_ground_via.patch`` (``signoff/lna_core.toml``)
+   * - ``missing_bypass_via.patch`` (``signoff/lna_core.toml``)
      - the Via3 cuts of stage 1's bypass stack are left out of the layout
      - lvs
      - LVS fails
