@@ -967,11 +967,11 @@ def lna_core():
     drive, _ = switch_ports["drv"]
     stack(core, drive, "Metal2", "Metal4")
     stub(core, channel["drv"], drive.center().x, drive.bottom, "Metal4", 0.6)
+    shields = channel["shield_stages"]
     for area in bias_shields.values():
         # cuts keep clear of the riser's own below, so that the two arrays never merge
-        top = channel["shield_stages"]
-        tie(core, riser(core, area.center().x, area.top - 0.5, top.top), top)
-        ground_riser(core, area.center().x, area.top + 0.4, top.bottom - 0.4)
+        tie(core, riser(core, area.center().x, area.top - 0.5, shields.top), shields)
+        ground_riser(core, area.center().x, area.top + 0.4, shields.bottom - 0.4)
     stitch(core, channel["shield_drv"], [155.76, 159.76, 163.76, 167.76, 171.76, 181.76])
 
     # rf ports at the top edge, bypass ports along the side edges
