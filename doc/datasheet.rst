@@ -509,6 +509,5 @@ compression testbench still reads a start-up transient (Design review, case 20),
 Performance section is not held by any row, so no input level is rated.
 
 Three cases of the design review are not mended: the standby figures are the signed sum of the VCC and VDDL
-currents (case 23), a VCC ramp with EN low is not simulated (case 24), and the layout script assigns its
-Metal3 tracks in a class of its own while ``make sim`` does not build the GDS it needs (case 25). Each open
-item is listed with its reason in ``signoff/pending``.
+currents (case 23), a VCC ramp with EN low is not simulated (case 24), and ``make sim`` does not build the
+GDS it needs (case 25). Each open item is listed with its reason in ``signoff/pending``.

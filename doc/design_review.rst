@@ -180,8 +180,8 @@ Review of the drawn core
 The drawn core was reviewed as netlists, testbenches, layout and results, and parts of it were simulated in
 scratch copies: a designer's reading (cases 20 to 25), a study of each stage's stability against its slow_hot
 gain, a loss and noise ledger with the cascade model, and an attempt at the slow_hot rows by the networks alone
-(cases 26 and 27). A reading of the plan revised after it gave cases 28 to 32. Cases 20, 21, 23, 24 and 25 are
-not mended yet and stand in ``signoff/pending``.
+(cases 26 and 27). A reading of the plan revised after it gave cases 28 to 32. Cases 20, 21, 23 and 24 and the
+GDS build of case 25 are not mended yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,9 @@ not mended yet and stand in ``signoff/pending``.
    * - 25
      - The layout script assigns Metal3 tracks in a class of its own, and ``make sim`` does not build the GDS.
      - minor
-     - Open (``review_layout_channels``).
+     - Every Metal3 track is drawn at the extent written for its net where its leaf cell is drawn, and so are
+       the Metal4 risers and the ground stacks of the grounded tracks. ``make sim`` still does not build the GDS
+       (open, ``review_layout_channels``).
      - ``signoff run signoff/lna_core.toml``
    * - 26
      - A stage made unconditionally stable on its own needs resistive loss at its collector and keeps only 5.6
