@@ -491,11 +491,16 @@ def simulate_passives(corner):
     return freq, {key: -1 / vectors[name] for key, name in names.items()}
 
 
+# the fixture feeds each stage's collector through its own choke
+COLLECTOR_FEEDS = {"stage1": "lchoke_feed1", "stage2": "lchoke_feed2"}
+
+
 def simulate_stages(corner):
     """Stage two-ports and switch impedance for each band state."""
     text = fill("blocks.sp", **corner.common(), FIXTURE=fixture(corner.design),
-                PORTS=sp_ports(corner.design), SWEEP=sweep_card())
-    outputs = [f"blocks_{state}.txt" for state in CENTRE]
+                PORTS=sp_ports(corner.design), SWEEP=sweep_card(),
+                FEEDS=" ".join(f"i({choke})" for choke in COLLECTOR_FEEDS.values()))
+    outputs = [f"blocks_{state}.txt" for state in CENTRE] + ["blocks_op.txt"]
     run(corner.folder, "blocks", text, outputs)
     result = {}
     for state in CENTRE:
@@ -509,6 +514,23 @@ def simulate_stages(corner):
         switch = 50 * (1 + vectors["s_5_5"]) / (1 - vectors["s_5_5"])
         result[state] = dict(freq=freq, stage1=stage1, stage2=stage2, switch=switch)
     return result
+
+
+def stage_currents(folder):
+    """Each stage's collector current at the operating point of the stage bench (low state)."""
+    _, vectors = measure.read_wrdata(folder / "blocks_op.txt", "point")
+    names = {stage: f"i({choke})" for stage, choke in COLLECTOR_FEEDS.items()}
+    measure.require(vectors, list(names.values()), "blocks_op.txt")
+    currents = {}
+    for stage, name in names.items():
+        if len(vectors[name]) != 1:
+            raise MeasureError(f"blocks_op.txt holds {len(vectors[name])} points, not one")
+
+        # a choke's current runs from the collector towards the supply
+        currents[stage] = -float(vectors[name][0])
+        if not currents[stage] > 0:
+            raise MeasureError(f"{stage} collector current is {currents[stage]:g} A")
+    return currents
 
 
 def source_elements(impedance, frequency):
@@ -650,3 +672,65 @@ def simulate_wakeup(corner, ramp=2e-9, edge=40e-9, stop=190e-9):
     after = time >= edge
     return dict(time=time[after], edge=edge + 50e-12, enable=vectors[f"v({enable})"][after],
                 bias={node: vectors[f"v({node})"][after] for node in bias})
+
+
+# self-heating
+
+STAGE_INPUTS = {"stage1": "in1", "stage2": "in2"}
+HBT = "npn13g2"
+
+
+def devices_on_base(subckts, cell, port):
+    """Nx of every HBT whose base is port of cell, through the cells below it."""
+    sizes = []
+    for element in subckts[cell].elements.values():
+        if port not in element.nodes:
+            continue
+        if element.model == HBT:
+            if element.nodes[1] == port:
+                sizes.append(parse_number(element.params.get("nx", "1")))
+        elif element.model in subckts:
+            inner = subckts[element.model]
+            if len(inner.ports) != len(element.nodes):
+                raise NetlistError(f"{element.name} has {len(element.nodes)} nodes, "
+                                   f"{inner.name} has {len(inner.ports)} ports")
+            for node, inner_port in zip(element.nodes, inner.ports):
+                if node == port:
+                    sizes += devices_on_base(subckts, element.model, inner_port)
+    return sizes
+
+
+def stage_sizes(netlist):
+    """Nx of each stage's common-emitter device, the HBT on the core's stage input."""
+    subckts = read_netlist(netlist)
+    if CORE not in subckts:
+        raise NetlistError(f"{netlist} holds no subcircuit {CORE}")
+    sizes = {}
+    for stage, port in STAGE_INPUTS.items():
+        found = devices_on_base(subckts, CORE, port)
+        if len(found) != 1:
+            raise NetlistError(f"{CORE}: {len(found)} HBTs with their base on {port}, not one")
+        sizes[stage] = found[0]
+    return sizes
+
+
+def read_thermal(folder, edge):
+    time, vectors = measure.read_wrdata(folder / "thermal.txt", "time")
+    names = {stage: f"v(b{number})" for number, stage in enumerate(STAGE_INPUTS, start=1)}
+    measure.require(vectors, list(names.values()), "thermal.txt")
+    return dict(time=time, edge=edge, vbe={stage: vectors[name] for stage, name in names.items()})
+
+
+def simulate_thermal(corner, currents, sizes, edge=1e-9, stop=80e-9):
+    """Base-emitter voltage of an HBT of each stage's size after a step to its stage current."""
+    fields = {}
+    for number, stage in enumerate(STAGE_INPUTS, start=1):
+        if not currents[stage] > 0:
+            raise MeasureError(f"{stage} current {currents[stage]:g} A is not positive")
+        fields[f"CURRENT{number}"] = f"{currents[stage]:.6g}"
+        fields[f"SIZE{number}"] = f"{sizes[stage]:g}"
+    run(corner.folder, "thermal",
+        fill("thermal.sp", **corner.common(), **fields, EDGE=f"{edge:.6g}",
+             RISEN=f"{edge + 10e-12:.6g}", STOP=f"{stop:.6g}"),
+        ["thermal.txt"])
+    return read_thermal(corner.folder, edge)

@@ -275,9 +275,10 @@ def on_sweep(freq, points, values):
 
 # wake-up
 
-THERMAL_TIME_CONSTANT = 5e-9
 CURRENT_SETTLING = math.log(1 / 0.03)
 BASE_SETTLING = 6.3
+THERMAL_SETTLED = 0.5e-9
+FINAL_WINDOW = 10e-9
 
 
 def crossing(time, value, fraction):
@@ -301,6 +302,61 @@ def time_constant(time, value):
     return (crossing(time, value, 0.9) - crossing(time, value, 0.1)) / math.log(9)
 
 
+def tail_time_constant(time, value, start, window, tolerance=0.05):
+    """Time constant of the slow first-order tail of a step response, from start on.
+
+    The final value is the mean over the last window of the record. A straight line is
+    fitted to the log of the distance from it while that distance falls from 50% to 5%
+    of its value at start, which leaves out both the fast start and the numerical floor.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or len(time) < 2 or np.any(np.diff(time) < 0):
+        raise ModelError("the tail's time does not run forward beside its values")
+    if not np.all(np.isfinite(value)):
+        raise ModelError("NaN or infinite value in the tail")
+    end = float(time[-1])
+    if start < time[0] or end - window <= start:
+        raise ModelError(f"the record ({time[0]:g} to {end:g} s) holds no tail from {start:g} s "
+                         f"and a final window of {window:g} s")
+    final = measure.time_average(time, value, end - window, end)
+    begin = float(np.interp(start, time, value)) - final
+    if not abs(begin) > 1e-3 * np.max(np.abs(value)):
+        raise ModelError("the tail does not move")
+
+    after = time >= start
+    remaining = (value[after] - final) / begin
+    below_half = np.flatnonzero(remaining <= 0.5)
+    below_floor = np.flatnonzero(remaining < 0.05)
+    if len(below_half) == 0 or len(below_floor) == 0:
+        raise ModelError("the tail does not fall to 5% of its swing")
+    first, last = below_half[0], below_floor[0]
+    if last - first < 5:
+        raise ModelError(f"the tail holds {max(last - first, 0)} points from 50% to 5%, "
+                         "the fit needs five")
+    t, logarithm = time[after][first:last], np.log(remaining[first:last])
+    slope, intercept = np.polyfit(t, logarithm, 1)
+    if not slope < 0:
+        raise ModelError("the tail does not decay")
+    misfit = float(np.max(np.abs(logarithm - (slope * t + intercept))))
+    if misfit > tolerance:
+        raise ModelError(f"the tail departs {100 * misfit:.1f}% from one exponential")
+    tau = -1 / slope
+    if end - window - start < 8 * tau:
+        raise ModelError(f"the record ends {(end - start) * 1e9:.1f} ns after the tail starts, "
+                         f"too soon for a {tau * 1e9:.2f} ns pole")
+    return float(tau)
+
+
+def thermal_time_constant(response):
+    """The slower thermal pole of the stage devices, read from their base-emitter voltage."""
+    if not response["vbe"]:
+        raise ModelError("no stage device in the thermal response")
+    start = response["edge"] + THERMAL_SETTLED
+    return max(tail_time_constant(response["time"], vbe, start, FINAL_WINDOW)
+               for vbe in response["vbe"].values())
+
+
 def wakeup_margin(estimate, transistor):
     """Estimate less the slower band state of the transistor wake-up."""
     if not transistor:
@@ -308,7 +364,7 @@ def wakeup_margin(estimate, transistor):
     return estimate - max(transistor.values())
 
 
-def wakeup_estimate(step):
+def wakeup_estimate(step, thermal):
     """Enable delay, the slowest bias pole settled on a base voltage, and the thermal pole.
 
     The poles follow one another, so their settling times are added. This is
@@ -318,7 +374,7 @@ def wakeup_estimate(step):
     time = step["time"]
     delay = crossing(time, step["enable"], 0.5) - step["edge"]
     bias = max(time_constant(time, value) for value in step["bias"].values())
-    total = delay + BASE_SETTLING * bias + CURRENT_SETTLING * THERMAL_TIME_CONSTANT
+    total = delay + BASE_SETTLING * bias + CURRENT_SETTLING * thermal
     return delay, bias, total
 
 
@@ -557,13 +613,16 @@ def main():
                         switch=blocks.simulate_switch_noise(corner),
                         lna=blocks.simulate_lna(corner))
             step = blocks.simulate_wakeup(corner)
+            heating = blocks.simulate_thermal(corner, blocks.stage_currents(folder),
+                                              blocks.stage_sizes(netlist))
             transistor = blocks.finish_lna_wakeup(wakeup)
         finally:
             blocks.stop(wakeup)
         values, models = figures(design, data, temperature)
-        delay, bias, total = wakeup_estimate(step)
+        thermal = thermal_time_constant(heating)
+        delay, bias, total = wakeup_estimate(step, thermal)
         values.update(wakeup_delay_ns=delay * 1e9, wakeup_bias_tau_ns=bias * 1e9,
-                      wakeup_estimate_ns=total * 1e9)
+                      wakeup_thermal_tau_ns=thermal * 1e9, wakeup_estimate_ns=total * 1e9)
         for state, settle in transistor.items():
             values[f"lna_wakeup_{state}_ns"] = settle * 1e9
         values["wakeup_margin_ns"] = wakeup_margin(total, transistor) * 1e9

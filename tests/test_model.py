@@ -346,6 +346,193 @@ def test_transistor_wakeup_without_its_records_fails(tmp_path, garble):
         blocks.finish_lna_wakeup(job)
 
 
+# thermal pole
+
+def thermal_tail(time, tau, rise=0.93, fall=0.015, edge=1e-9, fast=50e-12):
+    """A base-emitter voltage after a current step: a fast rise, then a thermal fall."""
+    elapsed = np.clip(time - edge, 0, None)
+    return rise * (1 - np.exp(-elapsed / fast)) - fall * (1 - np.exp(-elapsed / tau))
+
+
+THERMAL_TIME = np.linspace(0, 100e-9, 5001)
+
+
+@pytest.mark.parametrize("tau", [2.5e-9, 5.2e-9, 10e-9])
+@pytest.mark.parametrize("fall", [0.015, -0.015])
+def test_tail_time_constant_of_a_known_pole(tau, fall):
+    value = thermal_tail(THERMAL_TIME, tau, fall=fall)
+    assert model.tail_time_constant(THERMAL_TIME, value, 1.5e-9, 10e-9) == pytest.approx(
+        tau, rel=1e-2)
+
+
+def test_tail_time_constant_on_uneven_steps():
+    time = np.unique(np.concatenate([np.linspace(0, 2e-9, 401), np.geomspace(2e-9, 100e-9, 400)]))
+    value = thermal_tail(time, 5.2e-9)
+    assert model.tail_time_constant(time, value, 1.5e-9, 10e-9) == pytest.approx(5.2e-9, rel=1e-2)
+
+
+def garbled_tails():
+    elapsed = np.clip(THERMAL_TIME - 1e-9, 0, None)
+    noisy = 0.9 + 0.01 * np.random.default_rng(7).standard_normal(len(THERMAL_TIME))
+    return {
+        "flat": np.full(len(THERMAL_TIME), 0.9),
+        "zero": np.zeros(len(THERMAL_TIME)),
+        "two poles": 0.5 * np.exp(-elapsed / 2e-9) + 0.5 * np.exp(-elapsed / 10e-9),
+        "ramp": np.clip(1 - elapsed / 60e-9, 0, None),
+        "noise": noisy,
+        "nan": np.where(THERMAL_TIME > 50e-9, np.nan, thermal_tail(THERMAL_TIME, 5e-9)),
+        "too slow": thermal_tail(THERMAL_TIME, 30e-9),
+        "still falling": thermal_tail(THERMAL_TIME, 12e-9),
+    }
+
+
+@pytest.mark.parametrize("name", list(garbled_tails()))
+def test_tail_that_is_garbled_or_does_not_move_fails(name):
+    with pytest.raises(ModelError):
+        model.tail_time_constant(THERMAL_TIME, garbled_tails()[name], 1.5e-9, 10e-9)
+
+
+@pytest.mark.parametrize("start, window", [(-1e-9, 10e-9), (95e-9, 10e-9), (1.5e-9, 100e-9)])
+def test_tail_outside_the_record_fails(start, window):
+    value = thermal_tail(THERMAL_TIME, 5e-9)
+    with pytest.raises(ModelError):
+        model.tail_time_constant(THERMAL_TIME, value, start, window)
+
+
+def test_tail_with_time_running_back_fails():
+    value = thermal_tail(THERMAL_TIME, 5e-9)
+    with pytest.raises(ModelError):
+        model.tail_time_constant(THERMAL_TIME[::-1], value, 1.5e-9, 10e-9)
+    with pytest.raises(ModelError):
+        model.tail_time_constant(THERMAL_TIME[:-1], value, 1.5e-9, 10e-9)
+
+
+@pytest.mark.parametrize("first, second", [(4e-9, 6e-9), (6e-9, 4e-9)])
+def test_thermal_pole_is_the_slower_stage(first, second):
+    response = dict(time=THERMAL_TIME, edge=1e-9,
+                    vbe={"stage1": thermal_tail(THERMAL_TIME, first),
+                         "stage2": thermal_tail(THERMAL_TIME, second)})
+    assert model.thermal_time_constant(response) == pytest.approx(6e-9, rel=1e-2)
+
+
+def test_thermal_pole_without_a_device_fails():
+    with pytest.raises(ModelError):
+        model.thermal_time_constant(dict(time=THERMAL_TIME, edge=1e-9, vbe={}))
+
+
+def write_operating_point(folder, first, second, header="point i(lchoke_feed1) i(lchoke_feed2)"):
+    (folder / "blocks_op.txt").write_text(f" {header}\n 0.0 {first:.6e} {second:.6e}\n")
+    return folder
+
+
+def test_stage_currents_from_the_collector_feeds(tmp_path):
+    currents = blocks.stage_currents(write_operating_point(tmp_path, -3.9e-3, -6.5e-3))
+    assert currents == pytest.approx({"stage1": 3.9e-3, "stage2": 6.5e-3}, rel=1e-6)
+    currents = blocks.stage_currents(write_operating_point(tmp_path, -6.5e-3, -3.9e-3))
+    assert currents == pytest.approx({"stage1": 6.5e-3, "stage2": 3.9e-3}, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second, header", [
+    (3.9e-3, -6.5e-3, "point i(lchoke_feed1) i(lchoke_feed2)"),
+    (-3.9e-3, 0.0, "point i(lchoke_feed1) i(lchoke_feed2)"),
+    (-3.9e-3, -6.5e-3, "point i(lchoke_feed1) i(lchoke_return)"),
+    (-3.9e-3, -6.5e-3, "frequency i(lchoke_feed1) i(lchoke_feed2)"),
+])
+def test_stage_currents_garbled_or_reversed_fail(tmp_path, first, second, header):
+    with pytest.raises(MeasureError):
+        blocks.stage_currents(write_operating_point(tmp_path, first, second, header))
+
+
+def test_stage_currents_without_their_record_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.stage_currents(tmp_path)
+
+
+def test_estimate_adds_the_thermal_settling():
+    time = np.linspace(0, 150e-9, 15001)
+    elapsed = np.clip(time - 2e-9, 0, None)
+    step = dict(time=time, edge=0.0, enable=1.2 * (time >= 1e-9),
+                bias={"vb1": 0.9 * (1 - np.exp(-elapsed / 6e-9))})
+    delay, bias, total = model.wakeup_estimate(step, 5e-9)
+    assert bias == pytest.approx(6e-9, rel=1e-3)
+    assert total == pytest.approx(delay + 6.3 * 6e-9 + LN_3_PERCENT * 5e-9, rel=1e-9)
+    _, _, longer = model.wakeup_estimate(step, 10e-9)
+    assert longer - total == pytest.approx(LN_3_PERCENT * 5e-9, rel=1e-9)
+
+
+def stand_in_corner(folder):
+    return blocks.Corner(folder, CASES / "rl_hbt.spice", CASES / "core_flat.spice", None)
+
+
+@pytest.mark.parametrize("sizes", [{"stage1": 3, "stage2": 5}, {"stage1": 5, "stage2": 3}])
+def test_thermal_bench_reads_the_pole_of_each_size(tmp_path, sizes):
+    # the stand-in's pole is nx ns, and its tail falls by 20 ohm times the current
+    currents = {"stage1": 3.9e-3, "stage2": 6.5e-3}
+    response = blocks.simulate_thermal(stand_in_corner(tmp_path), currents, sizes)
+    for stage, vbe in response["vbe"].items():
+        start = response["edge"] + model.THERMAL_SETTLED
+        tau = model.tail_time_constant(response["time"], vbe, start, model.FINAL_WINDOW)
+        assert tau == pytest.approx(sizes[stage] * 1e-9, rel=1e-2)
+        assert vbe[-1] == pytest.approx(100 * currents[stage], rel=1e-3)
+    assert model.thermal_time_constant(response) == pytest.approx(5e-9, rel=1e-2)
+
+
+def test_thermal_bench_without_a_current_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.simulate_thermal(stand_in_corner(tmp_path), {"stage1": 3.9e-3, "stage2": 0.0},
+                                {"stage1": 3, "stage2": 5})
+
+
+@pytest.mark.parametrize("garble, message", [("missing", "wrote no"), ("short", "missing vector"),
+                                             ("failing", "failed")])
+def test_thermal_bench_without_its_record_fails(tmp_path, monkeypatch, garble, message):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    text = (blocks.DECKS / "thermal.sp").read_text()
+    text = {"missing": text.replace("wrdata thermal.txt", "wrdata other.txt"),
+            "short": text.replace("wrdata thermal.txt v(b1) v(b2)", "wrdata thermal.txt v(b1)"),
+            "failing": text.replace("vcb2 c2 b2 0.3", "vcb2 c2 b2 nokit_source")}[garble]
+    (decks / "thermal.sp").write_text(text)
+    monkeypatch.setattr(blocks, "DECKS", decks)
+    with pytest.raises(MeasureError, match=message):
+        blocks.simulate_thermal(stand_in_corner(tmp_path), {"stage1": 3.9e-3, "stage2": 6.5e-3},
+                                {"stage1": 3, "stage2": 5})
+
+
+@pytest.mark.parametrize("case", ["core_flat.spice", "core_cells.spice"])
+def test_stage_sizes_from_the_devices_on_the_stage_inputs(case):
+    assert blocks.stage_sizes(CASES / case) == {"stage1": 3, "stage2": 5}
+
+
+def test_stage_sizes_follow_the_inputs(tmp_path):
+    text = (CASES / "core_flat.spice").read_text()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace("mid1 in1 gnd gnd npn13g2 nx=3", "mid1 in1 gnd gnd npn13g2 nx=5")
+                       .replace("mid2 in2 gnd gnd npn13g2 nx=5", "mid2 in2 gnd gnd npn13g2 nx=3"))
+    assert blocks.stage_sizes(swapped) == {"stage1": 5, "stage2": 3}
+
+
+@pytest.mark.parametrize("garble", ["none", "two", "no core"])
+def test_stage_sizes_without_one_device_per_input_fail(tmp_path, garble):
+    text = (CASES / "core_flat.spice").read_text()
+    text = {"none": text.replace("X4 mid2 in2 gnd", "X4 mid2 other gnd"),
+            "two": text.replace("X2 vb1 bref1 gnd", "X2 vb1 in1 gnd"),
+            "no core": text.replace("lna_core", "other_core")}[garble]
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(text)
+    with pytest.raises(NetlistError):
+        blocks.stage_sizes(netlist)
+
+
+def test_collector_chokes_are_in_the_fixture():
+    design = blocks.Design.read(CASES / "model_lna.spice")
+    lines = [line.split() for line in blocks.fixture(design).splitlines()]
+    chokes = {words[0]: words[1] for words in lines}
+    assert {chokes[name] for name in blocks.COLLECTOR_FEEDS.values()} == {
+        design.core_node("a"), design.core_node("b")}
+    assert chokes[blocks.COLLECTOR_FEEDS["stage1"]] == design.core_node("a")
+
+
 # decks of the testbenches inside the model
 
 def deck_lines_of(text):

@@ -29,6 +29,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* collector currents at the operating point, for the self-heating bench
+op
+let point = 0
+setscale point
+wrdata blocks_op.txt @FEEDS@
+
 sp @SWEEP@
 wrdata blocks_low.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4 s_5_5
 
