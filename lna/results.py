@@ -116,7 +116,7 @@ def replace_block(text, block):
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 COMPARED = ("model_nf_low_db", "lna_nf_low_db", "model_nf_high_db", "lna_nf_high_db",
-            "wakeup_estimate_ns", "lna_wakeup_low_ns", "lna_wakeup_high_ns")
+            "wakeup_thermal_tau_ns", "wakeup_estimate_ns", "lna_wakeup_low_ns", "lna_wakeup_high_ns")
 
 
 def read_printed(path):
@@ -142,18 +142,32 @@ def read_printed(path):
     return figures
 
 
+def shortfall(margins):
+    """A sentence on the corners where the wake-up estimate lies under the testbench."""
+    short = [f"{corner} by {-margin:.1f} ns" for corner, margin in margins.items() if margin < 0]
+    if not short:
+        return ("The wake-up estimate lies over the testbench at every corner. It is a first-order "
+                "figure, not a bound, and the testbench figure is the one to design against.")
+    listed = short[0] if len(short) == 1 else ", ".join(short[:-1]) + " and " + short[-1]
+    return (f"The wake-up estimate falls short of the testbench at {listed}. It is a first-order "
+            "figure, not a bound, and the testbench figure is the one to design against.")
+
+
 def comparison(folder):
     lines = ["| Corner | NF 125 GHz, model | NF 125 GHz, testbench | NF 140 GHz, model | NF 140 GHz, testbench "
-             "| Wake-up estimate | Wake-up testbench, slower state | Estimate less testbench |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| Thermal pole | Wake-up estimate | Wake-up testbench, slower state | Estimate less testbench |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    margins = {}
     for corner in CORNERS:
         figures = read_printed(Path(folder) / corner / "command.log")
         slower = max(figures["lna_wakeup_low_ns"], figures["lna_wakeup_high_ns"])
         estimate = figures["wakeup_estimate_ns"]
+        margins[corner] = estimate - slower
         lines.append(f"| {corner} | {figures['model_nf_low_db']:.2f} dB | {figures['lna_nf_low_db']:.2f} dB | "
                      f"{figures['model_nf_high_db']:.2f} dB | {figures['lna_nf_high_db']:.2f} dB | "
+                     f"{figures['wakeup_thermal_tau_ns']:.2f} ns | "
                      f"{estimate:.1f} ns | {slower:.1f} ns | {estimate - slower:+.1f} ns |")
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n\n" + shortfall(margins)
 
 
 def main(argv):

@@ -97,7 +97,7 @@ def test_unknown_netlist_fails(tmp_path):
 
 def model_log(low_wakeup=52.0, high_wakeup=53.0, estimate=60.0, extra=""):
     figures = {"model_nf_low_db": 8.25, "lna_nf_low_db": 8.5, "model_nf_high_db": 7.6,
-               "lna_nf_high_db": 7.0, "wakeup_estimate_ns": estimate,
+               "lna_nf_high_db": 7.0, "wakeup_thermal_tau_ns": 5.21, "wakeup_estimate_ns": estimate,
                "lna_wakeup_low_ns": low_wakeup, "lna_wakeup_high_ns": high_wakeup}
     return "".join(f"{name} = {value:.6f}\n" for name, value in figures.items()) + extra
 
@@ -116,8 +116,20 @@ def corner_line(table, corner):
 def test_comparison_lists_every_corner_with_its_figures(tmp_path):
     table = results.comparison(model_folder(tmp_path))
     line = corner_line(table, "slow_hot")
-    assert "| 8.25 dB | 8.50 dB | 7.60 dB | 7.00 dB | 60.0 ns | 53.0 ns | +7.0 ns |" in line
-    assert len(table.splitlines()) == 2 + len(results.CORNERS)
+    assert "| 8.25 dB | 8.50 dB | 7.60 dB | 7.00 dB | 5.21 ns | 60.0 ns | 53.0 ns | +7.0 ns |" in line
+    assert len([line for line in table.splitlines() if line.startswith("|")]) == 2 + len(results.CORNERS)
+    assert table.endswith("lies over the testbench at every corner. It is a first-order figure, not a bound, "
+                          "and the testbench figure is the one to design against.")
+
+
+@pytest.mark.parametrize("short, said", [
+    ({"fast_cold": 41.5}, "falls short of the testbench at fast_cold by 2.8 ns."),
+    ({"tt": 43.6, "fast_cold": 41.5}, "falls short of the testbench at tt by 0.7 ns and fast_cold by 2.8 ns."),
+    ({"fast_cold": 44.3}, "lies over the testbench at every corner."),
+])
+def test_comparison_names_the_corners_under_the_testbench(tmp_path, short, said):
+    folder = model_folder(tmp_path, lambda corner: model_log(44.3, 44.0, short.get(corner, 60.0)))
+    assert said in results.comparison(folder)
 
 
 @pytest.mark.parametrize("low, high", [(70.0, 40.0), (40.0, 70.0)])
