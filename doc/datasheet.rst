@@ -344,9 +344,17 @@ The cascade model (``lna/model.py``) simulates the stages, the switch, the PDK's
 noise on the same extraction at the same corner, and cascades them with the networks and their noise
 correlation in scikit-rf. At each corner it also reruns the noise and wake-up testbench decks on the whole
 amplifier. Its S21 agrees with the transistors within 0.035 dB at every corner (rows model_error_low and
-model_error_high). Its noise figure and its first-order wake-up estimate (the enable delay, 6.3 time constants
-of the slowest bias node and the thermal pole) compare with the testbenches as below, printed by ``make check``
-after sign-off (each corner's ``command.log`` of the model in the sign-off run).
+model_error_high).
+
+Its wake-up estimate is a first-order sum of the enable delay, 6.3 time constants of the slowest bias node and 3.5
+time constants of the stages' thermal pole, each taken from a block testbench at the same corner. The bias nodes
+are read from an enable step of the core with its supply and DC feeds. The thermal pole is the time constant of the
+slow tail of the base-emitter voltage of an npn13G2 of each stage's size, stepped from zero to its stage current
+(from the operating point of the core at that corner), and the slower of the two devices is used. It is set by rth
+and cth of the PDK's HBT model, which the corners leave unchanged, so it lies between 5.19 and 5.23 ns everywhere.
+The noise figure and the wake-up estimate compare with the testbenches as below, from ``signoff sim
+signoff/lna.toml model`` at each corner at commit e24477d. After sign-off ``make check`` prints the same table from
+each corner's ``command.log`` of the model.
 
 .. list-table::
    :header-rows: 1
@@ -354,36 +362,42 @@ after sign-off (each corner's ``command.log`` of the model in the sign-off run).
    * - Corner
      - NF 125 GHz, model / testbench
      - NF 140 GHz, model / testbench
+     - Thermal pole
      - Wake-up estimate
      - Wake-up testbench, slower state
    * - tt
      - 6.22 / 6.19 dB
      - 6.53 / 6.49 dB
-     - 62.5 ns
+     - 5.21 ns
+     - 63.3 ns
      - 40.7 ns
    * - slow_cold
      - 6.33 / 6.31 dB
      - 6.66 / 6.63 dB
-     - 75.8 ns
+     - 5.23 ns
+     - 76.6 ns
      - 55.9 ns
    * - slow_hot
      - 8.85 / 8.82 dB
      - 9.62 / 9.58 dB
-     - 86.4 ns
+     - 5.21 ns
+     - 87.1 ns
      - 45.6 ns
    * - fast_cold
      - 4.09 / 4.06 dB
      - 4.15 / 4.12 dB
-     - 54.6 ns
+     - 5.22 ns
+     - 55.4 ns
      - 44.3 ns
    * - fast_hot
      - 5.91 / 5.88 dB
      - 6.19 / 6.15 dB
-     - 53.6 ns
+     - 5.19 ns
+     - 54.3 ns
      - 32.3 ns
 
 The model's noise figure lies 0.03 to 0.04 dB over the testbench at every corner. The wake-up estimate lies
-10.3 ns (fast_cold) to 40.7 ns (slow_hot) over the testbench here, but it is not a bound. On an earlier sizing
+11.1 ns (fast_cold) to 41.5 ns (slow_hot) over the testbench here, but it is not a bound. On an earlier sizing
 it fell 2.8 ns short at fast_cold (Design notes, "Wake-up estimate under the testbench at fast_cold"), so the
 testbench figure is the one to design against.
 

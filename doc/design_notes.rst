@@ -425,13 +425,23 @@ Wake-up estimate under the testbench at fast_cold
 -------------------------------------------------
 
 The model's wake-up estimate adds the enable delay, 6.3 time constants of the slowest bias node (its 10% to 90%
-rise over ln 9) and 3.5 time constants of a 5 ns thermal pole. Compared with the wake-up testbench at every
-corner in the sign-off run at commit b92cbb9, it lies 9.5 to 41.5 ns over the transistor figure, except at
-fast_cold, where it is 58.2 ns against 61.0 ns. The fixed 6.3 time constants settle a base voltage to about
-1.6 mV, the error that the plan allowed a base voltage at 27 C. At -40 C the thermal voltage falls from 26 mV
-to 20 mV, so the same error moves the collector current about 30% more, and the cold corner is where the
-estimate falls short. The count was not changed, and no estimate scaled with temperature was run. The datasheet gives the estimate as a comparison only and
-the testbench figure as the one to design against.
+rise over ln 9) and 3.5 time constants of a thermal pole, which was then a fixed 5 ns. Compared with the wake-up
+testbench at every corner in the sign-off run at commit b92cbb9, it lies 9.5 to 41.5 ns over the transistor figure,
+except at fast_cold, where it is 58.2 ns against 61.0 ns. The fixed 6.3 time constants settle a base voltage to
+about 1.6 mV, the error that the plan allowed a base voltage at 27 C. At -40 C the thermal voltage falls from 26 mV
+to 20 mV, so the same error moves the collector current about 30% more, and the cold corner is where the estimate
+falls short. The count was not changed, and no estimate scaled with temperature was run. The datasheet gives the
+estimate as a comparison only and the testbench figure as the one to design against.
+
+The thermal pole is now read at each corner from a block testbench, an npn13G2 of each stage's size stepped to its
+stage current (Datasheet, "Model and Touchstone files"). It lies between 5.19 and 5.23 ns at the five corners,
+because no corner changes rth and cth of the PDK's HBT model (their product is 5.28 ns for Nx 5), and the forced
+current shortens the pole by about 1% as the dissipation falls with VBE. The corner's own pole therefore adds 0.7
+to 0.8 ns to the estimate. Over Nx 1 to 10 the product of rth and cth spans 4.8 to 5.5 ns, so it could not have
+closed the 2.8 ns shortfall at b92cbb9 either, although that sizing was not rerun. On the design of commit ec93d5c
+the estimate lies 11.1 ns (fast_cold, 55.4 ns against 44.3 ns) to 41.5 ns (slow_hot) over the testbench, from
+``signoff sim signoff/lna.toml model`` at each corner at commit e24477d. The comparison that ``make check`` prints
+names every corner where the estimate falls short.
 
 Compression testbench at fast_cold
 ----------------------------------
