@@ -277,6 +277,8 @@ def on_sweep(freq, points, values):
 
 CURRENT_SETTLING = math.log(1 / 0.03)
 BASE_SETTLING = 6.3
+
+# the devices' electrical step is over within 50 ps, so the thermal tail is read from 0.5 ns on
 THERMAL_SETTLED = 0.5e-9
 FINAL_WINDOW = 10e-9
 
