@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all venv netlists layout layout-image sim sparam plots signoff test check results crossing \
-	bypass-sweep touchstone clean
+	bypass-sweep compression touchstone clean
 
 all: netlists venv
 
@@ -125,6 +125,25 @@ bypass-sweep: netlists venv layout
 	signoff sim benches/sweeps/lna_sweeps.toml bypass --corner fast_cold --samples 0 -j 1 \
 	  --out build/sweeps
 	python3 -m lna.sweeps bypass-table build/sweeps/spec/bypass/fast_cold
+
+# compression and the absolute maximum rf input at every corner, outside ci. each level is held
+# 12 ns, twice as long as in ci, because stage 2's base settles slower at fast_cold. signoff sim
+# exits 1 on a missed stretch row, so the table and the figures decide: each fails on a missing
+# or garbled record
+COMPRESSION_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+compression: netlists venv layout
+	@rm -rf build/compression
+	signoff sim signoff/lna.toml p1db overload --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) \
+	  --samples 0 -j 5 --at hold=12n --out build/compression; test $$? -le 1
+	python3 -m lna.sweeps compression-table build/compression/spec/p1db $(COMPRESSION_CORNERS)
+	@for corner in $(COMPRESSION_CORNERS); do \
+	  echo "== overload $$corner"; \
+	  SIGNOFF_DIR=build/compression/spec/overload/$${corner}_hold_12n python3 -m lna.post overload || exit 1; \
+	done
 
 # touchstone files of the cascade model at every corner, outside ci. signoff sim exits 1
 # on the missed stretch row of the model, so a corner fails only when its files are missing

@@ -1,8 +1,15 @@
-lna input 1 db compression, one tone at each band centre
+lna input 1 db compression, a stepped tone at each band centre
 .include ../netlist/lna.spice
 
-.param vdd=2.5 vddl=1.2 bandsel=0 ftone=125e9 pin=-40
-.param amplitude={sqrt(8*50*1e-3*pwr(10, pin/10))}
+.param vdd=2.5 vddl=1.2 bandsel=0 ftone=125e9
+.param ramp=1n hold=6n
+
+* levels in dbm, each ramped in over ramp and held for hold; the first one is small signal
+.param first=-40 level1=-27 level2=-24 level3=-21 level4=-18 level5=-15
+.param a0={sqrt(8*50*1e-3*pwr(10, first/10))} a1={sqrt(8*50*1e-3*pwr(10, level1/10))}
+.param a2={sqrt(8*50*1e-3*pwr(10, level2/10))} a3={sqrt(8*50*1e-3*pwr(10, level3/10))}
+.param a4={sqrt(8*50*1e-3*pwr(10, level4/10))} a5={sqrt(8*50*1e-3*pwr(10, level5/10))}
+.param step={ramp+hold} tstop={ramp+2n+5*step}
 
 * supplies through bond wire and pad
 vvcc vcc_source 0 {vdd}
@@ -18,53 +25,55 @@ ren en_source en 200
 vband band_source 0 {vddl*bandsel}
 rband band_source band 200
 
-* available power pin (dbm) from a 50 ohm source
-vsource source 0 dc 0 sin(0 {amplitude} {ftone})
+* open-circuit tone of a 50 ohm source, its amplitude stepped up level by level
+benvelope envelope 0 v=pwl(time, 0, 0, {ramp}, {a0}, {ramp+2n}, {a0},
++ {2*ramp+2n}, {a1}, {ramp+2n+step}, {a1}, {2*ramp+2n+step}, {a2}, {ramp+2n+2*step}, {a2},
++ {2*ramp+2n+2*step}, {a3}, {ramp+2n+3*step}, {a3}, {2*ramp+2n+3*step}, {a4}, {ramp+2n+4*step}, {a4},
++ {2*ramp+2n+4*step}, {a5}, {ramp+2n+5*step}, {a5})
+bsource source 0 v=v(envelope)*sin(2*pi*ftone*time)
 rsource source rfin 50
 rload rfout 0 50
 
-* run clock, 1 V per ns
-vclock clock 0 pwl(0 0 1n 1)
-
 xdut rfin rfout vcc vddl 0 en band lna
+
+* run clock, 1 V at the end of the last level
+vclock clock 0 pwl(0 0 {tstop} 1 {2*tstop} 2)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
-save source rfout clock xdut.a xdut.b xdut.xcore.mid1 xdut.xcore.mid2
+option method=trap reltol=1e-4
+save source rfout clock xdut.a xdut.b xdut.w xdut.xcore.mid1 xdut.xcore.mid2
 
-* Each run is stopped at its first point past 600 ps and never reaches its tstop. The last step onto
-* tstop can be a few fs long, and at fast_cold the switch device does not converge on a step that short.
-* A stop on a node voltage adds no breakpoint. reset clears the stop, so it is set again for every run.
-
-foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
-  alterparam pin=$level
-  reset
-  stop when v(clock) > 0.6
-  tran 2p 640p 0 0.4p
-  let vsrc = v(source)
-  let vout = v(rfout)
-  let vcb1 = v(xdut.a) - v(xdut.xcore.mid1)
-  let vcb2 = v(xdut.b) - v(xdut.xcore.mid2)
-  wrdata p1db_low_{$level}.txt vsrc vout vcb1 vcb2
-  destroy all
-end
+* the bias of stage 2's base moves under drive with a time constant of about 2.5 ns, so each
+* level is held 6 ns and read over its last periods. Each run is stopped at its first point
+* past the clock's 1 V instead of at tstop: the last step onto tstop can be a few fs long, and
+* at fast_cold the switch device does not converge on a step that short
+stop when v(clock) > 1
+tran 2p 1u 0 0.5p
+let vsrc = v(source)
+let vout = v(rfout)
+let vce_ce1 = v(xdut.xcore.mid1)
+let vce_cb1 = v(xdut.a) - v(xdut.xcore.mid1)
+let vce_ce2 = v(xdut.xcore.mid2)
+let vce_cb2 = v(xdut.b) - v(xdut.xcore.mid2)
+let vce_switch = -v(xdut.w)
+wrdata p1db_low.txt vsrc vout vce_ce1 vce_cb1 vce_ce2 vce_cb2 vce_switch
+destroy all
 
 alterparam bandsel=1
 alterparam ftone=140e9
-foreach level -40 -30 -25 -20 -17 -14 -11 -8 -5 -2
-  alterparam pin=$level
-  reset
-  stop when v(clock) > 0.6
-  tran 2p 640p 0 0.4p
-  let vsrc = v(source)
-  let vout = v(rfout)
-  let vcb1 = v(xdut.a) - v(xdut.xcore.mid1)
-  let vcb2 = v(xdut.b) - v(xdut.xcore.mid2)
-  wrdata p1db_high_{$level}.txt vsrc vout vcb1 vcb2
-  destroy all
-end
+reset
+stop when v(clock) > 1
+tran 2p 1u 0 0.5p
+let vsrc = v(source)
+let vout = v(rfout)
+let vce_ce1 = v(xdut.xcore.mid1)
+let vce_cb1 = v(xdut.a) - v(xdut.xcore.mid1)
+let vce_ce2 = v(xdut.xcore.mid2)
+let vce_cb2 = v(xdut.b) - v(xdut.xcore.mid2)
+let vce_switch = -v(xdut.w)
+wrdata p1db_high.txt vsrc vout vce_ce1 vce_cb1 vce_ce2 vce_cb2 vce_switch
 .endc
 .end

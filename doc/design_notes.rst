@@ -62,7 +62,8 @@ Wake-up slowed by the input DC block
 
 One sizing run chose 1.2 pF for C_in. The stage 1 base sees C_in through L1 and the source, and C_g through L2,
 so its base feed charged 1.4 pF, and the settling time grew from 41 ns to 56 ns at tt and 76 ns at slow_cold.
-The sizing now holds C_in plus C_g under 0.8 pF and C_is under 0.6 pF. C_in is only a DC block in this
+The sizing now holds C_in plus C_g under 0.8 pF and C_is under 0.6 pF. In the present networks C_in is
+170 fF and C_g 311 fF (0.48 pF together), and C_is is 218 fF, read from an AC run of cap_cmim at tt. C_in is only a DC block in this
 topology, and going from 1.2 pF to 0.6 pF moved the noise figure by less than 0.05 dB.
 
 Supply power under mismatch

@@ -78,7 +78,7 @@ in ``signoff/lna.limits.toml`` and ``signoff/lna.toml``.
      - VCE1 plus VCE2 equals VCC while vcas is a fixed fraction of VCC, so a design with VCE1 of 0.9 V at tt has
        0.76 V at slow_cold and VCE2 of 1.70 V at fast_cold, past the model's vce_max of 1.6 V.
      - serious
-     - vcas divider at 0.80 of VCC (window 0.77 to 0.91), VCE1 between 1.05 and 1.42 V at tt.
+     - vcas divider at 0.84 of VCC in the drawn core (window 0.78 to 0.87), VCE1 between 1.05 and 1.42 V at tt.
      - ``wakeup`` prints the VCE of every HBT at each corner, and rows vce_* hold the four cascode devices
        between 0.9 and 1.6 V
    * - 10
@@ -143,8 +143,9 @@ in ``signoff/lna.limits.toml`` and ``signoff/lna.toml``.
      - The PTAT core's area spread moves every stage current together by 5 to 7%, which no base-feed resistor
        reduces.
      - serious
-     - Each side of the PTAT core is eight separate unit instances, interleaved about a common centre in the
-       layout.
+     - Each side of the PTAT core is built of separate unit instances (four Nx 1 diodes against sixteen Nx 5
+       devices), interleaved about a common centre in the layout. The extracted netlist that the testbenches
+       simulate keeps the four diodes as four Nx 1 instances, so each draws its own area mismatch.
      - row power_high_mc (20 seeds at tt)
    * - 19
      - A self-biased PTAT core has a zero-current state, a PTAT reference runs about 1.3 times its tt current

@@ -270,6 +270,75 @@ def fundamental(time, value, frequency, samples_per_period=128):
     return complex(2.0 * np.sum(resampled * phase) / count)
 
 
+def period_amplitudes(time, value, frequency, samples_per_period=64):
+    """Complex amplitude of the tone in each whole period of a record, with each period's end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check_time(time)
+    period = 1.0 / frequency
+    whole = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
+    if whole < 1:
+        raise MeasureError("record is shorter than one period")
+    step = period / samples_per_period
+    grid = np.clip(time[0] + np.arange(whole * samples_per_period) * step, time[0], time[-1])
+    periods = hermite_resample(time, value, grid).reshape(whole, samples_per_period)
+    phase = np.exp(-2j * np.pi * np.arange(samples_per_period) / samples_per_period)
+    ends = time[0] + (np.arange(whole) + 1) * period
+    return ends, 2.0 * (periods @ phase) / samples_per_period
+
+
+def level_windows(time, source, frequency, least_hold, read_periods, tolerance=5e-4):
+    """Read windows of a stepped tone: the last read_periods whole periods of each level.
+
+    A level is a run of periods whose amplitude stays within tolerance of its first
+    period's; runs shorter than least_hold (the ramps between levels) are skipped.
+    Returns (start, end) times, in the order of the record.
+    """
+    ends, amplitudes = period_amplitudes(time, source, frequency)
+    magnitude = np.abs(amplitudes)
+    period = 1.0 / frequency
+    runs = []
+    first = 0
+    for index in range(1, len(magnitude) + 1):
+        if index == len(magnitude) or abs(magnitude[index] - magnitude[first]) > tolerance * magnitude[first]:
+            runs.append((first, index - 1))
+            first = index
+    windows = []
+    for first, last in runs:
+        if magnitude[first] <= 0 or (last - first + 1) * period < least_hold * (1 - 1e-9):
+            continue
+        if last - first + 1 < read_periods:
+            raise MeasureError(f"a level of {(last - first + 1)} periods is shorter than its read window")
+        windows.append((float(ends[last] - read_periods * period), float(ends[last])))
+    if not windows:
+        raise MeasureError(f"no level is held for {least_hold:g} s")
+    return windows
+
+
+def window(time, vectors, start, end, rtol=1e-6):
+    """The samples of each vector from start to end."""
+    time = np.asarray(time, dtype=float)
+    span = end - start
+    inside = (time >= start - rtol * span) & (time <= end + rtol * span)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples from {start:g} to {end:g} s")
+    return time[inside], {name: np.asarray(value)[inside] for name, value in vectors.items()}
+
+
+def peak_over(time, value, frequency, samples_per_period=256):
+    """Largest value of a record, between its samples as well.
+
+    A sine sampled 20 times a period reads its crest up to 1.2% of its amplitude low,
+    so the record is resampled finely first.
+    """
+    time = np.asarray(time, dtype=float)
+    check_time(time)
+    count = max(2, int(math.ceil((time[-1] - time[0]) * frequency * samples_per_period)) + 1)
+    grid = np.linspace(time[0], time[-1], count)
+    return float(max(np.max(hermite_resample(time, np.asarray(value, dtype=float), grid)),
+                     np.max(value)))
+
+
 def hermite_resample(time, value, grid):
     """Cubic Hermite interpolation with slopes from finite differences.
 

@@ -15,6 +15,11 @@ ENABLE_EDGE = 50e-9
 FINAL_WINDOW = 20e-9
 SETTLE_TOLERANCE = 0.03
 VCE_INPUT_DBM = -20.0
+VCE = ("vce_ce1", "vce_cb1", "vce_ce2", "vce_cb2", "vce_switch")
+
+# a level is read over its last 32 periods; runs shorter than 1.5 ns are the ramps between levels
+LEAST_HOLD = 1.5e-9
+READ_PERIODS = 32
 
 
 def run_folder():
@@ -94,31 +99,52 @@ def wakeup(folder):
     return figures
 
 
+def levels(path, centre):
+    """Input power, gain and the largest VCE of each device over the read window of each level."""
+    time, vectors = read(path, "time", ["vsrc", "vout", *VCE])
+    readings = []
+    for start, end in measure.level_windows(time, vectors["vsrc"], centre, LEAST_HOLD, READ_PERIODS):
+        span, part = measure.window(time, vectors, start, end)
+        source = measure.fundamental(span, part["vsrc"], centre)
+        load = measure.fundamental(span, part["vout"], centre)
+        if abs(source) == 0 or abs(load) == 0:
+            raise MeasureError(f"{path}: no signal at {centre / 1e9:g} GHz")
+        input_dbm = measure.available_power_dbm(source)
+        readings.append(dict(input_dbm=input_dbm, gain_db=measure.load_power_dbm(load) - input_dbm,
+                             **{name: measure.peak_over(span, part[name], centre) for name in VCE}))
+    return readings
+
+
 def p1db(folder):
-    """Input 1 dB compression, and the largest common-base VCE at the stretch target input."""
+    """Input 1 dB compression, and the largest VCE of each device up to the stretch target input."""
     figures = {}
     for state, centre in CENTRE.items():
-        input_dbm, gain_db, swing = [], [], {"vcb1": [], "vcb2": []}
-        for path in state_files(folder, f"p1db_{state}_*.txt"):
-            time, vectors = read(path, "time", ["vsrc", "vout", *swing])
-            source = measure.fundamental(time, vectors["vsrc"], centre)
-            load = measure.fundamental(time, vectors["vout"], centre)
-            if abs(source) == 0 or abs(load) == 0:
-                raise MeasureError(f"{path}: no signal at {centre / 1e9:g} GHz")
-            input_dbm.append(measure.available_power_dbm(source))
-            gain_db.append(measure.load_power_dbm(load) - input_dbm[-1])
-            if input_dbm[-1] <= VCE_INPUT_DBM + 0.01:
-                for name in swing:
-                    swing[name].append(float(np.max(vectors[name])))
-        figures[f"ip1db_{state}_dbm"] = measure.compression_point(input_dbm, gain_db)
-        for name, peaks in swing.items():
-            if not peaks:
-                raise MeasureError(f"p1db_{state}: no step at {VCE_INPUT_DBM:g} dBm or less")
-            figures[f"{name}_peak_{state}_v"] = max(peaks)
+        readings = levels(folder / f"p1db_{state}.txt", centre)
+        figures[f"ip1db_{state}_dbm"] = measure.compression_point(
+            [r["input_dbm"] for r in readings], [r["gain_db"] for r in readings])
+        figures[f"gain_{state}_db"] = min(readings, key=lambda r: r["input_dbm"])["gain_db"]
+        below = [r for r in readings if r["input_dbm"] <= VCE_INPUT_DBM + 0.01]
+        if not below:
+            raise MeasureError(f"p1db_{state}: no level at {VCE_INPUT_DBM:g} dBm or less")
+        for name in VCE:
+            figures[f"{name}_peak_{state}_v"] = max(r[name] for r in below)
     return figures
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "wakeup": wakeup, "p1db": p1db}
+def overload(folder):
+    """The largest VCE of each device at the rated input, the highest level of each record."""
+    figures = {}
+    for state, centre in CENTRE.items():
+        top = max(levels(folder / f"overload_{state}.txt", centre), key=lambda r: r["input_dbm"])
+        figures[f"overload_input_{state}_dbm"] = top["input_dbm"]
+        figures[f"overload_gain_{state}_db"] = top["gain_db"]
+        for name in VCE:
+            figures[f"{name}_overload_{state}_v"] = top[name]
+        figures[f"vce_overload_{state}_v"] = max(top[name] for name in VCE)
+    return figures
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "wakeup": wakeup, "p1db": p1db, "overload": overload}
 
 
 def main(argv=None):

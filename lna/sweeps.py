@@ -45,6 +45,74 @@ def bypass_table(figures):
     return lines
 
 
+VCE_LIMIT = 1.6
+
+
+def worst_vce(reading):
+    """The device with the largest VCE in one reading, and that VCE."""
+    device = max(post.VCE, key=lambda name: reading[name])
+    return device, reading[device]
+
+
+def vce_limit_input(readings, limit=VCE_LIMIT):
+    """Largest input at which every VCE stays at or under limit, straight between levels.
+
+    None when no level of the sweep reaches the limit.
+    """
+    readings = sorted(readings, key=lambda reading: reading["input_dbm"])
+    worst = [worst_vce(reading)[1] for reading in readings]
+    if worst[0] > limit:
+        raise MeasureError(f"VCE is {worst[0]:.3f} V at {readings[0]['input_dbm']:.2f} dBm, "
+                           f"the lowest level, over {limit:g} V")
+    for index in range(1, len(readings)):
+        if worst[index] > limit:
+            low, high = readings[index - 1]["input_dbm"], readings[index]["input_dbm"]
+            share = (limit - worst[index - 1]) / (worst[index] - worst[index - 1])
+            return low + share * (high - low)
+    return None
+
+
+def compression(folder, corners, limit=VCE_LIMIT):
+    """Compression, small-signal gain, the input that takes a VCE to its limit and the
+    worst device at each level, per corner and state, from run folders named CORNER*."""
+    table = {}
+    for corner in corners:
+        runs = [run for run in sorted(Path(folder).glob(f"{corner}*"))
+                if run.name == corner or run.name.startswith(corner + "_hold")]
+        if len(runs) != 1:
+            raise MeasureError(f"{len(runs) or 'no'} compression runs of {corner} in {folder}")
+        for state, centre in post.CENTRE.items():
+            readings = post.levels(runs[0] / f"p1db_{state}.txt", centre)
+            table[corner, state] = dict(
+                ip1db=measure.compression_point([r["input_dbm"] for r in readings],
+                                                [r["gain_db"] for r in readings]),
+                gain=min(readings, key=lambda r: r["input_dbm"])["gain_db"],
+                vce_limit=vce_limit_input(readings, limit),
+                readings=readings)
+    return table
+
+
+def compression_table(table, corners):
+    lines = ["| Corner | State | Small-signal gain (dB) | Input P1dB (dBm) | VCE at 1.6 V from (dBm) "
+             "| Largest VCE at each level |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for state in post.CENTRE:
+            entry = table[corner, state]
+            limit = "over the sweep" if entry["vce_limit"] is None else f"{entry['vce_limit']:.2f}"
+            levels = ", ".join(f"{r['input_dbm']:.0f} dBm: {worst_vce(r)[1]:.3f} V ({worst_vce(r)[0][4:]})"
+                               for r in sorted(entry["readings"], key=lambda r: r["input_dbm"]))
+            lines.append(f"| {corner} | {state} | {entry['gain']:.2f} | {entry['ip1db']:.2f} | {limit} | {levels} |")
+    limits = [(entry["vce_limit"], corner, state) for (corner, state), entry in table.items()
+              if entry["vce_limit"] is not None]
+    if limits:
+        value, corner, state = min(limits)
+        lines += ["", f"Every VCE stays at or under {VCE_LIMIT:g} V up to {value:.2f} dBm, "
+                      f"set at {corner} in the {state} state."]
+    else:
+        lines += ["", f"No VCE reaches {VCE_LIMIT:g} V over the sweep."]
+    return lines
+
+
 def config_rows(config):
     """Rows of a configuration and of every file it includes, by name."""
     try:
@@ -93,7 +161,8 @@ def crossing_table(rows, cases, table):
 
 USAGE = """usage: python3 -m lna.sweeps bypass
        python3 -m lna.sweeps bypass-table FOLDER
-       python3 -m lna.sweeps crossing-table CONFIG FOLDER CASE..."""
+       python3 -m lna.sweeps crossing-table CONFIG FOLDER CASE...
+       python3 -m lna.sweeps compression-table FOLDER CORNER..."""
 
 
 def main(argv=None):
@@ -111,6 +180,9 @@ def main(argv=None):
             print("\n".join(crossing_table(config_rows(config), cases, table)))
             if failures:
                 raise ResultsError("runs gave no value:\n" + "\n".join(failures))
+        elif command == "compression-table" and len(arguments) >= 2:
+            folder, corners = arguments[0], arguments[1:]
+            print("\n".join(compression_table(compression(folder, corners), corners)))
         else:
             print(USAGE, file=sys.stderr)
             return 2

@@ -441,3 +441,85 @@ def test_compression_needs_distinct_steps():
         measure.compression_point([-40], [12.0])
     with pytest.raises(MeasureError):
         measure.compression_point([-40, -30, -30], [12.0, 11.0, 10.0])
+
+
+# stepped tones
+
+def stepped_tone(levels, frequency, ramp=0.5e-9, hold=3e-9, points_per_period=24, seed=5):
+    """A tone ramped linearly from one amplitude to the next and held at each."""
+    corners_t, corners_a = [0.0], [0.0]
+    for amplitude in levels:
+        corners_t += [corners_t[-1] + ramp, corners_t[-1] + ramp + hold]
+        corners_a += [amplitude, amplitude]
+    stop = corners_t[-1]
+    time = uneven_time(0, stop, int(stop * frequency * points_per_period), seed=seed)
+    envelope = np.interp(time, corners_t, corners_a)
+    return time, envelope * np.sin(2 * np.pi * frequency * time), corners_t
+
+
+def test_period_amplitudes_of_a_sine():
+    frequency = 125e9
+    time = uneven_time(0, 20 / frequency, 20 * 30)
+    ends, amplitudes = measure.period_amplitudes(time, 0.3 * np.cos(2 * np.pi * frequency * time + 0.4), frequency)
+    assert len(ends) == 20
+    assert ends[-1] == pytest.approx(20 / frequency)
+    assert np.abs(amplitudes) == pytest.approx(np.full(20, 0.3), rel=1e-3)
+    assert np.angle(amplitudes) == pytest.approx(np.full(20, 0.4), abs=2e-3)
+
+
+def test_level_windows_end_each_level():
+    frequency = 140e9
+    levels = [0.01, 0.2, 0.25, 0.4]
+    time, tone, corners = stepped_tone(levels, frequency)
+    windows = measure.level_windows(time, tone, frequency, least_hold=1.5e-9, read_periods=32)
+    assert len(windows) == len(levels)
+    for (start, end), hold_end in zip(windows, corners[2::2]):
+        assert end == pytest.approx(hold_end, abs=1.5 / frequency)
+        assert end - start == pytest.approx(32 / frequency)
+    for (start, end), amplitude in zip(windows, levels):
+        span, part = measure.window(time, {"tone": tone}, start, end)
+        assert abs(measure.fundamental(span, part["tone"], frequency)) == pytest.approx(amplitude, rel=2e-3)
+
+
+def test_level_windows_falling_steps_and_ramps():
+    # levels in falling order are found as well, and holds shorter than least_hold are skipped
+    frequency = 125e9
+    time, tone, _ = stepped_tone([0.5, 0.2, 0.05], frequency)
+    assert len(measure.level_windows(time, tone, frequency, 1.5e-9, 32)) == 3
+    with pytest.raises(MeasureError, match="no level"):
+        measure.level_windows(time, tone, frequency, 3.2e-9, 32)
+    time, tone, _ = stepped_tone([0.1, 0.3], frequency, hold=1e-9)
+    with pytest.raises(MeasureError, match="no level"):
+        measure.level_windows(time, tone, frequency, 1.5e-9, 32)
+
+
+def test_level_window_longer_than_level_fails():
+    frequency = 125e9
+    time, tone, _ = stepped_tone([0.1, 0.3], frequency, hold=2e-9)
+    with pytest.raises(MeasureError, match="shorter than its read window"):
+        measure.level_windows(time, tone, frequency, 1.5e-9, 300)
+
+
+def test_period_amplitudes_need_a_period():
+    with pytest.raises(MeasureError):
+        measure.period_amplitudes(np.linspace(0, 5e-12, 40), np.zeros(40), 125e9)
+    with pytest.raises(MeasureError):
+        measure.period_amplitudes(np.array([0, 2e-12, 1e-12, 9e-12]), np.zeros(4), 125e9)
+
+
+def test_window_needs_samples():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.window(time, {"v": time}, 2e-9, 3e-9)
+    span, part = measure.window(time, {"v": 2 * time}, 0.2e-9, 0.5e-9)
+    assert span == pytest.approx([0.2e-9, 0.3e-9, 0.4e-9, 0.5e-9])
+    assert part["v"] == pytest.approx(2 * span)
+
+
+def test_peak_over_finds_crest_between_samples():
+    frequency = 125e9
+    time = np.arange(0, 10 / frequency, 1 / frequency / 20) + 0.5 / frequency / 20
+    value = 1.0 + 0.7 * np.sin(2 * np.pi * frequency * time)
+    assert np.max(value) < 1.7 - 0.005
+    assert measure.peak_over(time, value, frequency) == pytest.approx(1.7, abs=5e-4)
+    assert measure.peak_over(time, -value, frequency) == pytest.approx(-0.3, abs=5e-4)

@@ -88,21 +88,57 @@ def test_wakeup_of_first_order_loads(run_folder):
                                       "ic2_high_ma": 4.0}, rel=1e-4)
 
 
+def cubic_gain_db(amplitude, a3):
+    """Settled gain of the stand-in compressor for a source amplitude."""
+    c = (1 + 0.75 * a3) / 4
+    return 20 * math.log10(4 * (1 - c * (amplitude / 2) ** 2))
+
+
+def cubic_peak(amplitude, a3):
+    """Crest of the stand-in's output, cubic term included, with the bias settled."""
+    drive = amplitude / 2
+    return 4 * drive * (1 - 0.25 * drive ** 2) - a3 * drive ** 3
+
+
+def source_dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / 400 / 1e-3)
+
+
 def test_p1db_of_cubic_compressors(run_folder):
     values = figures(post("p1db", run_folder))
-    expected = {}
+    levels = [0.02, 0.06, 0.6, 0.7, 0.8, 0.9, 1.0]
     for state, a3 in (("low", 2.0), ("high", 4.0)):
-        c = 0.75 * a3 / 4.0
-        smallest = (0.02 / 2) ** 2
-        drive = (1 - 10 ** -0.05 * (1 - c * smallest)) / c
-        expected[f"ip1db_{state}_dbm"] = 10 * math.log10(4 * drive / 400 / 1e-3)
-    ip1db = {name: values.pop(name) for name in expected}
-    assert ip1db == pytest.approx(expected, abs=0.05)
+        # the settled gains, joined by straight lines as the testbench's levels are
+        gains = [cubic_gain_db(amplitude, a3) for amplitude in levels]
+        target = gains[0] - 1
+        step = next(index for index, gain in enumerate(gains) if gain <= target)
+        share = (gains[step - 1] - target) / (gains[step - 1] - gains[step])
+        expected = source_dbm(levels[step - 1]) + share * (
+            source_dbm(levels[step]) - source_dbm(levels[step - 1]))
+        assert values[f"ip1db_{state}_dbm"] == pytest.approx(expected, abs=0.01)
+        assert values[f"gain_{state}_db"] == pytest.approx(gains[0], abs=0.002)
 
-    # only the -30 dBm step is at or under -20 dBm, where the output peaks at 4 x 10 mV
-    assert values == pytest.approx({"vcb1_peak_low_v": 1.04, "vcb2_peak_low_v": 1.02,
-                                    "vcb1_peak_high_v": 1.04, "vcb2_peak_high_v": 1.02},
-                                   abs=1e-3)
+        # the 0.06 level (-20.5 dbm) is the highest at or under -20 dbm
+        crest = cubic_peak(0.06, a3)
+        assert values[f"vce_ce1_peak_{state}_v"] == pytest.approx(1 + crest, abs=1e-3)
+        assert values[f"vce_cb1_peak_{state}_v"] == pytest.approx(1.2 + 0.5 * crest, abs=1e-3)
+        assert values[f"vce_ce2_peak_{state}_v"] == pytest.approx(1.4 + 0.25 * crest, abs=1e-3)
+        assert values[f"vce_cb2_peak_{state}_v"] == pytest.approx(1.6 + 2 * crest, abs=1e-3)
+        assert values[f"vce_switch_peak_{state}_v"] == pytest.approx(0.1 * 0.03, abs=1e-4)
+    assert values["ip1db_low_dbm"] > values["ip1db_high_dbm"] + 1.5
+
+
+def test_overload_of_cubic_compressors(run_folder):
+    values = figures(post("overload", run_folder))
+    for state, a3 in (("low", 2.0), ("high", 4.0)):
+        crest = cubic_peak(0.5, a3)
+        assert values[f"overload_input_{state}_dbm"] == pytest.approx(source_dbm(0.5), abs=0.01)
+        assert values[f"overload_gain_{state}_db"] == pytest.approx(cubic_gain_db(0.5, a3), abs=0.01)
+        assert values[f"vce_ce1_overload_{state}_v"] == pytest.approx(1 + crest, abs=2e-3)
+        assert values[f"vce_cb1_overload_{state}_v"] == pytest.approx(1.2 + 0.5 * crest, abs=2e-3)
+        assert values[f"vce_ce2_overload_{state}_v"] == pytest.approx(1.4 + 0.25 * crest, abs=2e-3)
+        assert values[f"vce_cb2_overload_{state}_v"] == pytest.approx(1.6 + 2 * crest, abs=4e-3)
+        assert values[f"vce_overload_{state}_v"] == values[f"vce_cb2_overload_{state}_v"]
 
 
 def test_signoff_dir_is_preferred(run_folder, tmp_path):
@@ -139,12 +175,14 @@ def test_missing_file_fails(run_folder, bench, name):
     assert result.stderr.strip()
 
 
-def test_missing_p1db_state_fails(run_folder):
-    for path in run_folder.glob("p1db_high_*.txt"):
-        path.unlink()
-    result = post("p1db", run_folder)
+@pytest.mark.parametrize("bench, name", [("p1db", "p1db_high.txt"), ("p1db", "p1db_low.txt"),
+                                         ("overload", "overload_high.txt")])
+def test_missing_tone_record_fails(run_folder, bench, name):
+    (run_folder / name).unlink()
+    result = post(bench, run_folder)
     assert result.returncode != 0
-    assert "p1db_high_" in result.stderr
+    assert result.stdout == ""
+    assert name in result.stderr
 
 
 @pytest.mark.parametrize("bench, name, change", [
@@ -155,10 +193,11 @@ def test_missing_p1db_state_fails(run_folder):
     ("noise", "noise_high.txt", lambda lines: "".join(lines[:2] + [" 1.4e11 garbled\n"] + lines[3:])),
     ("wakeup", "wake_low.txt", lambda lines: "".join(lines[:9] + [" 1e-9 nan 1e-3 1e-3\n"] + lines[10:])),
     ("wakeup", "wake_high.txt", lambda lines: "".join(lines).replace("ic2", "ic3")),
-    ("p1db", "p1db_low_3.txt", lambda lines: "".join(lines[:-1])[:-20] + "\n"),
-    ("p1db", "p1db_high_9.txt", lambda lines: "".join(lines[1:])),
+    ("p1db", "p1db_low.txt", lambda lines: "".join(lines[:-1])[:-20] + "\n"),
+    ("p1db", "p1db_high.txt", lambda lines: "".join(lines[1:])),
+    ("overload", "overload_low.txt", lambda lines: "".join(lines).replace("vce_cb2", "vce_cb")),
 ], ids=["empty", "header only", "short row", "bad header", "garbled number", "nan",
-        "missing vector", "cut line", "no header"])
+        "missing vector", "cut line", "no header", "vector renamed"])
 def test_garbled_file_fails(run_folder, bench, name, change):
     break_file(run_folder, name, change)
     result = post(bench, run_folder)
@@ -210,13 +249,41 @@ def test_wakeup_currents_need_whole_record(run_folder, change, message):
     assert message in result.stderr
 
 
+def keep_before(folder, name, seconds):
+    break_file(folder, name, lambda lines: "".join(
+        lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < seconds]))
+
+
 def test_p1db_without_compression_fails(run_folder):
-    for path in run_folder.glob("p1db_low_*.txt"):
-        if path.name not in ("p1db_low_0.txt", "p1db_low_1.txt"):
-            path.unlink()
+    # cut at 6.3 ns, the third level (0.6, 0.5 dB into compression) is held for 1.55 ns
+    keep_before(run_folder, "p1db_low.txt", 6.3e-9)
     result = post("p1db", run_folder)
     assert result.returncode != 0
     assert "falls only" in result.stderr
+
+
+def test_p1db_level_cut_short_is_not_read(run_folder):
+    full = figures(post("p1db", run_folder))
+
+    # the last level held for 1 ns is taken for a ramp, and the high state compresses before it
+    keep_before(run_folder, "p1db_high.txt", 14.75e-9)
+    assert figures(post("p1db", run_folder))["ip1db_high_dbm"] == pytest.approx(full["ip1db_high_dbm"])
+
+    keep_before(run_folder, "p1db_high.txt", 2.4e-9)
+    result = post("p1db", run_folder)
+    assert result.returncode != 0
+    assert "needs two or more" in result.stderr
+
+
+def test_p1db_needs_a_level_at_the_vce_input(run_folder):
+    # without the -30 and -20.5 dbm levels the first level read is 0.6, over -20 dbm, and the
+    # high state still compresses 1 dB from there
+    path = run_folder / "p1db_high.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) > 4.5e-9]))
+    result = post("p1db", run_folder)
+    assert result.returncode != 0
+    assert "no level at -20" in result.stderr
 
 
 @pytest.mark.parametrize("arguments", [[], ["nobench"], ["sparam", "noise"]])
@@ -226,7 +293,7 @@ def test_bad_arguments(tmp_path, arguments):
     assert "usage" in result.stderr
 
 
-@pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup", "p1db"])
+@pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup", "p1db", "overload"])
 def test_empty_folder_fails(tmp_path, bench):
     result = post(bench, tmp_path)
     assert result.returncode != 0

@@ -1,9 +1,12 @@
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
 from conftest import figures, run_module, simulate
+from lna import sweeps as sweeps_module
+from lna.measure import MeasureError
 from lna.sweeps import CROSSING_ROWS, LOOP_STEPS_PH
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -201,3 +204,67 @@ def test_crossing_unreadable_config_fails(crossings, tmp_path):
     result = sweeps("crossing-table", str(tmp_path / "none.toml"), str(crossings), "cold")
     assert result.returncode == 1
     assert "none.toml" in result.stderr
+
+
+# compression over the corners
+
+def reading(input_dbm, **vce):
+    entry = {name: 1.0 for name in ("vce_ce1", "vce_cb1", "vce_ce2", "vce_cb2", "vce_switch")}
+    entry.update(vce, input_dbm=input_dbm, gain_db=10.0)
+    return entry
+
+
+def test_vce_limit_between_levels_in_either_order():
+    readings = [reading(-30, vce_cb2=1.40), reading(-27, vce_cb2=1.50, vce_ce1=1.52),
+                reading(-24, vce_cb2=1.72), reading(-21, vce_cb2=1.95)]
+    # the worst device at -27 dBm is ce1 (1.52 V), and cb2 crosses 1.6 V at a third of the next step
+    expected = -27 + 3 * (1.6 - 1.52) / (1.72 - 1.52)
+    assert sweeps_module.vce_limit_input(readings) == pytest.approx(expected)
+    assert sweeps_module.vce_limit_input(readings[::-1]) == pytest.approx(expected)
+    assert sweeps_module.worst_vce(readings[1]) == ("vce_ce1", 1.52)
+    assert sweeps_module.vce_limit_input(readings[:2]) is None
+    with pytest.raises(MeasureError, match="lowest level"):
+        sweeps_module.vce_limit_input(readings[2:])
+
+
+@pytest.fixture(scope="module")
+def compressors(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("cubic"), ["cubic_p1db.cir"])
+
+
+def cubic_crest(amplitude, a3):
+    drive = amplitude / 2
+    return 4 * drive * (1 - 0.25 * drive ** 2) - a3 * drive ** 3
+
+
+def test_compression_table_of_cubic_records(compressors, tmp_path):
+    for run in ("tt", "fast_cold_hold_12n"):
+        shutil.copytree(compressors, tmp_path / run)
+    corners = ["tt", "fast_cold"]
+    table = sweeps_module.compression(tmp_path, corners, limit=2.5)
+
+    # cb2 (1.6 + 2 x crest) crosses 2.5 V between the 0.06 and 0.6 levels
+    def dbm(amplitude):
+        return 10 * math.log10(amplitude ** 2 / 400 / 1e-3)
+    for state, a3 in (("low", 2.0), ("high", 4.0)):
+        low, high = 1.6 + 2 * cubic_crest(0.06, a3), 1.6 + 2 * cubic_crest(0.6, a3)
+        expected = dbm(0.06) + (2.5 - low) / (high - low) * (dbm(0.6) - dbm(0.06))
+        assert table["fast_cold", state]["vce_limit"] == pytest.approx(expected, abs=0.02)
+        assert table["tt", state]["gain"] == pytest.approx(20 * math.log10(4), abs=0.01)
+    text = "\n".join(sweeps_module.compression_table(table, corners))
+    assert "| fast_cold | high |" in text
+    assert "set at" in text
+
+    with pytest.raises(MeasureError, match="lowest level"):
+        sweeps_module.compression(tmp_path, corners)
+    with pytest.raises(MeasureError, match="no compression runs of slow_hot"):
+        sweeps_module.compression(tmp_path, ["slow_hot"], limit=2.5)
+    (tmp_path / "tt" / "p1db_high.txt").unlink()
+    with pytest.raises(MeasureError, match="p1db_high.txt"):
+        sweeps_module.compression(tmp_path, corners, limit=2.5)
+
+
+def test_compression_table_command_fails_on_missing_runs(tmp_path):
+    result = sweeps("compression-table", str(tmp_path), "tt")
+    assert result.returncode == 1
+    assert "no compression runs of tt" in result.stderr
