@@ -126,23 +126,33 @@ bypass-sweep: netlists venv layout
 	  --out build/sweeps
 	python3 -m lna.sweeps bypass-table build/sweeps/spec/bypass/fast_cold
 
-# compression and the absolute maximum rf input at every corner, outside ci. each level is held
-# 12 ns, twice as long as in ci, because stage 2's base settles slower at fast_cold. signoff sim
-# exits 1 on a missed stretch row, so the table and the figures decide: each fails on a missing
-# or garbled record
-COMPRESSION_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+# compression and the absolute maximum rf input at every corner, outside ci. each corner's
+# levels start where its gain puts compression, and each level is held 12 ns, twice as long as
+# in ci, because stage 2's base settles slower at fast_cold. signoff sim exits 1 on a missed
+# stretch row, so the table and the figures decide: each fails on a missing or garbled record
+COMPRESSION_STARTS := tt:-25 slow_cold:-22 slow_hot:-19 fast_cold:-31 fast_hot:-28
 comma := ,
 empty :=
 space := $(empty) $(empty)
+COMPRESSION_CORNERS := $(foreach run,$(COMPRESSION_STARTS),$(firstword $(subst :, ,$(run))))
 
 compression: netlists venv layout
 	@rm -rf build/compression
-	signoff sim signoff/lna.toml p1db overload --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) \
-	  --samples 0 -j 5 --at hold=12n --out build/compression; test $$? -le 1
-	python3 -m lna.sweeps compression-table build/compression/spec/p1db $(COMPRESSION_CORNERS)
+	@mkdir -p build/compression
+	@for run in $(COMPRESSION_STARTS); do \
+	  corner=$${run%%:*}; start=$${run##*:}; \
+	  echo "== compression $$corner from $$start dBm"; \
+	  signoff sim signoff/lna.toml p1db --corner $$corner --samples 0 -j 1 --at hold=12n \
+	    --at start=$$start --out build/compression/p1db_$$corner > build/compression/p1db_$$corner.log 2>&1 & \
+	done; wait
+	runs=""; for corner in $(COMPRESSION_CORNERS); do \
+	  runs="$$runs $$corner=$$(echo build/compression/p1db_$$corner/spec/p1db/$${corner}_*)"; \
+	done; python3 -m lna.sweeps compression-table $$runs
+	signoff sim signoff/lna.toml overload --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) \
+	  --samples 0 -j 5 --out build/compression/overload; test $$? -le 1
 	@for corner in $(COMPRESSION_CORNERS); do \
 	  echo "== overload $$corner"; \
-	  SIGNOFF_DIR=build/compression/spec/overload/$${corner}_hold_12n python3 -m lna.post overload || exit 1; \
+	  SIGNOFF_DIR=build/compression/overload/spec/overload/$$corner python3 -m lna.post overload || exit 1; \
 	done
 
 # touchstone files of the cascade model at every corner, outside ci. signoff sim exits 1

@@ -1,15 +1,14 @@
-lna input 1 db compression, a stepped tone at each band centre
+lna input 1 db compression, a stepped tone at the centre of one band state
+.param vdd=2.5 vddl=1.2 bandsel=0 ftone=125e9 ramp=1n hold=6n start=-25
 .include ../netlist/lna.spice
 
-.param vdd=2.5 vddl=1.2 bandsel=0 ftone=125e9
-.param ramp=1n hold=6n
-
-* levels in dbm, each ramped in over ramp and held for hold; the first one is small signal
-.param first=-40 level1=-27 level2=-24 level3=-21 level4=-18 level5=-15
-.param a0={sqrt(8*50*1e-3*pwr(10, first/10))} a1={sqrt(8*50*1e-3*pwr(10, level1/10))}
-.param a2={sqrt(8*50*1e-3*pwr(10, level2/10))} a3={sqrt(8*50*1e-3*pwr(10, level3/10))}
-.param a4={sqrt(8*50*1e-3*pwr(10, level4/10))} a5={sqrt(8*50*1e-3*pwr(10, level5/10))}
-.param step={ramp+hold} tstop={ramp+2n+5*step}
+* levels in dbm, each ramped in over ramp and held for hold: a small-signal level, then four
+* levels 3 dB apart from start
+.param a0={sqrt(8*50*1e-3*pwr(10, -40/10))} a1={sqrt(8*50*1e-3*pwr(10, start/10))}
+.param a2={sqrt(8*50*1e-3*pwr(10, (start+3)/10))} a3={sqrt(8*50*1e-3*pwr(10, (start+6)/10))}
+.param a4={sqrt(8*50*1e-3*pwr(10, (start+9)/10))}
+.param first={ramp+2n} step={ramp+hold} tstop={first+4*step}
+.csparam bandsel={bandsel}
 
 * supplies through bond wire and pad
 vvcc vcc_source 0 {vdd}
@@ -26,10 +25,9 @@ vband band_source 0 {vddl*bandsel}
 rband band_source band 200
 
 * open-circuit tone of a 50 ohm source, its amplitude stepped up level by level
-benvelope envelope 0 v=pwl(time, 0, 0, {ramp}, {a0}, {ramp+2n}, {a0},
-+ {2*ramp+2n}, {a1}, {ramp+2n+step}, {a1}, {2*ramp+2n+step}, {a2}, {ramp+2n+2*step}, {a2},
-+ {2*ramp+2n+2*step}, {a3}, {ramp+2n+3*step}, {a3}, {2*ramp+2n+3*step}, {a4}, {ramp+2n+4*step}, {a4},
-+ {2*ramp+2n+4*step}, {a5}, {ramp+2n+5*step}, {a5})
+benvelope envelope 0 v=pwl(time, 0, 0, {ramp}, {a0}, {first}, {a0},
++ {first+ramp}, {a1}, {first+step}, {a1}, {first+step+ramp}, {a2}, {first+2*step}, {a2},
++ {first+2*step+ramp}, {a3}, {first+3*step}, {a3}, {first+3*step+ramp}, {a4}, {first+4*step}, {a4})
 bsource source 0 v=v(envelope)*sin(2*pi*ftone*time)
 rsource source rfin 50
 rload rfout 0 50
@@ -46,10 +44,10 @@ set wr_vecnames
 option method=trap reltol=1e-4
 save source rfout clock xdut.a xdut.b xdut.w xdut.xcore.mid1 xdut.xcore.mid2
 
-* the bias of stage 2's base moves under drive with a time constant of about 2.5 ns, so each
-* level is held 6 ns and read over its last periods. Each run is stopped at its first point
-* past the clock's 1 V instead of at tstop: the last step onto tstop can be a few fs long, and
-* at fast_cold the switch device does not converge on a step that short
+* The bias of stage 2's base moves under drive with a time constant of about 2.5 ns at tt,
+* so each level is held 6 ns and read over its last periods. The run stops at its first
+* point past the clock's 1 V instead of at tstop: the last step onto tstop can be a few fs
+* long, and at fast_cold the switch device does not converge on a step that short
 stop when v(clock) > 1
 tran 2p 1u 0 0.5p
 let vsrc = v(source)
@@ -59,21 +57,10 @@ let vce_cb1 = v(xdut.a) - v(xdut.xcore.mid1)
 let vce_ce2 = v(xdut.xcore.mid2)
 let vce_cb2 = v(xdut.b) - v(xdut.xcore.mid2)
 let vce_switch = -v(xdut.w)
-wrdata p1db_low.txt vsrc vout vce_ce1 vce_cb1 vce_ce2 vce_cb2 vce_switch
-destroy all
-
-alterparam bandsel=1
-alterparam ftone=140e9
-reset
-stop when v(clock) > 1
-tran 2p 1u 0 0.5p
-let vsrc = v(source)
-let vout = v(rfout)
-let vce_ce1 = v(xdut.xcore.mid1)
-let vce_cb1 = v(xdut.a) - v(xdut.xcore.mid1)
-let vce_ce2 = v(xdut.xcore.mid2)
-let vce_cb2 = v(xdut.b) - v(xdut.xcore.mid2)
-let vce_switch = -v(xdut.w)
-wrdata p1db_high.txt vsrc vout vce_ce1 vce_cb1 vce_ce2 vce_cb2 vce_switch
+if bandsel > 0.5
+  wrdata p1db_high.txt vsrc vout vce_ce1 vce_cb1 vce_ce2 vce_cb2 vce_switch
+else
+  wrdata p1db_low.txt vsrc vout vce_ce1 vce_cb1 vce_ce2 vce_cb2 vce_switch
+end
 .endc
 .end

@@ -72,24 +72,32 @@ def vce_limit_input(readings, limit=VCE_LIMIT):
     return None
 
 
-def compression(folder, corners, limit=VCE_LIMIT):
-    """Compression, small-signal gain, the input that takes a VCE to its limit and the
-    worst device at each level, per corner and state, from run folders named CORNER*."""
+def compression(runs, limit=VCE_LIMIT):
+    """Compression, small-signal gain, the input that takes a VCE to its limit and each level's
+    readings, per corner and state, from each corner's run folder."""
     table = {}
-    for corner in corners:
-        runs = [run for run in sorted(Path(folder).glob(f"{corner}*"))
-                if run.name == corner or run.name.startswith(corner + "_hold")]
-        if len(runs) != 1:
-            raise MeasureError(f"{len(runs) or 'no'} compression runs of {corner} in {folder}")
+    for corner, folder in runs.items():
         for state, centre in post.CENTRE.items():
-            readings = post.levels(runs[0] / f"p1db_{state}.txt", centre)
+            readings = post.levels(Path(folder) / f"p1db_{state}.txt", centre)
+            inputs, gains = [r["input_dbm"] for r in readings], [r["gain_db"] for r in readings]
+            small = gains[inputs.index(min(inputs))]
+            reached = min(gains) <= small - 1
             table[corner, state] = dict(
-                ip1db=measure.compression_point([r["input_dbm"] for r in readings],
-                                                [r["gain_db"] for r in readings]),
-                gain=min(readings, key=lambda r: r["input_dbm"])["gain_db"],
-                vce_limit=vce_limit_input(readings, limit),
-                readings=readings)
+                ip1db=measure.compression_point(inputs, gains) if reached else None,
+                drop=small - min(gains), top=max(inputs), gain=small,
+                vce_limit=vce_limit_input(readings, limit), readings=readings)
     return table
+
+
+def run_arguments(arguments):
+    """CORNER=FOLDER arguments as a dict, in their order."""
+    runs = {}
+    for argument in arguments:
+        corner, _, folder = argument.partition("=")
+        if not corner or not folder or not Path(folder).is_dir():
+            raise MeasureError(f"{argument!r} is not CORNER=FOLDER of a run")
+        runs[corner] = folder
+    return runs
 
 
 def compression_table(table, corners):
@@ -99,9 +107,11 @@ def compression_table(table, corners):
         for state in post.CENTRE:
             entry = table[corner, state]
             limit = "over the sweep" if entry["vce_limit"] is None else f"{entry['vce_limit']:.2f}"
+            ip1db = (f"{entry['ip1db']:.2f}" if entry["ip1db"] is not None
+                     else f"over {entry['top']:.1f} (falls {entry['drop']:.2f} dB)")
             levels = ", ".join(f"{r['input_dbm']:.0f} dBm: {worst_vce(r)[1]:.3f} V ({worst_vce(r)[0][4:]})"
                                for r in sorted(entry["readings"], key=lambda r: r["input_dbm"]))
-            lines.append(f"| {corner} | {state} | {entry['gain']:.2f} | {entry['ip1db']:.2f} | {limit} | {levels} |")
+            lines.append(f"| {corner} | {state} | {entry['gain']:.2f} | {ip1db} | {limit} | {levels} |")
     limits = [(entry["vce_limit"], corner, state) for (corner, state), entry in table.items()
               if entry["vce_limit"] is not None]
     if limits:
@@ -162,7 +172,7 @@ def crossing_table(rows, cases, table):
 USAGE = """usage: python3 -m lna.sweeps bypass
        python3 -m lna.sweeps bypass-table FOLDER
        python3 -m lna.sweeps crossing-table CONFIG FOLDER CASE...
-       python3 -m lna.sweeps compression-table FOLDER CORNER..."""
+       python3 -m lna.sweeps compression-table CORNER=FOLDER..."""
 
 
 def main(argv=None):
@@ -180,9 +190,9 @@ def main(argv=None):
             print("\n".join(crossing_table(config_rows(config), cases, table)))
             if failures:
                 raise ResultsError("runs gave no value:\n" + "\n".join(failures))
-        elif command == "compression-table" and len(arguments) >= 2:
-            folder, corners = arguments[0], arguments[1:]
-            print("\n".join(compression_table(compression(folder, corners), corners)))
+        elif command == "compression-table" and arguments:
+            runs = run_arguments(arguments)
+            print("\n".join(compression_table(compression(runs), list(runs))))
         else:
             print(USAGE, file=sys.stderr)
             return 2

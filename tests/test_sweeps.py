@@ -238,10 +238,12 @@ def cubic_crest(amplitude, a3):
 
 
 def test_compression_table_of_cubic_records(compressors, tmp_path):
-    for run in ("tt", "fast_cold_hold_12n"):
-        shutil.copytree(compressors, tmp_path / run)
-    corners = ["tt", "fast_cold"]
-    table = sweeps_module.compression(tmp_path, corners, limit=2.5)
+    runs = {}
+    for corner in ("tt", "fast_cold"):
+        shutil.copytree(compressors, tmp_path / corner)
+        runs[corner] = tmp_path / corner
+    corners = list(runs)
+    table = sweeps_module.compression(runs, limit=2.5)
 
     # cb2 (1.6 + 2 x crest) crosses 2.5 V between the 0.06 and 0.6 levels
     def dbm(amplitude):
@@ -251,20 +253,29 @@ def test_compression_table_of_cubic_records(compressors, tmp_path):
         expected = dbm(0.06) + (2.5 - low) / (high - low) * (dbm(0.6) - dbm(0.06))
         assert table["fast_cold", state]["vce_limit"] == pytest.approx(expected, abs=0.02)
         assert table["tt", state]["gain"] == pytest.approx(20 * math.log10(4), abs=0.01)
+        assert table["fast_cold", state]["ip1db"] is not None
     text = "\n".join(sweeps_module.compression_table(table, corners))
     assert "| fast_cold | high |" in text
     assert "set at" in text
 
+    # a sweep cut before it compresses 1 dB is written as such, not as a compression point
+    lines = (runs["tt"] / "p1db_low.txt").read_text().splitlines(keepends=True)
+    keep = lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < 6.3e-9]
+    (runs["tt"] / "p1db_low.txt").write_text("".join(keep))
+    table = sweeps_module.compression(runs, limit=2.5)
+    assert table["tt", "low"]["ip1db"] is None
+    assert table["tt", "low"]["drop"] == pytest.approx(0.52, abs=0.05)
+    assert "over -0.5 (falls 0.50 dB)" in "\n".join(sweeps_module.compression_table(table, corners))
+
     with pytest.raises(MeasureError, match="lowest level"):
-        sweeps_module.compression(tmp_path, corners)
-    with pytest.raises(MeasureError, match="no compression runs of slow_hot"):
-        sweeps_module.compression(tmp_path, ["slow_hot"], limit=2.5)
-    (tmp_path / "tt" / "p1db_high.txt").unlink()
+        sweeps_module.compression(runs)
+    (runs["tt"] / "p1db_high.txt").unlink()
     with pytest.raises(MeasureError, match="p1db_high.txt"):
-        sweeps_module.compression(tmp_path, corners, limit=2.5)
+        sweeps_module.compression(runs, limit=2.5)
 
 
-def test_compression_table_command_fails_on_missing_runs(tmp_path):
-    result = sweeps("compression-table", str(tmp_path), "tt")
+@pytest.mark.parametrize("argument", ["tt", "tt=", "=folder", "tt=no/such/folder"])
+def test_compression_table_command_needs_corner_and_run(argument):
+    result = sweeps("compression-table", argument)
     assert result.returncode == 1
-    assert "no compression runs of tt" in result.stderr
+    assert "CORNER=FOLDER" in result.stderr
