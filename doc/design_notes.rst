@@ -476,3 +476,27 @@ faults 3 of 4). With the stage currents collapsed, the model's high-state peak w
 moved from 138 GHz to 143 GHz, the edge of its window, while the low-state peak moved from 124 GHz to 130 GHz.
 The fault's model check is now aimed at peak_low_switch_limit, which it fails, and the same fault still fails
 gain_high_typ on the transistors (``signoff run signoff/lna.toml --only faults``: 4 of 4).
+
+Compression read before the bias settled
+----------------------------------------
+
+The p1db testbench applied the full tone at t = 0 and read gain and VCE within 600 ps. Under drive the
+rectified base current of stage 2 pulls its base down through the base feed, against the charge on the base
+node (the L9 stub's 500 fF RF ground among it), so the stage 2 current falls for several ns after the tone
+arrives. One transient of 40 ns at tt, -18 dBm, low state, with the tone ramped in over 1 ns, read 18.14 dB
+of gain at 1.25 ns and 17.24 dB settled, stage 2's current fell from 7.3 to 6.1 mA and its base by 15 mV,
+and stage 2's common-base VCE peak fell from 1.646 to 1.605 V. The gain came within 0.1 dB of its final value
+7 ns after the ramp began and within 0.02 dB after 13 ns. Stage 1's base moved by 1.4 mV only. At fast_cold,
+-20 dBm, the same run read 24.11 dB early and 22.93 dB settled, stage 2's common-base VCE peak 2.02 V early
+and 1.93 V settled, with a time constant of about 4 ns (within 0.1 dB after about 12 ns).
+
+The testbench now steps the tone up level by level, each ramped in over 1 ns and held 6 ns in CI, and reads
+gain and the VCE of every RF device over the last 32 periods of each level (``lna.measure.level_windows``).
+A level's bias starts from the previous level's settled bias, so it has less to move than from zero. The make
+target ``compression`` holds each level 12 ns at every corner. The two band states run as two decks side by
+side (``lna.states``), because one state's four levels take about 30 ns of transient and 20 minutes of CPU.
+
+Trapezoidal integration with reltol of 1e-3 ran 1.6 times faster but read the gain 0.27 dB high at -18 dBm
+and 0.54 dB high at -15 dBm against reltol of 1e-4, and the common-base VCE 8 to 22 mV high, so the
+testbenches keep reltol of 1e-4. The largest VCE is taken from the record resampled 256 times a period,
+because the 0.3 to 0.5 ps steps read a crest up to 1% of the swing low.

@@ -284,6 +284,74 @@ GDS build of case 25 are not mended yet and stand in ``signoff/pending``.
        edge with 5 ohm of damping, and the loop is estimated again from the drawn geometry (5.1 and 5.4 pH).
      - ``sparam`` at every corner with the loop at its estimate and doubled
 
+Review under mismatch at the corners
+-----------------------------------
+
+The design of commit ec93d5c was read and simulated again with twenty seeds at the corners where the rows bind
+(cases 33 to 38), and the plan revised after it was read once more (cases 39 to 42). The specification's rows
+now hold gain, S11 and noise figure under mismatch at every corner. None of these cases is mended yet. Each
+stands in ``signoff/pending`` (the rows gain_high_mc, s11_low_mc, s11_high_mc, nf_low_mc and nf_high_mc with
+their figures, and the items review_mismatch_corners and review_passive_model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Mismatch was held only at tt. At slow_hot twenty seeds give S21 at 140 GHz of 9.13 to 11.40 dB, 8 of 20
+       under 10 dB, and move the high-state peak from 129.5 to 139 GHz.
+     - critical
+     - Open. Mismatch rows at every corner are in place and missed.
+     - rows gain_low_mc, gain_high_mc at every corner
+   * - 34
+     - At fast_cold twenty seeds give S11 of -9.88 to -6.14 dB in the high state and -7.96 to -6.68 dB in the
+       low state.
+     - serious
+     - Open. About 5 pH of emitter degeneration on stage 1 and the input sized again.
+     - rows s11_low_mc, s11_high_mc at every corner
+   * - 35
+     - NF at 125 GHz at slow_hot runs from 8.65 to 9.06 dB over twenty seeds, and NF at 140 GHz from 9.54 to
+       9.82 dB.
+     - serious
+     - Open. nf_high and nf_high_mc are out of reach with their records.
+     - rows nf_low_mc, nf_high_mc at every corner
+   * - 36
+     - The high state peaks at 138 GHz at tt and 133.5 GHz at slow_hot, so 140 GHz sits on the upper slope.
+     - serious
+     - Open. The tt peak placed for the corner shift, the interstage sized for available gain.
+     - peak rows, gain_high_mc
+   * - 37, 42
+     - The passive model puts its 140 GHz loss in series at DC as well (42 ohm in L6) and gives every inductor a
+       Q of about 0.1 at 1 GHz, where the least mu and mu-prime sit.
+     - serious
+     - Open. Metal DC resistance and a loss rising with frequency to Q 15 at 140 GHz.
+     - ``sparam`` at every corner, ``make bypass-sweep``
+   * - 38
+     - The least mu and mu-prime are port loss below 3 GHz, and several comments are stale.
+     - minor
+     - Open.
+     - this table
+   * - 39
+     - The revised nominal targets do not cover the spreads that the seeds show.
+     - critical
+     - Open. The extreme seeds join the sizing case set.
+     - gain_*_mc, s11_*_mc, nf_low_mc
+   * - 40
+     - A second switch device would take the worst seed's power past 40 mW.
+     - serious
+     - Open.
+     - power_high_mc
+   * - 41
+     - An emitter route for degeneration adds to stage 1's bypass loop.
+     - serious
+     - Open.
+     - ``sparam`` with the loop doubled, ``make bypass-sweep``
+
 Results of the covering runs
 ----------------------------
 

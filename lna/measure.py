@@ -248,12 +248,8 @@ def wakeup(time, currents, t_edge, window, tolerance=0.03):
     return settle, finals
 
 
-def fundamental(time, value, frequency, samples_per_period=128):
-    """Complex amplitude at frequency from the last whole periods of a record.
-
-    The record is resampled onto an even grid first, because ngspice steps
-    are uneven. Half of the record's whole periods are used, at least one.
-    """
+def whole_periods(time, value, frequency):
+    """A record as float arrays, its period and how many whole periods it spans."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     check_time(time)
@@ -261,6 +257,16 @@ def fundamental(time, value, frequency, samples_per_period=128):
     whole = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
     if whole < 1:
         raise MeasureError("record is shorter than one period")
+    return time, value, period, whole
+
+
+def fundamental(time, value, frequency, samples_per_period=128):
+    """Complex amplitude at frequency from the last whole periods of a record.
+
+    The record is resampled onto an even grid first, because ngspice steps
+    are uneven. Half of the record's whole periods are used, at least one.
+    """
+    time, value, period, whole = whole_periods(time, value, frequency)
     periods = max(1, whole // 2)
     count = periods * samples_per_period
     grid = time[-1] - periods * period + np.arange(count) * (period / samples_per_period)
@@ -272,13 +278,7 @@ def fundamental(time, value, frequency, samples_per_period=128):
 
 def period_amplitudes(time, value, frequency, samples_per_period=64):
     """Complex amplitude of the tone in each whole period of a record, with each period's end."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    check_time(time)
-    period = 1.0 / frequency
-    whole = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
-    if whole < 1:
-        raise MeasureError("record is shorter than one period")
+    time, value, period, whole = whole_periods(time, value, frequency)
     step = period / samples_per_period
     grid = np.clip(time[0] + np.arange(whole * samples_per_period) * step, time[0], time[-1])
     periods = hermite_resample(time, value, grid).reshape(whole, samples_per_period)

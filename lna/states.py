@@ -1,10 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 from lna import blocks, measure, post
 from lna.blocks import NetlistError
 from lna.measure import MeasureError
+from lna.model import ModelError, environment
 
 # the state's own parameters follow the corner's header, so that they take the deck's place
 STATES = {"low": ".param bandsel=0 ftone=125e9", "high": ".param bandsel=1 ftone=140e9"}
@@ -18,13 +18,6 @@ def state_deck(bench, corner, state):
     if text.count(include) != 1:
         raise NetlistError(f"{bench}.sp: no single place for the corner's header")
     return text.replace(include, include + STATES[state] + "\n")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main(argv=None):
@@ -49,7 +42,7 @@ def main(argv=None):
             for job in jobs:
                 blocks.stop(job)
         figures = measure.checked(post.BENCHES[bench](folder))
-    except (MeasureError, NetlistError, OSError) as error:
+    except (MeasureError, ModelError, NetlistError, OSError) as error:
         print(f"lna.states {bench}: {error}", file=sys.stderr)
         return 1
 

@@ -98,6 +98,7 @@ then run.
 | `make layout` | the core's GDS, `build/layout/lna_core.gds`, from `layout/lna_core.py` |
 | `make crossing` | the testbenches at the crossings of the corner ranges, outside CI |
 | `make bypass-sweep` | the cascode bypass loop from 0 to 30 pH at fast_cold, outside CI |
+| `make compression` | compression and the largest VCE of every RF device at every corner, each level held 12 ns, and the overload testbench at the absolute maximum RF input at every corner, outside CI |
 | `make touchstone` | the cascade model at every corner, one corner at a time, and its Touchstone files `lna_low.s2p` and `lna_high.s2p` in `build/touchstone/CORNER/`, outside CI |
 
 `make sim BENCH=noise CORNER=slow_hot` runs one testbench at one corner, and `make signoff` runs the sign-off
@@ -133,8 +134,8 @@ alone.
 | `xschem/` | the drawn core lna_core and its leaf cells lna_stage1, lna_stage2, lna_switch, lna_driver, lna_bias, with their symbols |
 | `layout/` | the KLayout script that draws lna_core, and the one that draws its picture |
 | `netlist/` | the levels above in SPICE: passive models, matching networks, decoupling, the cascode base bypasses and the top cell `lna` |
-| `benches/` | ngspice testbenches sparam, noise, wakeup, standby, p1db and the core's supply, the block decks of the model, and the configurations of the crossing runs and the bypass-loop sweep |
-| `lna/` | measurements of the testbench results, the cascade model and the plots |
+| `benches/` | ngspice testbenches sparam, noise, wakeup, standby, p1db, overload and the core's supply, the block decks of the model, and the configurations of the crossing runs and the bypass-loop sweep |
+| `lna/` | measurements of the testbench results, the runner of the two band states of the tone testbenches, the cascade model and the plots |
 | `signoff/` | the sign-off configurations of the amplifier and of the drawn core, the copy of the specification's limits and the open items |
 | `tests/` | unit tests of the measurements and the model, with their input cases in `tests/cases/`, and the planted faults (one in the layout, two in the circuit) in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and verification runs |
