@@ -137,11 +137,12 @@ print ic_stage1_powerup_peak_high_ma ic_stage2_powerup_peak_high_ma
 print idd_powerup_high_ua idd_powerup_high_vcc_ua idd_powerup_high_vddl_ua
 print idd_off_high_ua idd_off_high_vcc_ua idd_off_high_vddl_ua
 
-* vddl lost after running, low state, and the open pins in the same run
+* vddl lost after running, low state, and the open pins in the same run. the hbts turn off cold
+* as vddl falls, and steps of 200 ps stalled there at fast_cold, so the step is held to 100 ps
 alterparam bandsel=0
 alterparam running=1
 reset
-tran 100p 1u 0 200p uic
+tran 50p 1u 0 100p uic
 let ivcc = abs(i(vvcc))
 let ivddl = abs(i(vvddl))
 let idd = ivcc+ivddl
@@ -190,7 +191,7 @@ meas tran band_open_final find v(band_open) at=1u
 * vddl lost after running, high state
 alterparam bandsel=1
 reset
-tran 100p 1u 0 200p uic
+tran 50p 1u 0 100p uic
 let ivcc = abs(i(vvcc))
 let ivddl = abs(i(vvddl))
 let idd = ivcc+ivddl
