@@ -1,5 +1,5 @@
 lna collector voltages at the absolute maximum rf input, one tone at the centre of one band state
-.param vdd=2.5 vddl=1.2 bandsel=0 ftone=125e9 ramp=1n hold=12n rated=-26
+.param vdd=2.5 vddl=1.2 bandsel=0 ftone=125e9 ramp=1n hold=12n rated=-31
 .include ../netlist/lna.spice
 
 .param amplitude={sqrt(8*50*1e-3*pwr(10, rated/10))} tstop={ramp+hold}
