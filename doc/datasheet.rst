@@ -241,14 +241,48 @@ the five corners, or over 20 fixed mismatch seeds at tt where it says so.
      - ``signoff run signoff/lna_core.toml`` on the core of commit d0ec380
 
 The VCE of every stage device stays between 1.01 V and 1.34 V at every corner in both states (window 0.9 to
-1.6 V). Under a -20 dBm input, which is past compression only at fast_cold, the peak VCE of stage 2's
-common-base device is 1.57 V (low state) and 1.60 V (high state) at tt, 1.74 V and 1.83 V at fast_hot, and
-2.06 V and 2.21 V at fast_cold, where stage 1's common-base device also reaches 1.65 V in the high state
-(``post.log`` of the p1db testbench in the sign-off run). At the fast corners this is above the 1.6 V for
-which the PDK's model flags the device, and at tt in the high state it reaches that value. The testbench
-applies the full tone at t = 0 and reads the peaks within 600 ps, while the cascode bases take about 9 ns to
-settle under drive, so these peaks still include a start-up transient. No RF input level is rated, and the
-largest input that keeps the device under 1.6 V at the fast corners was not measured.
+1.6 V).
+
+Compression is read once the bias has settled under drive. Under a tone the rectified base current of stage 2
+pulls its base down through the base feed, and stage 2's current falls for several ns (a time constant of about
+2.5 ns at tt and 4 ns at fast_cold), so a reading taken right after the tone arrives shows about 0.9 dB more
+gain at -18 dBm at tt. The p1db testbench steps the tone level by level and reads each level over its last 32
+periods after a hold of 6 ns (12 ns in ``make compression``). Settled, the input P1dB over the five corners is:
+
+.. list-table:: Input 1 dB compression, settled, ``make compression`` at commit f13e62a
+   :header-rows: 1
+
+   * - Corner
+     - 125 GHz, low state
+     - 140 GHz, high state
+   * - tt
+     - -21.3 dBm
+     - -17.9 dBm
+   * - slow_cold
+     - -20.4 dBm
+     - -16.7 dBm
+   * - slow_hot
+     - -14.6 dBm
+     - -11.4 dBm
+   * - fast_cold
+     - -26.9 dBm
+     - -24.8 dBm
+   * - fast_hot
+     - -22.7 dBm
+     - -19.8 dBm
+
+Absolute maximum RF input
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The absolute maximum RF input is -31 dBm at RFIN, available power from a 50 ohm source, in either band state.
+It is the largest input at which the VCE of every RF device (both stages' common-emitter and common-base
+devices and the switch) stays at or under 1.6 V, the value for which the PDK's model flags the npn13G2, at all
+five corners once the bias has settled. Stage 2's common-base device sets it at fast_cold in the high state,
+where it reaches 1.6 V at -30.0 dBm (straight between its readings of 1.560 V at -31 dBm and 1.675 V at
+-28 dBm). The rating lies 11 dB under the -20 dBm compression
+target, so the amplifier compresses only above the input that it is rated to withstand at the fast corners.
+At tt the same device reaches 1.6 V at -18.2 dBm (low state) and -19.9 dBm (high state), and at slow_hot it
+stays under 1.6 V up to -10 dBm. No circuit change that lowers the fast corners' collector swing has been tried.
 
 Noise parameters
 ~~~~~~~~~~~~~~~~

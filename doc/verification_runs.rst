@@ -496,6 +496,131 @@ cases (the low-state peak at 129 to 131.5 GHz on the four fast cases, the high-s
 three hot cases with bcs resistors, up to 49.6 mW at cross_mim_wcs_fast_hot. None of these is a limit at a
 crossing.
 
+Compression and the absolute maximum input
+------------------------------------------
+
+The p1db testbench steps a tone up level by level (a small-signal level at -40 dBm, then four levels 3 dB apart
+from its start level), each ramped in over 1 ns and held, and reads gain and the largest VCE of every RF device
+over the last 32 periods of each level. In CI it runs at tt with 6 ns holds from -25 dBm. ``make compression``
+runs it at every corner with 12 ns holds, from a start level per corner chosen where that corner's gain puts
+compression, and then runs the overload testbench (one level at the rated input, held 12 ns) at every corner.
+The two band states of each testbench run as two decks side by side. The target runs, per corner::
+
+   signoff sim signoff/lna.toml p1db --corner CORNER --samples 0 -j 1 --at hold=12n --at start=START \
+     --out build/compression/p1db_CORNER
+   python3 -m lna.sweeps compression-table CORNER=RUN_FOLDER ...
+   signoff sim signoff/lna.toml overload --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 5 \
+     --out build/compression/overload
+
+Compression results
+~~~~~~~~~~~~~~~~~~~
+
+Made by the p1db part of ``make compression`` at commit f13e62a on the extracted core (the five corners run
+side by side, each level held 12 ns). The overload part was run at commit dc0aee4 with the rating set from
+this table, and its figures are below.
+
+.. list-table:: Settled compression and collector voltages, extracted core, commit f13e62a
+   :header-rows: 1
+
+   * - Corner
+     - State
+     - Small-signal gain
+     - Input P1dB
+     - Every VCE at 1.6 V or under up to
+     - Largest VCE (stage 2's common-base device) at -40, then each level
+   * - tt
+     - low
+     - 19.32 dB
+     - -21.29 dBm
+     - -18.22 dBm
+     - -40 dBm: 1.262 V, -25 dBm: 1.419 V, -22 dBm: 1.490 V, -19 dBm: 1.576 V, -16 dBm: 1.669 V
+   * - tt
+     - high
+     - 18.67 dB
+     - -17.86 dBm
+     - -19.90 dBm
+     - -40 dBm: 1.267 V, -25 dBm: 1.444 V, -22 dBm: 1.527 V, -19 dBm: 1.631 V, -16 dBm: 1.746 V
+   * - slow_cold
+     - low
+     - 15.67 dB
+     - -20.37 dBm
+     - -13.69 dBm
+     - -40 dBm: 1.286 V, -22 dBm: 1.427 V, -19 dBm: 1.482 V, -16 dBm: 1.546 V, -13 dBm: 1.616 V
+   * - slow_cold
+     - high
+     - 14.61 dB
+     - -16.72 dBm
+     - -15.18 dBm
+     - -40 dBm: 1.289 V, -22 dBm: 1.444 V, -19 dBm: 1.507 V, -16 dBm: 1.580 V, -13 dBm: 1.654 V
+   * - slow_hot
+     - low
+     - 11.60 dB
+     - -14.60 dBm
+     - the sweep's top level
+     - -40 dBm: 1.258 V, -19 dBm: 1.382 V, -16 dBm: 1.433 V, -13 dBm: 1.491 V, -10 dBm: 1.549 V
+   * - slow_hot
+     - high
+     - 9.99 dB
+     - -11.38 dBm
+     - the sweep's top level
+     - -40 dBm: 1.259 V, -19 dBm: 1.393 V, -16 dBm: 1.449 V, -13 dBm: 1.516 V, -10 dBm: 1.586 V
+   * - fast_cold
+     - low
+     - 26.26 dB
+     - -26.94 dBm
+     - -27.51 dBm
+     - -40 dBm: 1.341 V, -31 dBm: 1.493 V, -28 dBm: 1.582 V, -25 dBm: 1.691 V, -22 dBm: 1.825 V
+   * - fast_cold
+     - high
+     - 27.07 dB
+     - -24.81 dBm
+     - -29.96 dBm
+     - -40 dBm: 1.366 V, -31 dBm: 1.560 V, -28 dBm: 1.675 V, -25 dBm: 1.822 V, -22 dBm: 1.997 V
+   * - fast_hot
+     - low
+     - 23.13 dB
+     - -22.65 dBm
+     - -22.12 dBm
+     - -40 dBm: 1.349 V (ce2), -28 dBm: 1.410 V (ce2), -25 dBm: 1.494 V, -22 dBm: 1.605 V, -19 dBm: 1.727 V
+   * - fast_hot
+     - high
+     - 23.08 dB
+     - -19.79 dBm
+     - -24.01 dBm
+     - -40 dBm: 1.347 V (ce2), -28 dBm: 1.449 V, -25 dBm: 1.554 V, -22 dBm: 1.693 V, -19 dBm: 1.858 V
+
+The stage 2 common-base device sets every figure except the first levels at fast_hot, where stage 2's
+common-emitter device is the highest at small signal. Every VCE stays at or under 1.6 V up to -29.96 dBm at
+all five corners, set at fast_cold in the high state, so the absolute maximum RF input is rated at -31 dBm
+(1.560 V at fast_cold in the high state, 1.493 V in the low state). Compression misses the -20 dBm stretch
+target in the low state at tt, slow_cold, fast_cold and fast_hot, and in the high state at fast_cold.
+
+.. list-table:: Largest VCE of any RF device at the rated -31 dBm, settled, the overload part of ``make compression`` at commit dc0aee4
+   :header-rows: 1
+
+   * - Corner
+     - Low state, 125 GHz
+     - High state, 140 GHz
+   * - tt
+     - 1.325 V (cb2)
+     - 1.338 V (cb2)
+   * - slow_cold
+     - 1.325 V (cb2)
+     - 1.332 V (cb2)
+   * - slow_hot
+     - 1.280 V (cb2)
+     - 1.284 V (cb2)
+   * - fast_cold
+     - 1.493 V (cb2)
+     - 1.560 V (cb2)
+   * - fast_hot
+     - 1.387 V (ce2)
+     - 1.382 V (ce2)
+
+The overload testbench ramps the tone straight to -31 dBm and holds it 12 ns, and at fast_cold it reads
+1.5600 V in the high state, as the compression staircase did at its -31 dBm level (1.560 V), so the two ways of
+reaching the level agree to 1 mV. In CI the rows overload_vce_low and overload_vce_high hold it at fast_cold.
+
 Bypass loop sweep
 -----------------
 
