@@ -321,6 +321,14 @@ while VCC stays, a long hv PMOS from VCC in each level shifter sets the off stat
 VDDL hold open EN and BAND pins low, so the amplifier stays off in both cases. The bias settles within 100 ns of
 the EN edge at every corner, so EN can be cycled between chirps.
 
+While the supplies ramp up with EN low, the level shifters of the driver pass through the on state, because
+VDDL is still under the thresholds of the hv devices that set them. With a 5 ns ramp of VCC and VDDL, enh and
+drv stay near VCC until about 13 ns at slow_cold, stage 2 draws up to 8.2 mA after the ramp (fast_hot, high
+state) and the supply current peaks at 17.2 mA there, against about 7 mA that charges the decoupling. 50 ns
+after the ramp the supply current is at most 0.74 uA at every corner. Slower ramps keep the stages on for
+longer: in scratch runs a 1 us ramp left enh high until 400 to 745 ns into it with 1.7 to 4.3 mA in stage 2.
+The system should keep the amplifier's supply current budget for this at power-up, or bring VDDL up first.
+
 Cascode base bypass
 -------------------
 

@@ -500,3 +500,44 @@ Trapezoidal integration with reltol of 1e-3 ran 1.6 times faster but read the ga
 and 0.54 dB high at -15 dBm against reltol of 1e-4, and the common-base VCE 8 to 22 mV high, so the
 testbenches keep reltol of 1e-4. The largest VCE is taken from the record resampled 256 times a period,
 because the 0.3 to 0.5 ps steps read a crest up to 1% of the swing low.
+
+Level shifters on while VCC ramps
+---------------------------------
+
+With EN low and both supplies ramping up together in 5 ns, the drawn core passed through the on state. On its
+extraction enh and drv rose to VCC during the ramp at every corner, stage 2 drew 0.5 to 8.2 mA after the ramp
+(8.2 mA at fast_hot in the high state) and the supply current peaked at 9.4 to 17.2 mA against the 7 mA that
+charges the decoupling (``signoff sim signoff/lna.toml standby --corner CORNER`` at commit bcbae34). In scratch
+runs of the same circuit enh stayed above half of VCC until 12.8 ns at slow_cold and drv until 12.3 ns. The
+glitch grew with slower ramps, because VDDL stays under the logic thresholds for longer while VCC is already
+up. With a ramp over 1 us enh stayed above half of VCC until 400 to 745 ns into it, with 1.7 to 4.3 mA in
+stage 2, and a ramp over 100 us drew up to 3.2 mA in stage 2 at slow_cold.
+
+While VDDL is below the threshold of the hv devices, the VDDL inverters cannot raise en_bar and band_bar, so
+MN4, MN9 and MN10 stay off, and each latch is left to its two 0.5 um PMOS devices and to its node
+capacitances. The node that is high in the off state (shift_en_n, shift_drv_n) carries the heavier load, the
+gates of the following inverter and the drain of a wide pull-down, so it lags VCC by more than a threshold.
+The following inverters then pass VCC to enh and drv_stage, and on the extraction the latch settles in the on
+state until en_bar rises, after which the 0.5 um PMOS takes several ns to recharge the node. The long PMOS
+devices from VCC gated by VDDL (MP12, MP13) conduct well under 1 uA while VDDL follows VCC up, far too little
+to hold a node against the ramp.
+
+A fix was designed on the schematic of the driver (not drawn, so the drawn core still has the glitch). Gate
+capacitances of hv MOS devices tie shift_en_n (MP14, 4 x 4 um)
+and shift_drv_n (MP15, 3 x 3 um) to VCC and shift_en_p (MN16, 4 x 4 um) to GND, so the capacitive division
+holds each latch toward the off state until its PMOS devices conduct. The division does not depend on the ramp
+rate, because every capacitive current scales with it. MN3 is twice as wide (8 um in two fingers), so EN still
+pulls the heavier shift_en_n down as fast as before. The new devices draw no static current.
+
+On a copy of the schematic with these devices, enh stays under 0.50 V and drv under 0.39 V over the ramp at every corner,
+the stage currents after it stay under 0.03 mA, and the supply peak of 6.8 to 7.0 mA is the charge of the
+decoupling alone. The model's enable delay at slow_cold went from 0.47 ns to 0.79 ns (``signoff sim
+signoff/lna.toml model --corner slow_cold --schematic``), the wake-up there from 46.13 ns and 46.15 ns to 46.45
+ns and 46.46 ns, and the supply power did not change (``signoff sim signoff/lna.toml wakeup --corner slow_cold
+--schematic``). Every standby row holds at the five corners. The turn-off is slower. In a scratch copy of the
+schematic at slow_cold, EN falling to enh falling went from 2.0 ns to 7.1 ns, EN falling to drv falling from 2.8
+ns to 4.9 ns, and BAND falling to drv falling from 2.7 ns to 4.9 ns. With the same devices added to the
+extraction of the drawn driver, scratch runs found no glitch at any corner with ramps of 5 ns, 1 us and 100 us,
+the EN-to-enh delay at slow_cold went from 2.7 ns to 2.2 ns, and EN falling to enh falling from 14.8 ns to 20.1
+ns. The fix slows the turn-off and needs about 41 um2 of gate area in the driver, so it is not free, and the
+drawn core does not have it. The glitch is stated in the datasheet.

@@ -181,8 +181,8 @@ Review of the drawn core
 The drawn core was reviewed as netlists, testbenches, layout and results, and parts of it were simulated in
 scratch copies: a designer's reading (cases 20 to 25), a study of each stage's stability against its slow_hot
 gain, a loss and noise ledger with the cascade model, and an attempt at the slow_hot rows by the networks alone
-(cases 26 and 27). A reading of the plan revised after it gave cases 28 to 32. Cases 20, 21, 23 and 24 and the
-GDS build of case 25 are not mended yet and stand in ``signoff/pending``.
+(cases 26 and 27). A reading of the plan revised after it gave cases 28 to 32. Case 24 is stated in the
+datasheet with the fix designed on the schematic and not drawn, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,14 +197,19 @@ GDS build of case 25 are not mended yet and stand in ``signoff/pending``.
      - The compression testbench applies the full tone at t = 0 and reads gain and VCE within 600 ps, while the
        cascode bases settle under drive in about 9 ns and stage 1's base in about 50 ns.
      - serious
-     - Open (``overload_vce_fast``, ``stretch_ip1db_corners`` in ``signoff/pending``).
-     - ``p1db``
+     - The tone is stepped level by level, each level ramped in over 1 ns and held 6 ns (12 ns in ``make
+       compression``), and gain and every VCE are read over its last 32 periods. The slow node proved to be
+       stage 2's base (time constant about 2.5 ns at tt, 4 ns at fast_cold), while stage 1's base moved by 1.4 mV
+       (design notes, "Compression read before the bias settled"). The two band states run side by side.
+     - ``p1db`` at tt in CI, ``make compression`` at every corner
    * - 21
      - Under -20 dBm the common-base VCE of stage 2 passes 1.6 V at the fast corners, and the datasheet rates
        no RF input.
      - serious
-     - Open (``overload_vce_fast``).
-     - ``p1db`` prints ``vcb1_peak_*_v`` and ``vcb2_peak_*_v`` at every corner
+     - The absolute maximum RF input is rated at -31 dBm, the largest input at which every VCE stays at or
+       under 1.6 V at all five corners (set at fast_cold, high state), stated in the datasheet 11 dB under the
+       compression target. No circuit change to lower the swing has been tried.
+     - rows overload_vce_low, overload_vce_high at fast_cold; ``make compression`` at every corner
    * - 22
      - The pending reasons of the slow_hot rows said every sizing that holds mu at fast_cold leaves 6 to 7 dB,
        but the three recorded attempts had changed only the networks and the damping.
@@ -216,21 +221,29 @@ GDS build of case 25 are not mended yet and stand in ``signoff/pending``.
    * - 23
      - The standby figures are a signed sum of the VCC and VDDL currents.
      - minor
-     - Open (``review_standby_sum``).
-     - ``standby``
+     - Every standby figure is the sum of the magnitudes of the two supply currents, and each supply's part is
+       printed beside it (``*_vcc_*``, ``*_vddl_*``).
+     - ``standby`` (rows idd_off_*, idd_vddl_off_*, idd_open)
    * - 24
      - A VCC ramp with EN low is not simulated, and the level shifters pass through a state that turns the
        stages on for a few ns.
      - minor
-     - Open (``review_power_up``).
-     - ``standby``
+     - The EN-low runs of the standby testbench start with both supplies ramping up in 5 ns and print the peak
+       supply and stage currents and the supply current 50 ns after the ramp, which a row holds. The glitch is
+       stated in the datasheet. Gate capacitances that start both level shifters in the off state were designed
+       on the schematic (design notes, "Level shifters on while VCC ramps"), but they slow the turn-off and are
+       not drawn (``review_power_up``).
+     - ``standby`` (rows idd_powerup_low, idd_powerup_high at every corner)
    * - 25
-     - The layout script assigns Metal3 tracks in a class of its own, and ``make sim`` does not build the GDS.
+     - The layout script assigns Metal3 tracks in a class of its own, ``make sim`` does not build the GDS, and
+       the extraction merges the four Nx 1 PTAT diodes into one device.
      - minor
      - Every Metal3 track is drawn at the extent written for its net where its leaf cell is drawn, and so are
-       the Metal4 risers and the ground stacks of the grounded tracks. ``make sim`` still does not build the GDS
-       (open, ``review_layout_channels``).
-     - ``signoff run signoff/lna_core.toml``
+       the Metal4 risers and the ground stacks of the grounded tracks. ``make sim``, ``make crossing`` and
+       ``make bypass-sweep`` build the GDS first. The extracted netlist that the testbenches simulate keeps the
+       four diodes as four Nx 1 instances (only the LVS netlist combines parallel devices), so no merge was
+       found to stand in for.
+     - ``signoff run signoff/lna_core.toml`` (DRC, LVS, the bypass-via fault); the extracted ``cells.spice``
    * - 26
      - A stage made unconditionally stable on its own needs resistive loss at its collector and keeps only 5.6
        to 7.3 dB of available gain at 140 GHz and slow_hot.
