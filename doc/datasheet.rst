@@ -327,7 +327,8 @@ drv stay near VCC until about 13 ns at slow_cold, stage 2 draws up to 8.2 mA aft
 state) and the supply current peaks at 17.2 mA there, against about 7 mA that charges the decoupling. 50 ns
 after the ramp the supply current is at most 0.74 uA at every corner. Slower ramps keep the stages on for
 longer: in scratch runs a 1 us ramp left enh high until 400 to 745 ns into it with 1.7 to 4.3 mA in stage 2.
-The system should keep the amplifier's supply current budget for this at power-up, or bring VDDL up first.
+A system that ramps its supplies slowly must allow for this current at power-up. A sequence that brings VDDL up
+ahead of VCC was not simulated.
 
 Cascode base bypass
 -------------------
