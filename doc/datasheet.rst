@@ -78,9 +78,11 @@ Performance
 -----------
 
 The run column names the command that made each figure. "sign-off" is ``signoff run signoff/lna.toml`` at
-commit d0ec380 (its ``spec/values.csv``, and the ``post.log`` of each testbench run where a figure is not a row),
-and "plots" is ``make plots`` at commit 0eaad2f, whose circuit is that of d0ec380. Typical is tt. Worst is over
-the five corners, or over 20 fixed mismatch seeds at tt where it says so.
+commit dc0aee4, run by ``.ci/run`` on a clean clone (its ``spec/values.csv``, and the ``post.log`` of each
+testbench run where a figure is not a row), "compression" is ``make compression`` (Verification runs,
+"Compression and the absolute maximum input"), and "plots" is ``make plots`` at commit 0eaad2f. The circuit of
+all three is that of d0ec380. Typical is tt. Worst is over the five corners, or over 20 fixed mismatch seeds at
+tt where it says so. The seeds at the other corners are under What is not met.
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +193,16 @@ the five corners, or over 20 fixed mismatch seeds at tt where it says so.
      - extracted
      - sign-off
    * - Power-down current
-     - EN low, BAND low or high
+     - EN low, BAND low or high, magnitudes of the VCC and VDDL currents added
      - 0.040 uA, 0.054 uA
      - 0.25 uA (slow_hot)
+     - 10 uA
+     - extracted
+     - sign-off
+   * - Power-up current
+     - 50 ns after a 5 ns ramp of VCC and VDDL with EN low, BAND low or high
+     - 0.13 uA, 0.18 uA
+     - 0.74 uA (slow_hot)
      - 10 uA
      - extracted
      - sign-off
@@ -212,12 +221,19 @@ the five corners, or over 20 fixed mismatch seeds at tt where it says so.
      - extracted
      - sign-off
    * - Input 1 dB compression
-     - 125 GHz, 140 GHz
-     - -18.6 dBm, -15.9 dBm
-     - -24.5 dBm, -23.3 dBm (fast_cold)
-     - -20 dBm (stretch)
+     - 125 GHz, 140 GHz, settled
+     - -21.2 dBm, -17.8 dBm
+     - -26.9 dBm, -24.8 dBm (fast_cold)
+     - -20 dBm at tt (stretch)
      - extracted
-     - sign-off
+     - sign-off, compression
+   * - Absolute maximum RF input
+     - every RF device's VCE at or under 1.6 V, settled, either state
+     - -31 dBm
+     - 1.56 V at -31 dBm (fast_cold, high state)
+     -
+     - extracted
+     - sign-off, compression
    * - Gain difference of the states
      - at their centres
      - 0.2 dB
@@ -560,11 +576,19 @@ and slow_hot was 9.23 dB. The committed sizing meets nf_low at 8.82 dB and holds
 fast_cold, -7.1 dB at the MIM crossing at fast_cold and -9.6 dB over 20 seeds, against the row limit of
 -7 dB.
 
-Two stretch rows are not met at fast_cold, where the gain is 7 to 8 dB above tt. Compression there is
--24.5 dBm (low state) and -23.3 dBm (high state) against -20 dBm, and the other four corners meet it. The
-compression testbench still reads a start-up transient (Design review, case 20), and the overload VCE of the
-Performance section is not held by any row, so no input level is rated.
+Under mismatch the specification's rows hold at every corner with 20 fixed seeds, and three of them miss for
+some seeds at the corners where they bind (``signoff sim signoff/lna.toml sparam --corner CORNER --samples 20``
+and the same for noise, on the core of commit ec93d5c, whose circuit is this one). S21 at 140 GHz at slow_hot
+runs from 9.13 to 11.40 dB (8 of 20 seeds under 10 dB), because the seeds move the high-state peak from 129.5 to
+139 GHz. S11 at fast_cold runs from -7.96 to -6.68 dB in the low state (2 of 20 over -7 dB) and from -9.88 to
+-6.14 dB in the high state (5 of 20). The noise figure at 125 GHz at slow_hot runs from 8.65 to 9.06 dB (2 of
+20 over 9 dB), and at 140 GHz from 9.54 to 9.82 dB. Every other row holds for every seed at every corner.
 
-Three cases of the design review are not mended: the standby figures are the signed sum of the VCC and VDDL
-currents (case 23), a VCC ramp with EN low is not simulated (case 24), and ``make sim`` does not build the
-GDS it needs (case 25). Each open item is listed with its reason in ``signoff/pending``.
+Settled, the input 1 dB compression is -21.3 dBm in the low state at tt, under the -20 dBm stretch target,
+and -17.9 dBm in the high state. Over the corners the low state misses the target at tt, slow_cold, fast_cold
+and fast_hot, and the high state at fast_cold (-24.8 dBm). The absolute maximum RF input of -31 dBm lies under
+both.
+
+The level shifters pass through the on state while the supplies ramp up with EN low (Band selection and
+power-down). A fix is designed on the schematic but not drawn. Each open item is listed with its reason in
+``signoff/pending``.

@@ -369,7 +369,8 @@ Results of the covering runs
 ----------------------------
 
 The rows were run with ``signoff run signoff/lna.toml`` at commit d0ec380 on the extracted core, and the
-layout rows with ``signoff run signoff/lna_core.toml``. The make targets are recorded in
+layout rows with ``signoff run signoff/lna_core.toml``. The compression and standby figures of cases 14, 20, 21,
+23 and 24 are from the run at commit dc0aee4, whose circuit is the same. The make targets are recorded in
 ``doc/verification_runs.rst``.
 
 .. list-table::
@@ -415,8 +416,9 @@ layout rows with ``signoff run signoff/lna_core.toml``. The make targets are rec
      - S11 is at most -7.5 dB over the corners (fast_cold) and -9.6 dB over 20 seeds at tt. The plan's margin
        of -8.5 dB is given up for the binding nf_low row and is listed in ``signoff/pending``.
    * - 14
-     - Input P1dB is -18.6 dBm (low state) and -15.9 dBm (high state) at tt, and -24.5 and -23.3 dBm at
-       fast_cold. The testbench still reads a start-up transient (case 20).
+     - Settled, input P1dB is -21.2 dBm (low state) and -17.8 dBm (high state) at tt in the sign-off run at
+       commit dc0aee4, and -26.9 and -24.8 dBm at fast_cold in ``make compression``. Every VCE stays at or
+       under 1.6 V up to the rated -31 dBm at all five corners (1.56 V at fast_cold).
    * - first cut
      - lna_core is clean in DRC, matches in LVS, and its planted missing via fails LVS
        (``signoff run signoff/lna_core.toml``: SIGNOFF PASS).

@@ -10,6 +10,16 @@ parameters are written into each deck as in sign-off, and both can be rerun on a
 The crossings and the bypass sweep below were measured at commit d0ec380 on the extracted core. The bypass
 sweep section also keeps two older tables of earlier bypasses, each marked with its commit.
 
+CI time
+-------
+
+``.ci/run`` on a clean clone of commit dc0aee4, beside a copy of the shared documents and with an empty HOME,
+exited 0 after 2845 s (47 minutes), over the 30 minutes that CI aims at. Ten other simulations (the make
+target's overload runs and the standby testbench at the corners) shared the 8 cores for the first 25 minutes,
+so the figure is an upper bound, but the compression testbench alone sets a long path: its two band-state decks
+at tt ran from minute 18 to minute 42 of that run, each about 20 CPU-minutes for 31 ns of transient, and the
+sign-off's spec check took 2144 s. An idle run has not been measured.
+
 Planted faults
 --------------
 
