@@ -599,6 +599,12 @@ this table, and its figures are below.
      - -24.01 dBm
      - -40 dBm: 1.347 V (ce2), -28 dBm: 1.449 V, -25 dBm: 1.554 V, -22 dBm: 1.693 V, -19 dBm: 1.858 V
 
+The holds are long enough. At tt the same five levels held 6 ns (the p1db testbench of the sign-off run at
+commit dc0aee4) and 12 ns (this table) read gains that differ by at most 0.026 dB up to -19 dBm and 0.091 dB
+(low state) and 0.040 dB (high state) at -16 dBm, a level past compression, and every VCE by at most 5.0 mV.
+The input P1dB moved by 0.07 dB (low state) and 0.08 dB (high state), from -21.22 and -17.78 dBm to -21.29 and
+-17.86 dBm.
+
 The stage 2 common-base device sets every figure except the first levels at fast_hot, where stage 2's
 common-emitter device is the highest at small signal. Every VCE stays at or under 1.6 V up to -29.96 dBm at
 all five corners, set at fast_cold in the high state, so the absolute maximum RF input is rated at -31 dBm
