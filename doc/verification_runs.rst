@@ -18,7 +18,11 @@ exited 0 after 2845 s (47 minutes), over the 30 minutes that CI aims at. Ten oth
 target's overload runs and the standby testbench at the corners) shared the 8 cores for the first 25 minutes,
 so the figure is an upper bound, but the compression testbench alone sets a long path: its two band-state decks
 at tt ran from minute 18 to minute 42 of that run, each about 20 CPU-minutes for 31 ns of transient, and the
-sign-off's spec check took 2144 s. An idle run has not been measured.
+sign-off's spec check took 2144 s. A second clean-clone run, of commit 706052d (the same circuit, testbenches
+and rows), exited 0 after 2349 s (39 minutes) with only a single-corner ``make sim`` and ``make sparam`` beside
+it for its first 10 minutes. Its spec check took 1742 s, of which the compression decks at tt took about 22
+minutes from minute 8, so CI stays over its 30-minute aim while the testbench reads two band states of 31 ns at
+reltol 1e-4.
 
 Planted faults
 --------------
