@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all venv netlists layout layout-image sim sparam plots signoff test check results crossing \
+.PHONY: all venv netlists layout layout-image latchup sim sparam plots signoff test check results crossing \
 	bypass-sweep compression touchstone clean
 
 all: netlists venv
@@ -52,6 +52,11 @@ build/layout/lna_core.gds: layout/lna_core.py
 	@mkdir -p build/tmp
 	$(KLAYOUT) -r $<
 
+# latch-up rule lu.b on every part of the core's n+activ in the substrate. signoff's drc runs the
+# kit's deck, which flags a device only when no part of it is in reach of a tie (signoff/pending)
+latchup: layout
+	$(KLAYOUT) -r layout/latchup.py -rd gds=build/layout/lna_core.gds -rd cell=lna_core
+
 layout-image: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/snapshot.py
@@ -92,7 +97,7 @@ test: venv
 signoff: netlists venv layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+check: test signoff latchup
 	@echo "== model against the testbenches"
 	python3 -m lna.results comparison build/signoff/lna/spec/model
 	@echo "== open items in signoff/pending"

@@ -602,7 +602,7 @@ def lna_driver():
         "shift_drv_mid": (19.61, -14.8, 24.27, -14.5),
         "en": (49.85, -15.5, 103.94, -15.2),
         "band": (62.0, -16.2, 104.74, -15.9),
-        "gnd": (0.3, -17.6, 64.52, -16.6),
+        "gnd": (0.3, -17.6, 66.55, -16.6),
     })
 
     # risers at the right edge, net: (x, bottom, top)
@@ -642,7 +642,11 @@ def lna_driver():
     x = substrate_row_tie(cell, 0.0, 0.0, bottom["gnd"])
     x = mos_row(cell, pull_downs[:6], x, 0.0, middle, bottom)
     x = substrate_row_tie(cell, x, 0.0, bottom["gnd"])
-    x = mos_row(cell, pull_downs[6:], x, 0.0, middle, bottom)
+    x = mos_row(cell, pull_downs[6:-1], x, 0.0, middle, bottom)
+    # a tie between the two long pull-downs keeps every part of their 10.7 um active within
+    # 20 um of a tie (LU.b); the kit's deck only flags a device with no part within reach
+    x = substrate_row_tie(cell, x, 0.0, bottom["gnd"])
+    x = mos_row(cell, pull_downs[-1:], x, 0.0, middle, bottom)
     substrate_row_tie(cell, x, 0.0, bottom["gnd"])
     rect(cell, "ThickGateOx", cell.dbbox_per_layer(LAYER["Activ"]).enlarged(0.5))
 
