@@ -531,11 +531,14 @@ stage device in the same orientation, the PTAT core's two sides share one centre
 interdigitated about its centre, every HBT emitter reaches the Metal5 ground plane through a stack beside it,
 and grounded tracks separate the bias lines of the two stages. The inner nets that the testbenches probe carry
 text labels in the top cell. The core passes the PDK's DRC deck with no error and matches its schematic in LVS
-(``signoff run signoff/lna_core.toml``).
+(``signoff run signoff/lna_core.toml``). The PDK's deck judges the latch-up rule LU.b per device, so every part
+of the core's N+Activ in the substrate is also held within 20 um of a substrate tie by ``make latchup``: the
+largest distance is 17.26 um (``make latchup`` at commit 37df85d). The driver's two long pull-downs on EN and
+BAND (0.3 um by 10 um) have a tie between them for this rule.
 
 .. figure:: lna_core_layout.png
 
-   lna_core, 300.9 um x 139.7 um, from ``make layout-image`` at commit 0eaad2f.
+   lna_core, 300.9 um x 139.7 um, from ``make layout-image`` at commit 37df85d.
 
 Curves
 ------

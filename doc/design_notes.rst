@@ -541,3 +541,14 @@ extraction of the drawn driver, scratch runs found no glitch at any corner with 
 the EN-to-enh delay at slow_cold went from 2.7 ns to 2.2 ns, and EN falling to enh falling from 14.8 ns to 20.1
 ns. The fix slows the turn-off and needs about 41 um2 of gate area in the driver, so it is not free, and the
 drawn core does not have it. The glitch is stated in the datasheet.
+
+Latch-up rule on long devices
+-----------------------------
+
+The PDK's DRC deck flags an N+Activ under LU.b only when no part of it lies within 20 um of a substrate tie, so
+a long device with one end near a tie passes it while its far end is out of reach, and the sign-off's DRC, which
+runs that deck, does not show it. The driver's pull-downs on EN and BAND have 10.7 um of active each; with ties
+only at the ends of their row, part of MN14 is up to 22.60 um from a tie (the planted fault
+``pulldown_tie_left_out.patch``). A substrate tie sits between MN14 and MN15, and ``make latchup``
+(``layout/latchup.py``) grows every tie by a 20 um disc and fails on any part of N+Activ left outside: the
+largest distance on the core is 17.26 um (``make latchup`` at commit 37df85d).

@@ -29,7 +29,9 @@ Planted faults
 
 Each planted fault is a patch in ``tests/faults`` that ``signoff run`` applies to a copy of the project, which
 it then rebuilds and on which it reruns the rows that the fault must fail. A fault passes when a row that holds
-on the clean design fails on the copy. The circuit faults are aimed at rows of short testbenches, because each
+on the clean design fails on the copy. The latch-up fault is the exception: the sign-off does not judge every
+part of N+Activ against LU.b, so ``tests/test_latchup.py`` applies its patch to a copy of ``layout/``, draws the
+core from it and runs ``layout/latchup.py`` on both the drawn and the planted core. The circuit faults are aimed at rows of short testbenches, because each
 reruns its row at every corner that the row names.
 
 .. list-table::
@@ -52,6 +54,11 @@ reruns its row at every corner that the row names.
      - the top of stage 1's reference resistor R3 joined to VCC in place of its enable switch MP6, in the layout
      - idd_off_low, idd_off_high
      - 54 uA at fast_hot in both band states
+   * - ``pulldown_tie_left_out.patch`` (``tests/test_latchup.py``)
+     - the substrate tie between the driver's long pull-downs MN14 and MN15 is left out of the layout
+     - ``layout/latchup.py`` (LU.b on every part of N+Activ)
+     - fails: part of MN14's active, centred at (258.58, 17.45) um in lna_core, lies up to 22.60 um from a tie,
+       against 17.26 um at most on the drawn core (``pytest tests/test_latchup.py`` at commit 37df85d)
 
 ``signoff run signoff/lna.toml`` at commit d0ec380 caught 3 of the 4 circuit faults. Its model check of the PTAT
 fault was then aimed at peak_high_switch_limit, and with R2 at ten times its value the model's high-state peak with

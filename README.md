@@ -98,8 +98,9 @@ then run.
 |---|---|
 | `make sparam` | S-parameters of both band states at typical, printed and plotted to `doc/sparam_tt.png` |
 | `make plots` | the curves of the datasheet on the extracted core, each testbench run in its own folder under `build/plots/` and plotted to `doc/` (S-parameters at tt and slow_hot, noise figure from 110 to 160 GHz at tt and slow_hot, wake-up at tt and slow_cold), outside CI |
-| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` (the core's DRC, LVS and extraction in `signoff/lna_core.toml`, the amplifier's rows in `signoff/lna.toml`), then the model's noise figure and wake-up estimate against the testbenches at every corner, then the open items of `signoff/pending`. `.ci/run` calls this |
+| `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` (the core's DRC, LVS and extraction in `signoff/lna_core.toml`, the amplifier's rows in `signoff/lna.toml`), then `make latchup`, then the model's noise figure and wake-up estimate against the testbenches at every corner, then the open items of `signoff/pending`. `.ci/run` calls this |
 | `make layout` | the core's GDS, `build/layout/lna_core.gds`, from `layout/lna_core.py` |
+| `make latchup` | the latch-up rule LU.b on every part of the core's N+Activ in the substrate (within 20 um of a substrate tie), which the PDK's DRC deck in the sign-off judges only per device; prints the largest distance |
 | `make crossing` | the testbenches at the crossings of the corner ranges, outside CI |
 | `make bypass-sweep` | the cascode bypass loop from 0 to 30 pH at fast_cold, outside CI |
 | `make compression` | compression and the largest VCE of every RF device at every corner, each level held 12 ns, and the overload testbench at the absolute maximum RF input at every corner, outside CI |
@@ -115,7 +116,7 @@ alone.
 | `signoff` | the project's sign-off. It runs the testbenches at every corner and the mismatch samples and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` |
 | ngspice 45 | every simulation, with the PDK's OSDI models |
 | xschem | netlists of lna_core and its leaf cells |
-| KLayout 0.30 | the core layout, with the PDK's PCells |
+| KLayout 0.30 | the core layout, with the PDK's PCells, and the latch-up check |
 | IHP SG13G2 PDK | under `$PDK_ROOT` (default `/opt/pdk`) |
 | Python 3.11 | measurements, the model and the plots, with numpy, scipy, scikit-rf and matplotlib |
 
@@ -136,10 +137,10 @@ alone.
 | Path | Contents |
 |---|---|
 | `xschem/` | the drawn core lna_core and its leaf cells lna_stage1, lna_stage2, lna_switch, lna_driver, lna_bias, with their symbols |
-| `layout/` | the KLayout script that draws lna_core, and the one that draws its picture |
+| `layout/` | the KLayout script that draws lna_core, the one that draws its picture, and the latch-up check of every part of its N+Activ |
 | `netlist/` | the levels above in SPICE: passive models, matching networks, decoupling, the cascode base bypasses and the top cell `lna` |
 | `benches/` | ngspice testbenches sparam, noise, wakeup, standby, p1db, overload and the core's supply, the block decks of the model, and the configurations of the crossing runs and the bypass-loop sweep |
 | `lna/` | measurements of the testbench results, the runner of the two band states of the tone testbenches, the cascade model and the plots |
 | `signoff/` | the sign-off configurations of the amplifier and of the drawn core, the copy of the specification's limits and the open items |
-| `tests/` | unit tests of the measurements and the model, with their input cases in `tests/cases/`, and the planted faults (one in the layout, two in the circuit) in `tests/faults/` |
+| `tests/` | unit tests of the measurements, the model and the latch-up check, with their input cases in `tests/cases/`, and the planted faults (two in the layout, two in the circuit) in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and verification runs |
