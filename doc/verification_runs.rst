@@ -27,12 +27,12 @@ reltol 1e-4.
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults`` that ``signoff run`` applies to a copy of the project, which
-it then rebuilds and on which it reruns the rows that the fault must fail. A fault passes when a row that holds
-on the clean design fails on the copy. The latch-up fault is the exception: the sign-off does not judge every
-part of N+Activ against LU.b, so ``tests/test_latchup.py`` applies its patch to a copy of ``layout/``, draws the
-core from it and runs ``layout/latchup.py`` on both the drawn and the planted core. The circuit faults are aimed at rows of short testbenches, because each
-reruns its row at every corner that the row names.
+Each planted fault is a patch in ``tests/faults`` that ``signoff run`` applies to a copy of the project, which it
+then rebuilds and on which it reruns the rows that the fault must fail. A fault passes when a row that holds on the
+clean design fails on the copy. The latch-up fault is the exception: the sign-off does not judge every part of
+N+Activ against LU.b, so ``tests/test_latchup.py`` applies its patch to a copy of ``layout/``, draws the core from
+it and runs ``layout/latchup.py`` on both the drawn and the planted core. The circuit faults are aimed at rows of
+short testbenches, because each reruns its row at every corner that the row names.
 
 .. list-table::
    :header-rows: 1

@@ -642,12 +642,12 @@ def lna_driver():
     x = substrate_row_tie(cell, 0.0, 0.0, bottom["gnd"])
     x = mos_row(cell, pull_downs[:6], x, 0.0, middle, bottom)
     x = substrate_row_tie(cell, x, 0.0, bottom["gnd"])
-    x = mos_row(cell, pull_downs[6:-1], x, 0.0, middle, bottom)
-    # a tie between the two long pull-downs keeps every part of their 10.7 um active within
-    # 20 um of a tie (LU.b); the kit's deck only flags a device with no part within reach
-    x = substrate_row_tie(cell, x, 0.0, bottom["gnd"])
-    x = mos_row(cell, pull_downs[-1:], x, 0.0, middle, bottom)
-    substrate_row_tie(cell, x, 0.0, bottom["gnd"])
+    x = mos_row(cell, pull_downs[6:-2], x, 0.0, middle, bottom)
+    # the long pull-downs each get a tie after them, so that every part of their 10.7 um active
+    # is within 20 um of a tie (LU.b, which the kit's deck judges per device)
+    for default in pull_downs[-2:]:
+        x = mos_row(cell, [default], x, 0.0, middle, bottom)
+        x = substrate_row_tie(cell, x, 0.0, bottom["gnd"])
     rect(cell, "ThickGateOx", cell.dbbox_per_layer(LAYER["Activ"]).enlarged(0.5))
 
     ground = stitch(cell, bottom["gnd"], [0.5 + 6.0 * step for step in range(11)])
